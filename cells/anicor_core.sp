@@ -78,11 +78,4 @@ XTO3P OP PH2B OUTN VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd
 XTO4N ON PH2 OUTP VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XTO4P ON PH2B OUTP VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* ---- estimated wire loads (schematic only; removed once the core is drawn) ----
-Cw_SP SP VSS 20f
-Cw_SN SN VSS 20f
-Cw_TA TA VSS 15f
-Cw_TB TB VSS 15f
-Cw_D1 D1 VSS 20f
-Cw_D2 D2 VSS 20f
 .ends anicor_core

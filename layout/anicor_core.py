@@ -346,15 +346,17 @@ def build():
     assert pairs_a_row % 2 == 0, "each tail row holds as many TA as TB finger pairs"
     row1 = "".join("a" if i % 4 in (0, 3) else "b" for i in range(pairs_a_row))
     row2 = row1.translate(str.maketrans("ab", "ba"))
-    t0, tg0, tx = tail_row(d, y_t0, row1, ["VDD", "TA", "TB"])
-    t1, tg1, _ = tail_row(d, y_t1, row2, ["VDD", "TB", "TA"])
+    t0, tg0, tx = tail_row(d, y_t0, row1, ["TA", "TB", "VDD"])
+    t1, tg1, _ = tail_row(d, y_t1, row2, ["TB", "TA", "VDD"])
     d.box("nwell", tx[0], y_t0 - 0.4, tx[1], y_t1)
 
     # ---- the pair array (rows r0..r3 bottom to top)
-    rows = [("M1B M1A M1A M1B", "TA", ["TA", "D1", "D2"], ["SP", "SN"]),
-            ("M2B M2A M2A M2B", "TB", ["TB", "D2", "D1"], ["FBP", "FBN"]),
-            ("M2A M2B M2B M2A", "TB", ["TB", "D1", "D2"], ["FBN", "FBP"]),
-            ("M1A M1B M1B M1A", "TA", ["TA", "D2", "D1"], ["SN", "SP"])]
+    # drain tracks nearest the diffusion (D1 first in r0 and r2, D2 in r1 and r3), the tail
+    # track outermost: a row's gate tracks then border only the next row's tail track
+    rows = [("M1B M1A M1A M1B", "TA", ["D1", "D2", "TA"], ["SP", "SN"]),
+            ("M2B M2A M2A M2B", "TB", ["D2", "D1", "TB"], ["FBP", "FBN"]),
+            ("M2A M2B M2B M2A", "TB", ["D1", "D2", "TB"], ["FBN", "FBP"]),
+            ("M1A M1B M1B M1A", "TA", ["D2", "D1", "TA"], ["SN", "SP"])]
     tracks, ext = [], None
     for y0, (order, tail, trk, gtrk) in zip(y_r, rows):
         ys, gys, ext = pair_row(d, y0, order.split(), tail, trk, gtrk)

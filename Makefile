@@ -2,17 +2,19 @@
 #   make sim      the main job: the gain bench at typical, printing the chopped gain
 #   make test     the project's own tests, then signoff run on each configuration
 #   make gmid     gm/ID tables of the kit's devices at the three corners (build/gmid)
+#   make layout   the drawn core, build/gds/anicor_core.gds (layout/anicor_core.py)
+#   make plot     its picture for the README, docs/anicor_core.png
 #   make sweeps   the runs outside CI (the crossings), whose results are in docs/sweeps.md
 PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all sim test pytest signoff gmid sweeps deps clean
+.PHONY: all sim test pytest signoff gmid sweeps deps clean layout plot
 
 all: test
 
 deps:
-	$(PYTHON) -m pip install --quiet pytest numpy
+	$(PYTHON) -m pip install --quiet pytest numpy gdstk matplotlib
 
 sim:
 	signoff sim signoff/anicor.toml gain --corner tt
@@ -20,7 +22,13 @@ sim:
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+layout:
+	$(PYTHON) layout/anicor_core.py --out build/gds/anicor_core.gds
+
+plot: layout
+	$(PYTHON) layout/plot_core.py --gds build/gds/anicor_core.gds --out docs/anicor_core.png
+
+signoff: layout
 	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
 	@echo "== signoff/pending: figures not yet met, and parts of the specification not built yet"
 	@cat signoff/pending

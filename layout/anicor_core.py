@@ -304,31 +304,40 @@ def tail_row(d, y0, pattern, tracks):
 
 
 def chopper(d, xc, y_nb, columns, gates_n, gates_p):
-    """Four transmission gates on two shared diffusions (NMOS over PMOS): columns are the
-    five column nets, gates_n/gates_p the NMOS/PMOS gate nets. y_nb is the NMOS diffusion's
-    bottom. Straps join each NMOS column to the PMOS one below it and drop to the mid
-    tracks, whose nets the caller draws. Returns (column x, mid-track y, gate-track y)."""
-    pitch = 1.0
+    """Four transmission gates on two shared diffusions, NMOS over PMOS, columns at xc - 2 ..
+    xc + 2 (pitch 1 um). columns: the five column nets, the first and last equal;
+    gates_n / gates_p: the NMOS / PMOS gate net of each switch. y_nb: the NMOS diffusion's
+    bottom. Each NMOS column is strapped to the PMOS column under it; three metal2 tracks
+    between the rows take the outer net (full width), the second and fourth column's nets
+    (one track split at xc into two mirrored halves) and the centre net (full width).
+    Returns (mid-track y, {gate net: gate-track y})."""
+    pitch, half = 1.0, 2.5
     sdn, sdp = pitch - TG_LN, pitch - TG_LP
-    n_x0 = xc - 2 * pitch - sdn / 2
-    p_x0 = xc - 2 * pitch - sdp / 2
     y_pt = y_nb - 2.2                  # PMOS diffusion top: three mid tracks between the rows
-    cols, ng, nm1 = d.mos_row(n_x0, y_nb, TG_WN, TG_LN, sdn, 4, False, True, +1)
-    _, pg, pm1 = d.mos_row(p_x0, y_pt - TG_WP, TG_WP, TG_LP, sdp, 4, True, True, -1)
+    cols, ng, nm1 = d.mos_row(xc - 2 * pitch - sdn / 2, y_nb, TG_WN, TG_LN, sdn, 4, False, True, +1)
+    _, pg, pm1 = d.mos_row(xc - 2 * pitch - sdp / 2, y_pt - TG_WP, TG_WP, TG_LP, sdp, 4, True, True, -1)
     mid = [y_nb - 0.5 - PITCH * i for i in range(3)]
-    for x in cols:
+    d.track(xc - half, xc + half, mid[0])
+    d.track(xc - half, xc - 0.35, mid[1])
+    d.track(xc + 0.35, xc + half, mid[1])
+    d.track(xc - half, xc + half, mid[2])
+    for x, net, ty in zip(cols, columns, (mid[0], mid[1], mid[2], mid[1], mid[0])):
         d.strap(x, pm1[0], nm1[1])
+        d.via(x, ty)
+    for net, x, ty in ((columns[0], xc - half + 0.2, mid[0]), (columns[1], xc - half + 0.2, mid[1]),
+                       (columns[2], xc - half + 0.2, mid[2]), (columns[3], xc + half - 0.2, mid[1])):
+        d.label("met2", net, x, ty)
+    # gates: single-gate pads strapped out to two gate tracks a row (outside the rows)
     gy = {}
     for spans, nets, edge, side in ((ng, gates_n, y_nb + TG_WN, +1), (pg, gates_p, y_pt - TG_WP, -1)):
-        order = [nets[0], nets[1]]        # first gate's net on the nearer track
-        for i, net in enumerate(order):
+        for i, net in enumerate(dict.fromkeys(nets)):     # first switch's net on the nearer track
             gy[net] = edge + side * (1.1 + PITCH * i)
         for span, net in zip(spans, nets):
             yc = d.gate_bar([span], edge, side)
             x = (span[0] + span[1]) / 2
             d.strap(x, min(yc, gy[net]) - 0.16, max(yc, gy[net]) + 0.16)
             d.via(x, gy[net])
-    return cols, mid, gy
+    return mid, gy
 
 
 def build():
@@ -364,25 +373,12 @@ def build():
     # rows r1 and r2 share one TB well: fill the gap between their two wells
     d.box("nwell", ext[0], y_r[1] + wp, ext[1], y_r[2])
 
-    # ---- choppers: input on x = 0, output to its right
-    x_out = 10.0
-    cin, mid, gy = chopper(d, 0.0, y_nb, ["INP", "SP", "INN", "SN", "INP"],
-                           ["PH1", "PH2", "PH1", "PH2"], ["PH1B", "PH2B", "PH1B", "PH2B"])
-    cout, _, _ = chopper(d, x_out, y_nb, ["OP", "OUTP", "ON", "OUTN", "OP"],
-                         ["PH1", "PH2", "PH1", "PH2"], ["PH1B", "PH2B", "PH1B", "PH2B"])
-    half = 2.5                                        # a chopper's half width
-    # mid tracks: outer net full width, the inner two split at the middle column, centre net
-    for x, (outer, left, centre, right) in ((0.0, ("INP", "SP", "INN", "SN")), (x_out, ("OP", "OUTP", "ON", "OUTN"))):
-        d.track(x - half, x + half, mid[0])
-        d.track(x - half, x - 0.35, mid[1])
-        d.track(x + 0.35, x + half, mid[1])
-        d.track(x - half, x + half, mid[2])
-        for k, (net, ty) in enumerate(((outer, mid[0]), (left, mid[1]), (centre, mid[2]), (right, mid[1]), (outer, mid[0]))):
-            d.via(x + (k - 2) * 1.0, ty)
-        d.label("met2", outer, x - half + 0.2, mid[0])
-        d.label("met2", left, x - half + 0.2, mid[1])
-        d.label("met2", centre, x - half + 0.2, mid[2])
-        d.label("met2", right, x + half - 0.2, mid[1])
+    # ---- choppers: input on x = 0 (mirror-symmetric, see the top), output to its right
+    x_out, half = 10.0, 2.5
+    mid, gy = chopper(d, 0.0, y_nb, ["INP", "SP", "INN", "SN", "INP"],
+                      ["PH1", "PH2", "PH1", "PH2"], ["PH1B", "PH2B", "PH1B", "PH2B"])
+    chopper(d, x_out, y_nb, ["OP", "OUTP", "ON", "OUTN", "OP"],
+            ["PH1", "PH2", "PH1", "PH2"], ["PH1B", "PH2B", "PH1B", "PH2B"])
     # clock tracks across both choppers
     xl, xr = ext[0] - 1.5, ext[1] + 1.5                # the core's x extent: supply trunks there
     for net, y in gy.items():

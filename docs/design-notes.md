@@ -210,3 +210,36 @@ schematic (ngspice through `signoff sim`, or the block's own scratch bench where
    The way on: a lower first-stage output level (an LVT output device, or the stage-2
    device's Vgs lowered), which gives the cascode and the pair the room; it moves stage 2
    and the Miller loop, so every loop row must be run again.
+
+## Drawn core (anicor_core)
+
+Layout by `layout/anicor_core.py`; checks by `signoff run signoff/anicor_core.toml --only
+drc,lvs,pex`; figures from the extracted layout unless named.
+
+60. **3,600 Magic errors licon.1 ("contact width < 0.17 um") and KLayout ct.4 on the first
+   draw.** Cause: the script centred its cut arrays and truncated the start to the 5 nm grid
+   with `int()`, which rounds towards zero: at negative x every licon and mcon moved 5 nm out
+   of its li, and Magic, which builds a contact from licon AND li, read 0.165 um contacts.
+   Fix: round to the grid; the cuts then sit exactly inside their li.
+61. **LU.3 (p diffusion farther than 15 um from an n-tap) in the middle of the pair rows.**
+   Cause: a pair row is 34 um wide and its well ties were tap columns at the row ends only,
+   17 um from the centre fingers. Fix: each row's tie is a U, the end columns rising to a
+   contacted tap strip above the gate bars, which the gate straps cross in metal1.
+62. **LVS refused the schematic: "ideal elements, which can't be drawn".** Cause: the core's
+   estimated wire loads (plain capacitors) were still in `cells/anicor_core.sp`. Fix: removed,
+   as planned for a drawn block; extraction now gives them, and they are larger than the
+   estimate (total C a net, `signoff extract`): D1/D2 98 fF (20 fF estimated; half of it to
+   TA/TB, 15 fF each to its own pair gates' fingers), SP/SN 62 fF (20), TA/TB 230 fF (15).
+63. **Unequal coupling of the mirrored nets: D1-SN 3.50 fF against D2-SP 1.43 fF.** Cause:
+   each row's drain tracks lay below its tail track, so the outermost drain track of one
+   row bordered the upper gate track of the row below, and which drain met which gate
+   followed the alternation of the track orders, not a mirror. Fix: the drain tracks
+   nearest the diffusion and the tail track outermost, so gate tracks border only tail
+   tracks: D1-SN 0.87 / D2-SP 1.83 fF, and the totals SP 62.4 / SN 62.1 fF, D1 98.2 /
+   D2 98.3 fF, FBP 58.5 / FBN 57.9 fF.
+64. **pairs bench: the held gain read -106 on some samples and +106 on others at ff_hot.**
+   Cause: the held clock's divider settles in either rail state from sample to sample at
+   ff_hot, so the input chopper crosses the inputs or not, and an offset referred to the
+   bridge (BP - BN) changed sign with it. Fix: the gain is referred to SP - SN, behind the
+   input chopper: g_pairs_vv 102.7 to 106.5 on all 20 samples, sigma of vos_mv 1.31 mV
+   (`signoff sim signoff/anicor_core.toml pairs --corner ff_hot`, extracted layout).

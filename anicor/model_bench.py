@@ -20,11 +20,12 @@ from pathlib import Path
 import numpy as np
 
 from anicor import attenuation, trim
-from anicor.trim_bench import (BenchError, deck, figures, signoff_environment, simulate,
-                               trim_reading)
+from anicor.bench import BenchError, deck, figures, signoff_environment, simulate
+from anicor.trim_bench import trim_reading
 
 F_CHOP = 10e3
 CODE = 32
+BY = "anicor.model_bench"
 
 
 def read_table(path: Path):
@@ -41,21 +42,22 @@ def read_table(path: Path):
 
 
 def main() -> int:
-    env = signoff_environment("anicor.model_bench")
+    env = signoff_environment(BY)
     if env is None:
         return 2
     header, netlist, folder = env
     try:
-        log = simulate("model_ac", deck("benches/model_ac.sp", CODE, header, netlist), folder, cwd=folder)
+        text = deck("benches/model_ac.sp", {"code": CODE}, header, netlist, BY)
+        log = simulate("model_ac", text, folder, cwd=folder)
         held = figures(log, ("held_vv",))["held_vv"]
         freqs, h = read_table(folder / "model_ac.txt")
         try:
             e_model = attenuation.e_from_table(freqs, h, F_CHOP)
         except ValueError as exc:
             raise BenchError(f"attenuation model: {exc}") from None
-        chopped = trim.chopped_gain(trim_reading(CODE, header, netlist, folder))
+        chopped = trim.chopped_gain(trim_reading(CODE, header, netlist, folder, BY))
     except (BenchError, trim.TrimError) as exc:
-        print(f"anicor.model_bench: error: {exc}", file=sys.stderr)
+        print(f"{BY}: error: {exc}", file=sys.stderr)
         return 1
     e_tr = 1.0 - abs(chopped) / held
     print(f"held_vv = {held:.6f}")

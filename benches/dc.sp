@@ -16,9 +16,7 @@ Vsp bp bcm PWL(0 0 0.5m 0 0.501m 0.5m 1m 0.5m 1.001m -0.5m 1.5m -0.5m 1.501m 0)
 Vsn bcm bn PWL(0 0 0.5m 0 0.501m 0.5m 1m 0.5m 1.001m -0.5m 1.5m -0.5m 1.501m 0)
 .control
 set num_threads=1
-* .op: Newton, then source stepping (not gmin stepping, which can stop on the clock
-* divider's metastable point, both phases low), then a 200 us transient (default 10 us),
-* long enough for the CMFB's integrator to settle (a start-up takes up to ~40 us)
+* the .op recipe of every bench (benches/drive.inc says why)
 optran 1 0 1 100n 200u 0
 save v(outp) v(outn)
 tran 0.2u 2m 0 0.2u

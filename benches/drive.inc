@@ -8,6 +8,13 @@
 * - OUTP/OUTN each loaded with the next stage's 5 pF
 * The bench supply VB feeds only the bench's own references, so the macro's supply
 * current stays alone in Vdd. Each bench defines node vb and the macro supply vdd.
+*
+* The .op recipe of every bench, `optran 1 0 1 100n 200u 0` in its control section:
+* Newton, then source stepping, then a 200 us transient (ngspice's default is 10 us).
+* Gmin stepping is skipped: it can stop on the clock divider's metastable point (both
+* phases low, both choppers open; design notes 25). The transient fallback is long enough
+* for the CMFB's integrator to settle (a start-up takes up to ~40 us). The start-up bench
+* alone keeps gmin stepping, for the reason it gives.
 .include cells/anicor.sp
 .param code=32 duty=0.5 fclk=20k clkrun=1
 * A 1 Tohm shunt from every node to ground (1.6 pA at VDD, far below the junctions'

@@ -20,9 +20,7 @@ Vwin win 0 {window}
 .ic v(xdut.op)={vdd} v(xdut.on)={vdd}
 .control
 set num_threads=1
-* .op: Newton, then source stepping (not gmin stepping, which can stop on the clock
-* divider's metastable point, both phases low), then a 200 us transient (default 10 us),
-* long enough for the CMFB's integrator to settle (a start-up takes up to ~40 us)
+* the .op recipe of every bench (benches/drive.inc says why)
 optran 1 0 1 100n 200u 0
 save v(xdut.mid) v(vcm) v(xdut.op) v(xdut.on) v(win)
 tran 0.2u 200u 0 0.5u

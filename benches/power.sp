@@ -11,9 +11,7 @@ Vsn bcm bn 0
 Vvd nvd 0 {vdd}
 .control
 set num_threads=1
-* .op: Newton, then source stepping (not gmin stepping, which can stop on the clock
-* divider's metastable point, both phases low), then a 200 us transient (default 10 us),
-* long enough for the CMFB's integrator to settle (a start-up takes up to ~40 us)
+* the .op recipe of every bench (benches/drive.inc says why)
 optran 1 0 1 100n 200u 0
 save i(Vdd) v(nvd)
 tran 1u 0.6m 0 1u

@@ -5,7 +5,7 @@ import pytest
 
 from anicor import attenuation
 from anicor.model_bench import read_table
-from anicor.trim_bench import BenchError
+from anicor.bench import BenchError
 
 
 def write(tmp_path, rows):

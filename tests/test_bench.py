@@ -1,9 +1,12 @@
-"""The log reader of the trim command bench: known answers and every way it must fail."""
+"""The command benches' shared plumbing (anicor.bench) and the trim bench's arguments:
+known answers and every way they must fail."""
+
+import argparse
 
 import pytest
 
-from anicor import trim_bench
-from anicor.trim_bench import BenchError, figures
+from anicor import bench, trim_bench
+from anicor.bench import BenchError, figures
 
 LOG = """Circuit: trim_dc
 trim_code = 63
@@ -50,14 +53,41 @@ def test_empty_log_fails():
         figures("", ("gain_vv",))
 
 
-def test_deck_puts_code_last(tmp_path):
-    text = trim_bench.deck("benches/trim_dc.sp", 17, "/h/header.spice", "/h/cells.spice")
+def test_deck_puts_parameters_last():
+    text = bench.deck("benches/trim_dc.sp", {"code": 17, "vdd": 1.62}, "/h/header.spice",
+                      "/h/cells.spice", "a test")
     lines = text.strip().splitlines()
+    assert lines[0].endswith("(code 17, vdd 1.62, run by a test)")
     assert lines[1] == ".include /h/header.spice" and lines[2] == ".include /h/cells.spice"
-    assert lines[-2] == ".param code=17" and lines[-1] == ".end"
+    # after the header's .param vdd and the bench's .param code, so these win
+    assert lines[-3:] == [".param code=17", ".param vdd=1.62", ".end"]
 
 
 def test_main_without_signoff_environment_fails(monkeypatch):
     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
         monkeypatch.delenv(name, raising=False)
-    assert trim_bench.main() == 2
+    assert trim_bench.main([]) == 2
+    assert trim_bench.main(["--read-vdd", "1.62,1.98"]) == 2
+
+
+def test_supplies_known_answer_in_both_orders():
+    assert trim_bench.supplies("1.62,1.98") == [1.62, 1.98]
+    assert trim_bench.supplies("1.98,1.62") == [1.98, 1.62]
+
+
+@pytest.mark.parametrize("text", ["", "1.62,,1.98", "1.6", "2.0", "1.62,1.62", "x", "0.81"])
+def test_supplies_outside_the_range_or_garbled_fail(text):
+    with pytest.raises(argparse.ArgumentTypeError):
+        trim_bench.supplies(text)
+
+
+def test_bad_read_vdd_exits_non_zero():
+    with pytest.raises(SystemExit) as stop:
+        trim_bench.main(["--read-vdd", "3.3"])
+    assert stop.value.code != 0
+
+
+@pytest.mark.parametrize("vdd, name", [(1.62, "err_1v62_pct"), (1.98, "err_1v98_pct"),
+                                       (1.8, "err_1v80_pct")])
+def test_figure_names_of_the_supplies(vdd, name):
+    assert trim_bench.vdd_name(vdd) == name

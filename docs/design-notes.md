@@ -243,3 +243,19 @@ drc,lvs,pex`; figures from the extracted layout unless named.
    bridge (BP - BN) changed sign with it. Fix: the gain is referred to SP - SN, behind the
    input chopper: g_pairs_vv 102.7 to 106.5 on all 20 samples, sigma of vos_mv 1.31 mV
    (`signoff sim signoff/anicor_core.toml pairs --corner ff_hot`, extracted layout).
+65. **pairs bench: its figures came from several solutions of the operating point.**
+   Cause: the bench took Vos from an `.op` and G from an AC analysis, which solves its own
+   operating point; on 7 of 20 samples at tt the first converged by source stepping and the
+   second only by the transient fallback. A DC sweep instead was no cure: with `optran` set,
+   ngspice 45 solves every sweep point afresh by source stepping (a two-resistor divider
+   does the same), and on ff_hot sample 1 the divider state, and with it the sign of SP - SN,
+   differed between the sweep's points; without `optran` the sweep's points at ss_cold fell
+   to a 10 us transient fallback with the CMFB unsettled (MID 0.793 / 0.811 V from point to
+   point). Fix: one transient with the clock held, the bridge stepped 0 / +1 / -1 mV, the
+   figures from window averages, printed only when one phase stays on from 0.1 ms and the
+   0 mV window lies on the line of the other two to 1 %. Sigma of vos_mv 1.341 / 1.387 /
+   1.311 mV at tt / ss_cold / ff_hot (`signoff sim signoff/anicor_core.toml pairs`,
+   extracted layout, 20 samples, first clock generator). ff_hot sample 14 of that run starts
+   from an `.op` with the slave latch of the old divider at 1.02 V (metastable), which
+   resolves in the transient: the divider's false `.op` is the clock generator's, mended
+   with its redesign (notes 40 on).

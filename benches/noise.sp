@@ -2,8 +2,12 @@
 * choppers held in one phase (CLK held low). ngspice has no periodic noise analysis and its
 * devices are silent in transient, so the chopped noise is not simulated: this is the
 * held amplifier's density at the chopping frequency, where the chopper moves the signal.
-* It includes the bridge's two 1 k legs. The main contributors at 10 kHz are printed by
-* group (signal pair, feedback pair, first-stage load, cascodes).
+* It includes the bridge's two 1 k legs. Two groups of contributors at 10 kHz are printed,
+* the first-stage load and the cascodes of anicor_amp, and the rest (root of the difference
+* of squares: the core's pairs and tails, the bridge's legs and every other block). The
+* core is simulated extracted, whose devices are renumbered, so its own devices are not
+* named here; their shares come from a run on the schematic (`--schematic`, outside CI,
+* docs/sweeps.md).
 .include benches/drive.inc
 .param clkrun=0
 Vdd vdd 0 {vdd}
@@ -35,14 +39,12 @@ let gain = onoise_spectrum[10] / inoise_spectrum[10]
 let vn_nv = inoise_spectrum[10] * 1e9
 echo "vn_nv = $&vn_nv"
 echo "gain_noise_vv = $&gain"
-* contributors, input-referred, in nV/rtHz (root of the summed squares of each group)
-let pair_sig = sqrt(onoise.m.xdut.xcore.xm1a1.msky130_fd_pr__pfet_01v8_lvt[10]^2 + onoise.m.xdut.xcore.xm1a2.msky130_fd_pr__pfet_01v8_lvt[10]^2 + onoise.m.xdut.xcore.xm1a3.msky130_fd_pr__pfet_01v8_lvt[10]^2 + onoise.m.xdut.xcore.xm1a4.msky130_fd_pr__pfet_01v8_lvt[10]^2 + onoise.m.xdut.xcore.xm1b1.msky130_fd_pr__pfet_01v8_lvt[10]^2 + onoise.m.xdut.xcore.xm1b2.msky130_fd_pr__pfet_01v8_lvt[10]^2 + onoise.m.xdut.xcore.xm1b3.msky130_fd_pr__pfet_01v8_lvt[10]^2 + onoise.m.xdut.xcore.xm1b4.msky130_fd_pr__pfet_01v8_lvt[10]^2) / gain * 1e9
-echo "pair_sig_nv = $&pair_sig"
-let pair_fb = sqrt(onoise.m.xdut.xcore.xm2a1.msky130_fd_pr__pfet_01v8_lvt[10]^2 + onoise.m.xdut.xcore.xm2a2.msky130_fd_pr__pfet_01v8_lvt[10]^2 + onoise.m.xdut.xcore.xm2a3.msky130_fd_pr__pfet_01v8_lvt[10]^2 + onoise.m.xdut.xcore.xm2a4.msky130_fd_pr__pfet_01v8_lvt[10]^2 + onoise.m.xdut.xcore.xm2b1.msky130_fd_pr__pfet_01v8_lvt[10]^2 + onoise.m.xdut.xcore.xm2b2.msky130_fd_pr__pfet_01v8_lvt[10]^2 + onoise.m.xdut.xcore.xm2b3.msky130_fd_pr__pfet_01v8_lvt[10]^2 + onoise.m.xdut.xcore.xm2b4.msky130_fd_pr__pfet_01v8_lvt[10]^2) / gain * 1e9
-echo "pair_fb_nv = $&pair_fb"
+* contributors of anicor_amp, input-referred, in nV/rtHz (root of the summed squares of a group)
 let load = sqrt(onoise.m.xdut.xamp.xlc1a.msky130_fd_pr__nfet_01v8[10]^2 + onoise.m.xdut.xamp.xlc1b.msky130_fd_pr__nfet_01v8[10]^2 + onoise.m.xdut.xamp.xlc1c.msky130_fd_pr__nfet_01v8[10]^2 + onoise.m.xdut.xamp.xlc1d.msky130_fd_pr__nfet_01v8[10]^2 + onoise.m.xdut.xamp.xlc1e.msky130_fd_pr__nfet_01v8[10]^2 + onoise.m.xdut.xamp.xlc1f.msky130_fd_pr__nfet_01v8[10]^2 + onoise.m.xdut.xamp.xlc2a.msky130_fd_pr__nfet_01v8[10]^2 + onoise.m.xdut.xamp.xlc2b.msky130_fd_pr__nfet_01v8[10]^2 + onoise.m.xdut.xamp.xlc2c.msky130_fd_pr__nfet_01v8[10]^2 + onoise.m.xdut.xamp.xlc2d.msky130_fd_pr__nfet_01v8[10]^2 + onoise.m.xdut.xamp.xlc2e.msky130_fd_pr__nfet_01v8[10]^2 + onoise.m.xdut.xamp.xlc2f.msky130_fd_pr__nfet_01v8[10]^2 + onoise.m.xdut.xamp.xlf1a.msky130_fd_pr__nfet_01v8[10]^2 + onoise.m.xdut.xamp.xlf1b.msky130_fd_pr__nfet_01v8[10]^2 + onoise.m.xdut.xamp.xlf2a.msky130_fd_pr__nfet_01v8[10]^2 + onoise.m.xdut.xamp.xlf2b.msky130_fd_pr__nfet_01v8[10]^2) / gain * 1e9
 echo "load_nv = $&load"
 let cascode = sqrt(onoise.m.xdut.xamp.xmca.msky130_fd_pr__pfet_01v8_lvt[10]^2 + onoise.m.xdut.xamp.xmcb.msky130_fd_pr__pfet_01v8_lvt[10]^2) / gain * 1e9
 echo "cascode_nv = $&cascode"
+let rest = sqrt(vn_nv^2 - load^2 - cascode^2)
+echo "rest_nv = $&rest"
 
 .endc

@@ -5,17 +5,42 @@
 *   differential: divider taps FBPD/FBND -> feedback-pair gates FBP/FBN, antisymmetric
 *     voltage injection (Middlebrook); the load side is a gate, so T = -v(return)/v(gate)
 *     is the loop gain itself (the impedance ratio is > 30 at the crossover).
-*   common mode: core outputs OP/ON -> divider inputs OPD/OND, symmetric. Every common-
-*     mode path runs through there: the CMFB through MID, and the feedback pair, whose
-*     common mode follows the outputs (its tail's output conductance closes a positive
-*     inner loop that a break at MID alone leaves closed). Neither side is a gate, so
-*     Middlebrook's double injection is used: Tv from a voltage run, Ti from a current
-*     run, T = (Tv Ti - 1) / (Tv + Ti + 2).
+*   common mode: two paths run from the core outputs' common mode back to the first-stage
+*     outputs G1/G2, and both close through the same second stage:
+*     (a) the CMFB: divider -> MID -> anicor_cmfb -> VCMFB -> the CMFB-controlled loads;
+*     (b) the feedback pair, whose common mode is the divider taps': its tail's output
+*         conductance turns it into tail current (a positive inner loop, design notes 4).
+*     A break at one of them leaves the other closed, and (b) alone has a loop gain above
+*     1 at low frequency, so the rest would be unstable around the break. Each path is
+*     therefore measured at its own break with the other held: T_a at the VCMFB line
+*     (VCMFBC, the CMFB's output, -> VCMFBL, the loads' gates) with the feedback pair's
+*     common mode held at its operating point (its differential passes); T_b at the
+*     feedback pair's gates (common-mode injection) with VCMFBL held. With both paths
+*     leaving one node (the outputs' CM) and meeting at another (G1/G2), the return ratio
+*     at a break through which both pass is T = T_a + T_b (the old measurement's quantity,
+*     the double injection at OP/ON, which under mismatch was ill-conditioned: C4 of the
+*     first cut's review). Each break uses Middlebrook's double injection (a voltage run
+*     and a current run, T = (Tv Ti - 1) / (Tv + Ti + 2)), since the loads' gate
+*     capacitance on VCMFB is not small against the CMFB diode's impedance there.
+*     The holds use no source that changes the circuit: all four common-mode runs (a
+*     voltage and a current injection at each break) are plain AC injections at one
+*     operating point, and a held quantity is set to zero by superposition. E.g. path (a)'s
+*     voltage run is R1 + alpha R2, R1 the injection at the VCMFB line, R2 a common-mode
+*     injection in series with the feedback pair's gates, alpha = -CM(FBP, FBN)[R1] /
+*     CM(FBP, FBN)[R2]: the series source then takes whatever value holds the gates' common
+*     mode at zero while the taps are free, which is an ideal hold. (Two first cuts held with
+*     controlled sources, which each .ac's new .op then had to solve: VCMFB held at a DC
+*     copy of its value latched the outputs, since the CM loop is open at DC and the inner
+*     positive loop closed; DC-transparent holds through 1 GF or 1e15 H low-passes changed
+*     the matrix enough that source stepping failed and ngspice's transient fallback froze
+*     the capacitor or the inductor.)
 * A margin is reported only if T is positive at 1 Hz (negative feedback), crosses 0 dB
 * going down, and the margin lies in 0..180 deg; the phase is unwrapped (cph).
 * aol_db: (OP - ON) / (FBP - FBN) at 1 Hz, the two-stage core's open-loop gain with the
-* divider as its load. Also printed: each stage's gain and the MID node's pole
-* (|MID / OPD,CM| 3 dB down), and the common-mode error MID - VCM at the operating point.
+* divider as its load. Also printed: each stage's gain, T_b at 1 Hz (tb1re, negative: the
+* positive inner loop), the margin of T_a alone (pm_cma_deg), the MID node's pole
+* (|MID / CM(OP, ON)| 3 dB down) and the common-mode error MID - VCM at the operating
+* point (the CMFB holds MID at the input common mode, here VCM's value).
 .param code=32
 * 1 Tohm from every node to ground: a DC path for nodes held only by off transistors, so the
 * .op converges at ss_cold (as in the shared bench surroundings)
@@ -43,9 +68,9 @@ Rt5 t5s trim5 1k
 Cnp outp 0 5p
 Cnn outn 0 5p
 Xcore inp inn fbp fbn d1 d2 op on outp outn ph1 ph1b ph2 ph2b ibp vdd 0 anicor_core
-Xamp d1 d2 op on vcmfb ibp ibn vdd 0 anicor_amp
-Xcmfb mid vcm vcmfb ibn vdd 0 anicor_cmfb
-Xdiv opd ond fbpd fbnd mid trim0 trim1 trim2 trim3 trim4 trim5 vdd 0 anicor_divider
+Xamp d1 d2 op on vcmfbl ibp ibn vdd 0 anicor_amp
+Xcmfb mid inp inn vcmfbc ibn vdd 0 anicor_cmfb
+Xdiv op on fbpd fbnd mid trim0 trim1 trim2 trim3 trim4 trim5 vdd 0 anicor_divider
 Xclk clk ph1 ph1b ph2 ph2b vdd 0 anicor_clkgen
 Xbias ibp ibn vdd 0 anicor_bias
 * the top level's estimated wire loads on the same nets
@@ -54,14 +79,16 @@ Cw_fbn fbn 0 20f
 Cw_op op 0 40f
 Cw_on on 0 40f
 Cw_mid mid 0 30f
-Cw_vcmfb vcmfb 0 30f
-* probes
+Cw_vcmfb vcmfbc 0 30f
+* probes (each a zero-volt source in series, with a current source at its return side)
+* the divider taps FBPD/FBND (return) -> the feedback-pair gates FBP/FBN (forward)
 Vpp fbp fbpd DC 0 AC 0.5
 Vpn fbn fbnd DC 0 AC -0.5
-Vcp opd op DC 0 AC 0
-Vcn ond on DC 0 AC 0
-Icp 0 op DC 0 AC 0
-Icn 0 on DC 0 AC 0
+Ibp 0 fbpd DC 0 AC 0
+Ibn 0 fbnd DC 0 AC 0
+* the CMFB's output VCMFBC (return) -> the CMFB-controlled loads' gates VCMFBL (forward)
+Vcb vcmfbl vcmfbc DC 0 AC 0
+Icb 0 vcmfbc DC 0 AC 0
 .control
 set num_threads=1
 * .op: Newton, then source stepping (not gmin stepping, which can stop on the clock
@@ -99,33 +126,88 @@ if phases_on = 1
       end
     end
   end
-* ---- common-mode loop: voltage run, then current run
+* ---- common-mode loop: four AC runs at the same operating point
+* R1: voltage at the VCMFB line
   alter @Vpp[acmag] = 0
   alter @Vpn[acmag] = 0
-  alter @Vcp[acmag] = 1
-  alter @Vcn[acmag] = 1
+  alter @Vcb[acmag] = 1
   ac dec 40 1 1g
-  let tv = -v(op) / v(opd)
-  let hmid = db(v(mid) / v(opd))
+  let gcm = 0.5 * (v(fbp) + v(fbn))
+  let tcm = 0.5 * (v(fbpd) + v(fbnd))
+  let vl = v(vcmfbl)
+  let vc = v(vcmfbc)
+  let ia = -i(Vcb)
+  let ib = -0.5 * (i(Vpp) + i(Vpn))
+  let hmid = db(v(mid) / (0.5 * (v(op) + v(on))))
   meas ac hmid0 find hmid at=1
   let hmid3 = hmid0 - 3
   meas ac mid_pole_hz when hmid=hmid3 fall=1
-  alter @Vcp[acmag] = 0
-  alter @Vcn[acmag] = 0
-  alter @Icp[acmag] = 1
-  alter @Icn[acmag] = 1
+  set r1 = "$curplot"
+* R2: common-mode voltage in series with the feedback pair's gates
+  alter @Vcb[acmag] = 0
+  alter @Vpp[acmag] = 1
+  alter @Vpn[acmag] = 1
   ac dec 40 1 1g
-* i(Vcp) flows from opd through the probe to op; the load side takes ix = -i(Vcp)
-  let ix = -i(Vcp)
-  let ti = -(ix - 1) / ix
-  let tc = (ac2.tv * ti - 1) / (ac2.tv + ti + 2)
+  let gcm = 0.5 * (v(fbp) + v(fbn))
+  let tcm = 0.5 * (v(fbpd) + v(fbnd))
+  let vl = v(vcmfbl)
+  let vc = v(vcmfbc)
+  let ia = -i(Vcb)
+  let ib = -0.5 * (i(Vpp) + i(Vpn))
+  set r2 = "$curplot"
+* R3: current into the VCMFB line's return side
+  alter @Vpp[acmag] = 0
+  alter @Vpn[acmag] = 0
+  alter @Icb[acmag] = 1
+  ac dec 40 1 1g
+  let gcm = 0.5 * (v(fbp) + v(fbn))
+  let tcm = 0.5 * (v(fbpd) + v(fbnd))
+  let vl = v(vcmfbl)
+  let vc = v(vcmfbc)
+  let ia = -i(Vcb)
+  let ib = -0.5 * (i(Vpp) + i(Vpn))
+  set r3 = "$curplot"
+* R4: common-mode current into the taps (the gates' return side)
+  alter @Icb[acmag] = 0
+  alter @Ibp[acmag] = 1
+  alter @Ibn[acmag] = 1
+  ac dec 40 1 1g
+  let gcm = 0.5 * (v(fbp) + v(fbn))
+  let tcm = 0.5 * (v(fbpd) + v(fbnd))
+  let vl = v(vcmfbl)
+  let vc = v(vcmfbc)
+  let ia = -i(Vcb)
+  let ib = -0.5 * (i(Vpp) + i(Vpn))
+* path (a), the gates' common mode held by R2: voltage run R1 + al R2, current run R3 + be R2
+  let al = -{$r1}.gcm / {$r2}.gcm
+  let be = -{$r3}.gcm / {$r2}.gcm
+  let tva = -({$r1}.vc + al * {$r2}.vc) / ({$r1}.vl + al * {$r2}.vl)
+  let ixa = {$r3}.ia + be * {$r2}.ia
+  let tia = (1 - ixa) / ixa
+  let ta = (tva * tia - 1) / (tva + tia + 2)
+* path (b), VCMFBL held by R1: voltage run R2 + ga R1, current run R4 + de R1
+  let ga = -{$r2}.vl / {$r1}.vl
+  let de = -vl / {$r1}.vl
+  let tvb = -({$r2}.tcm + ga * {$r1}.tcm) / ({$r2}.gcm + ga * {$r1}.gcm)
+  let ixb = ib + de * {$r1}.ib
+  let tib = (1 - ixb) / ixb
+  let tb = (tvb * tib - 1) / (tvb + tib + 2)
+* ---- the common-mode loop: both paths
+  let tc = ta + tb
   let tcdb = db(tc)
   let tcph = cph(tc) * 180 / pi
   let tcre = real(tc)
+  let tbre = real(tb)
+  let tadb = db(ta)
+  let taph = cph(ta) * 180 / pi
+  meas ac tb1re find tbre at=1
   meas ac tc1re find tcre at=1
   meas ac fc_cm_hz when tcdb=0 fall=1
   meas ac ph_cm find tcph when tcdb=0 fall=1
+  meas ac ph_cma find taph when tadb=0 fall=1
   let pmc = 180 + ph_cm
+  let pmca = 180 + ph_cma
+  echo "pm_cma_deg = $&pmca"
   if tc1re > 0
     if pmc > 0
       if pmc < 180

@@ -4,7 +4,10 @@
 .subckt anicor INP INN OUTP OUTN VCM CLK TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 VDD VSS
 Xcore INP INN FBP FBN D1 D2 OP ON OUTP OUTN PH1 PH1B PH2 PH2B IBP VDD VSS anicor_core
 Xamp D1 D2 OP ON VCMFB IBP IBN VDD VSS anicor_amp
-Xcmfb MID VCM VCMFB IBN VDD VSS anicor_cmfb
+* the CMFB holds MID (the core output's common mode) at the input common mode, sensed at
+* gates on INP/INN, so that both input pairs sit at one common mode (design notes 50); VCM
+* is no longer used inside the macro: OUTP/OUTN's common mode is the bridge's
+Xcmfb MID INP INN VCMFB IBN VDD VSS anicor_cmfb
 Xdiv OP ON FBP FBN MID TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 VDD VSS anicor_divider
 Xclk CLK PH1 PH1B PH2 PH2B VDD VSS anicor_clkgen
 Xbias IBP IBN VDD VSS anicor_bias

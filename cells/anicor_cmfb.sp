@@ -1,6 +1,13 @@
 * anicor_cmfb: common-mode feedback amplifier. MID (the divider's centre tap, the core
-* output's common mode) against VCM; output VCMFB, the gate line of the 12 uA a side of
-* CMFB-controlled load in anicor_amp.
+* output's common mode) against the input common mode, sensed at the gates of split
+* devices on CMP/CMN (the macro's INP/INN); output VCMFB, the gate line of the 12 uA a side
+* of CMFB-controlled load in anicor_amp.
+* Why the input common mode and not VCM: the feedback pair's common mode is MID's, the
+* signal pair's is the bridge's; the DDA's gain follows the ratio of the two pairs' tail
+* currents, and with ~0.19 V of tail Vsd at ss_cold a 50 mV difference of the two common
+* modes moved the held gain by 1.4 % (design notes 50). Holding MID at the input common
+* mode keeps both tails at one Vsd whatever the bridge's common mode. The core output's
+* (and OUTP/OUTN's) common mode is then the bridge's, not VCM.
 * The fast pair's currents meet in one PMOS load (DA, DB); DB's current is mirrored 1:1
 * into the VCMFB diode, and the slow path adds its own bounded current there:
 *   MID up -> I(MB) down and VI up -> VCMFB down -> less load -> D1, D2 up -> OP, ON down.
@@ -9,10 +16,10 @@
 * - slow path: an integrator (pair MIA/MIB into the high-impedance node VI on CI) whose
 *   output steers at most 2 uA (about 1 uA at balance) into the VCMFB diode. Its DC gain
 *   removes the systematic current errors (tails at Vds 0.2..0.4 V against the IBN diode
-*   at 0.64 V, P tails against N loads): MID - VCM -0.90 / -0.88 / -0.96 mV at ss_cold /
+*   at 0.64 V, P tails against N loads): MID - VCM (then the reference) -0.90 / -0.88 / -0.96 mV at ss_cold /
 *   tt / ff_hot (was -9.1 / -1.6 / +6.6 with a slow pair behind a 2 M / 5 pF low-pass).
 *   Its PI zero (~40 kHz) sits far below the CM crossover.
-* Large signal: MID far above VCM turns MB off and VI high (MCT off), which leaves the
+* Large signal: MID far above the input CM turns MB off and VI high (MCT off), which leaves the
 * VCMFB branch only DB's 1 uA sink (the latch case with both outputs at VDD: 3 uA of CMFB
 * load a side); MID far below gives 4 + 1 + 2 = 7 uA. Authority: the fast pair steers
 * +-2 uA, the slow path only +-1 uA, so with the fast pair fully steered one way and the
@@ -20,7 +27,7 @@
 * (an earlier slow pair with a 4 uA tail) the two cancelled at the extremes and a mismatch
 * sample at ss_cold ran a 180 kHz common-mode relaxation oscillation (design notes).
 * Hand-written.
-.subckt anicor_cmfb MID VCM VCMFB IBN VDD VSS
+.subckt anicor_cmfb MID CMP CMN VCMFB IBN VDD VSS
 
 * ---- fast pair tails: 1 IBN unit (nfet w=4 l=2, 2 uA) a side
 XTA1 SA IBN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -32,20 +39,28 @@ XRDEG SA SB VSS sky130_fd_pr__res_high_po w=1 l=306
 
 * ---- pair: LVT w=4 l=1 (Vgs ~0.6 V at ss_cold leaves its tail 0.2 V below a 0.81 V CM);
 * ---- its offset moves the output CM only
-XMA DA MID SA VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMB DB VCM SB VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* ---- each side two halves w=2: the reference side's gates on CMP and CMN average the input
+* ---- common mode (the 1 mV differential cancels to first order); the MID side is split the
+* ---- same way so that both sides are the same devices
+XMA1 DA MID SA VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMA2 DA MID SA VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMB1 DB CMP SB VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMB2 DB CMN SB VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * ---- slow path: an integrator with bounded authority (replaces the slow pair behind a
 * ---- 2 M / 5 pF low-pass, whose DC gain left MID 9 mV low at ss_cold, see design notes).
-* ---- Integrating pair MIA (MID) / MIB (VCM), 0.25 uA tail, PMOS mirror load: VI is a
-* ---- high-impedance node on CI, so MID holds at VCM to within the integrator's offset.
+* ---- Integrating pair MIA (MID) / MIB (CMP, CMN), 0.25 uA tail, PMOS mirror load: VI is a
+* ---- high-impedance node on CI, so MID holds at the input CM to within its offset.
 * ---- MID up -> MIA takes more -> PIB sources more -> VI up -> MCT steers less into VCMFB.
 * ---- tail: nfet w=1 l=4 against the IBN unit w=4 l=2 (1/8): 0.25 uA; slews CI at 0.05 V/us
 XTI  SI  IBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * ---- pair: LVT w=2 l=16 (W/L 1/8, moderate inversion at 0.125 uA): gm ~1 uS (an
 * ---- estimate) keeps the PI zero near 40 kHz, far below the ~1 MHz CM crossover;
 * ---- WL 32 um2 for its offset
-XMIA DI  MID SI VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMIB VI  VCM SI VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* ---- split in halves w=1 like the fast pair, the reference side on CMP and CMN
+XMIA1 DI MID SI VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMIA2 DI MID SI VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMIB1 VI CMP SI VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMIB2 VI CMN SI VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * ---- mirror load: LVT w=2 l=16 at 0.125 uA, the current density of MCT at 1 uA, so at
 * ---- balance VI = DI (to MLM's drop) and the pair's drains match: a first cut with an
 * ---- NMOS steering device left VI 0.7 V below DI and MID 5 mV high at ff_hot

@@ -1,0 +1,56 @@
+* cmgain: the held gain against the bridge's common mode (review of the first cut, C2).
+* Held chopper (CLK low throughout), mid code, VCM = VDD/2 from the chip as in every bench;
+* the bridge's common mode is VDD/2, +50 mV and -50 mV (and, printed only, +-100 mV).
+* The held gain is the small-signal gain |OUTP - OUTN| / |BP - BN| at 0.1 Hz about each
+* case's operating point, as trimstep reads it (a difference of two DC operating points
+* carries mV of error at ngspice's tolerances).
+* Prints dgain_pos_pct, dgain_neg_pct (the change against the VDD/2 case, in %) and
+* dgain_max_pct (the larger magnitude); g_cm0_vv, and dgain_pos100_pct / dgain_neg100_pct.
+.include benches/drive.inc
+.param clkrun=0
+* the small signal depends on the operating point through the open-loop gain: reltol 1e-5
+* as in trimstep, where 1e-3 moved G by up to +-0.1 % at ss_cold
+.option reltol=1e-5
+Vdd vdd 0 {vdd}
+Vb vb 0 {vdd}
+Vbcm bcm 0 {vdd/2}
+Vsp bp bcm DC 0 AC 1
+Vsn bcm bn DC 0
+.control
+set num_threads=1
+* the .op recipe of every bench (benches/drive.inc says why)
+optran 1 0 1 100n 200u 0
+* the clock is held low throughout (clkrun=0 above)
+let vh = @vdd[dc] / 2
+let dcm = vector(5)
+let dcm[1] = 0.05
+let dcm[2] = -0.05
+let dcm[3] = 0.1
+let dcm[4] = -0.1
+let g = vector(5)
+let cmout = vector(5)
+let k = 0
+while k < 5
+  let vb0 = vh + dcm[k]
+  alter @Vbcm[dc] = $&vb0
+  ac lin 1 0.1 0.1
+  let g[k] = mag(v(outp) - v(outn))
+  destroy
+  let k = k + 1
+end
+let dgain_pos_pct = (g[1] / g[0] - 1) * 100
+let dgain_neg_pct = (g[2] / g[0] - 1) * 100
+let dgain_max_pct = abs(dgain_pos_pct)
+if abs(dgain_neg_pct) > dgain_max_pct
+  let dgain_max_pct = abs(dgain_neg_pct)
+end
+let dgain_pos100_pct = (g[3] / g[0] - 1) * 100
+let dgain_neg100_pct = (g[4] / g[0] - 1) * 100
+let g_cm0_vv = g[0]
+echo "g_cm0_vv = $&g_cm0_vv"
+echo "dgain_pos_pct = $&dgain_pos_pct"
+echo "dgain_neg_pct = $&dgain_neg_pct"
+echo "dgain_max_pct = $&dgain_max_pct"
+echo "dgain_pos100_pct = $&dgain_pos100_pct"
+echo "dgain_neg100_pct = $&dgain_neg100_pct"
+.endc

@@ -210,3 +210,34 @@ schematic (ngspice through `signoff sim`, or the block's own scratch bench where
    The way on: a lower first-stage output level (an LVT output device, or the stage-2
    device's Vgs lowered), which gives the cascode and the pair the room; it moves stage 2
    and the Miller loop, so every loop row must be run again.
+
+## Review of the first cut, C2 to C5 (notes 50 to 59)
+
+50. **The held gain followed the bridge's common mode (review C2).** `cmgain` (held clock,
+   code 32, 0.1 Hz small signal, bridge CM moved with VCM held at VDD/2) on the first cut:
+   104.73 V/V at ss_cold, -1.43 % at +50 mV, +0.24 % at -50 mV (-6.3 % at +100 mV);
+   -0.27 / +0.17 % at tt, -0.19 / +0.14 % at ff_hot (`signoff sim signoff/anicor.toml cmgain
+   --corner ss_cold`, and `--corner tt,ff_hot`, schematic, run on the first cut's cells).
+   Cause: the CMFB held MID, and with it the feedback pair's common mode, at VCM, while the
+   signal pair sat at the bridge's. The two tails (pfet w=8 l=2, 0.19 V of Vsd at ss_cold)
+   then carried different currents, and the DDA's gain follows the ratio of the two pairs'
+   transconductances. Fix: the CMFB compares MID with the input common mode, sensed at the
+   gates of split devices on INP and INN (each side of both CMFB pairs in two halves, the
+   reference halves on INP and INN), so both pairs sit at one common mode whatever the
+   bridge's; VCM no longer sets the output common mode, which is the bridge's.
+   Result: 0.033 / 0.179 / 0.041 % at tt / ss_cold / ff_hot (`cmgain`, same commands).
+   The ss_cold figure is set by the first stage, not by the tails: at -50 mV the signal
+   pair's Vsd falls to 0.11 V against a cascode level set from ground (note 52).
+51. **The common-mode loop's measurement, made single-ended (review C4).** The double
+   injection at OP/ON (both sides of comparable impedance) was ill-conditioned under
+   mismatch. The `loop` bench now breaks the two common-mode paths where each is a gate:
+   the VCMFB line (T_a) and the feedback pair's gates in common mode (T_b), each with the
+   other held, and T = T_a + T_b (both leave the outputs' CM and meet at G1/G2). First cuts
+   of the holds were controlled sources, which every .ac's new .op had to solve: a DC hold of
+   VCMFB latched the outputs (the CM loop is open at DC and the inner loop through the
+   feedback pair has a gain of -95 at tt, -428 at ss_cold), and DC-transparent holds
+   through 1 GF or 1e15 H low-passes made source stepping fail and froze in the transient
+   fallback. Fix: four plain AC injections at one operating point, each hold made by
+   superposition. Check at tt, nominal: the old break read 52.9 deg at 856 kHz, the new one
+   52.1 deg at 887 kHz, the same DC loop gain (7.70e5) (`loop --corner tt`, and the old
+   probes by hand on that run's deck).

@@ -68,7 +68,7 @@ Rt5 t5s trim5 1k
 Cnp outp 0 5p
 Cnn outn 0 5p
 Xcore inp inn fbp fbn d1 d2 op on outp outn ph1 ph1b ph2 ph2b ibp vdd 0 anicor_core
-Xamp d1 d2 op on vcmfbl ibp ibn vdd 0 anicor_amp
+Xamp d1 d2 op on vcmfbl vcm ibp ibn vdd 0 anicor_amp
 Xcmfb mid inp inn vcmfbc ibn vdd 0 anicor_cmfb
 Xdiv op on fbpd fbnd mid trim0 trim1 trim2 trim3 trim4 trim5 vdd 0 anicor_divider
 Xclk clk ph1 ph1b ph2 ph2b vdd 0 anicor_clkgen

@@ -3,25 +3,34 @@
 * quarter) so that the CMFB alone can cut each load to 4 uA, well below the 8 uA that
 * the signal pair alone delivers when the outputs sit at VDD and the feedback pair is
 * off: the outputs then come back (second design review, case 1).
-* Load devices are long (l = 8, strong inversion, gm/ID ~ 8) so that their gm, and with
-* it their referred offset, 1/f and thermal noise, stay below the pairs' (review R12).
+* Load devices are long (l = 16 fixed, l = 6 CMFB; strong inversion, gm/ID ~ 5..8) so that
+* their gm, and with it their referred offset, 1/f and thermal noise, stay below the pairs'
+* (review R12).
 * Stage 2: CS NMOS with a PMOS source per side, Miller Cc with a nulling resistor.
-* IBN is not used here: the fixed load is re-mirrored in strong inversion from IBP, since a
-* copy of the weak-inversion IBN unit would carry gm/ID ~ 25 and 4x the pairs' offset.
+* The fixed load is re-mirrored in strong inversion from IBP, since a copy of the
+* weak-inversion IBN unit would carry gm/ID ~ 25 and 4x the pairs' offset; IBN only sinks
+* the cascode-gate follower's 0.25 uA. VCM (VDD/2 from the chip) sets the cascode gate.
 * Hand-written.
-.subckt anicor_amp D1 D2 OP ON VCMFB IBP IBN VDD VSS
+.subckt anicor_amp D1 D2 OP ON VCMFB VCM IBP IBN VDD VSS
 
 * ---- cascodes on the summed pair drains (D1, D2 -> G1, G2): the two pair drains and the
-* ---- l=1 LVT pairs give only ~170 k on each node (gm/gds ~50), ~28 dB; the cascode
-* ---- multiplies that by its gm*ro so that stage 1 reaches >= 50 dB (design review R2).
-* ---- pfet_01v8_lvt w=40 l=0.5, body at its source (own well), Vsg ~0.3..0.6 V at 16 uA.
-XMCA G1 VC D1 D1 sky130_fd_pr__pfet_01v8_lvt w=160 l=1 ad=46.4 as=46.4 pd=320.58 ps=320.58
-XMCB G2 VC D2 D2 sky130_fd_pr__pfet_01v8_lvt w=160 l=1 ad=46.4 as=46.4 pd=320.58 ps=320.58
-* ---- cascode gate: an LVT NMOS diode at 2 uA (one IBP unit): VC ~0.46 / 0.53 / 0.39 V at
-* ---- tt / ss_cold / ff_hot puts D1, D2 between the pairs' and the cascodes' saturation
-* ---- limits at every corner; it tracks the NMOS threshold as G1 = Vgs(M6) does
-XPC VC IBP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XNC VC VC VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* ---- l=1 LVT pairs give only ~60..170 k on each node, ~28 dB; the cascode multiplies that
+* ---- by its gm*ro so that stage 1 reaches >= 43 dB at ff, 1.62 V, 105 C (design review R2).
+* ---- pfet_01v8_lvt w=320 l=2 (0.07 uA/um at 21 uA, ff_hot), body at its source: l=2 for
+* ---- its ro, gds 7.5 uS at 0.23 V of Vsd against 18.7 uS for w=160 l=1 at 0.19 V; stage 1
+* ---- 43.6 dB at ff, 1.62 V, 105 C, where the pair and the cascode share ~0.39 V between the
+* ---- pairs' sources (~1.0 V) and G1 (~0.57 V) (design notes 52)
+XMCA G1 VC D1 D1 sky130_fd_pr__pfet_01v8_lvt w=320 l=2 ad=92.8 as=92.8 pd=640.58 ps=640.58
+XMCB G2 VC D2 D2 sky130_fd_pr__pfet_01v8_lvt w=320 l=2 ad=92.8 as=92.8 pd=640.58 ps=640.58
+* ---- cascode gate VC: an LVT NMOS follower from VCM (VDD/2, the bridge's common mode) in
+* ---- weak inversion (w=100 l=0.5 at 0.25 uA, 1/8 of an IBN unit): VC = VCM - 0.27 V at ff,
+* ---- 1.62 V, 105 C (D1 0.82 V: pair Vsd 0.19, cascode 0.25) and VCM - 0.44 V at ss_cold
+* ---- (D1 1.05 V: 0.37 V each), so D1 follows the supply and the pairs' sources, not ground.
+* ---- The LVT NMOS diode from ground that it replaces left the pair 0.16 V at ss_cold (0.11 V
+* ---- at a 50 mV lower bridge CM) and the cascode 0.18 V at ff, 1.62 V; a follower at w=2
+* ---- l=2, 2 uA (Vgs 0.57 V at ff) put the cascode in triode there (design notes 52)
+XNCF VDD VCM VC VSS sky130_fd_pr__nfet_01v8_lvt w=100 l=0.5 ad=29 as=29 pd=200.58 ps=200.58
+XNCS VC IBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ---- local strong-inversion bias for the fixed load: one IBP unit (2 uA) into a long diode
 XPF NF IBP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -32,25 +41,30 @@ XLF1A G1 NF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=
 XLF1B G1 NF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XLF2A G2 NF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XLF2B G2 NF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* ---- CMFB load, 6 units of the CMFB diode (w=1.75 l=7, 2 uA a unit at balance) a side: 12 uA;
-* ---- l=7 moves the VCMFB pole up (~1.3x) for the CM phase margin and keeps aol >= 82 dB
-XLC1A G1 VCMFB VSS VSS sky130_fd_pr__nfet_01v8 w=1.75 l=7 ad=0.51 as=0.51 pd=4.08 ps=4.08
-XLC1B G1 VCMFB VSS VSS sky130_fd_pr__nfet_01v8 w=1.75 l=7 ad=0.51 as=0.51 pd=4.08 ps=4.08
-XLC1C G1 VCMFB VSS VSS sky130_fd_pr__nfet_01v8 w=1.75 l=7 ad=0.51 as=0.51 pd=4.08 ps=4.08
-XLC1D G1 VCMFB VSS VSS sky130_fd_pr__nfet_01v8 w=1.75 l=7 ad=0.51 as=0.51 pd=4.08 ps=4.08
-XLC1E G1 VCMFB VSS VSS sky130_fd_pr__nfet_01v8 w=1.75 l=7 ad=0.51 as=0.51 pd=4.08 ps=4.08
-XLC1F G1 VCMFB VSS VSS sky130_fd_pr__nfet_01v8 w=1.75 l=7 ad=0.51 as=0.51 pd=4.08 ps=4.08
-XLC2A G2 VCMFB VSS VSS sky130_fd_pr__nfet_01v8 w=1.75 l=7 ad=0.51 as=0.51 pd=4.08 ps=4.08
-XLC2B G2 VCMFB VSS VSS sky130_fd_pr__nfet_01v8 w=1.75 l=7 ad=0.51 as=0.51 pd=4.08 ps=4.08
-XLC2C G2 VCMFB VSS VSS sky130_fd_pr__nfet_01v8 w=1.75 l=7 ad=0.51 as=0.51 pd=4.08 ps=4.08
-XLC2D G2 VCMFB VSS VSS sky130_fd_pr__nfet_01v8 w=1.75 l=7 ad=0.51 as=0.51 pd=4.08 ps=4.08
-XLC2E G2 VCMFB VSS VSS sky130_fd_pr__nfet_01v8 w=1.75 l=7 ad=0.51 as=0.51 pd=4.08 ps=4.08
-XLC2F G2 VCMFB VSS VSS sky130_fd_pr__nfet_01v8 w=1.75 l=7 ad=0.51 as=0.51 pd=4.08 ps=4.08
+* ---- CMFB load, 6 units of the CMFB diode (w=1.5 l=6, 2 uA a unit at balance) a side: 12 uA;
+* ---- the VCMFB line's gate area sets the CM loop's second pole: w=1.5 l=6 (W/L of the
+* ---- w=1.75 l=7 it replaces, 27 % less area) takes pm_cm at ff_hot from 45.7 to 50.3 deg;
+* ---- its lower ro is paid for by the l=2 cascodes (aol 83.8 dB at ff_hot) (design notes 53)
+XLC1A G1 VCMFB VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=6 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XLC1B G1 VCMFB VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=6 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XLC1C G1 VCMFB VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=6 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XLC1D G1 VCMFB VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=6 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XLC1E G1 VCMFB VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=6 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XLC1F G1 VCMFB VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=6 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XLC2A G2 VCMFB VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=6 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XLC2B G2 VCMFB VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=6 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XLC2C G2 VCMFB VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=6 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XLC2D G2 VCMFB VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=6 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XLC2E G2 VCMFB VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=6 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XLC2F G2 VCMFB VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=6 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
-* ---- stage 2 drivers: W/L = 16 at 16 uA, gm ~250 uS; sets G1/G2 at Vgs (~0.7 V), which
-* ---- keeps the long loads (Vov ~0.2 V) saturated and leaves the cascodes room; l = 1 for ro
-XM6A OP G1 VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XM6B ON G2 VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* ---- stage 2 drivers: nfet_01v8 W/L = 32 at 16 uA (gm ~300 uS at ff_hot); G1/G2 sit at Vgs,
+* ---- 0.57 V at ff, 1.62 V, 105 C: W/L 32 (was 16) lowers it 0.05 V for the cascode's room
+* ---- and keeps the long loads (Vdsat 0.33 V at ff_hot) saturated; l=1: l=2 at the same
+* ---- W/L gave no more ro (gds 1.55 against 1.60 uS at ff_hot) for 4x the gate; an LVT
+* ---- driver (G1 0.50 V) lost 2.2 dB of stage 2 and the loads' ro (design notes 52)
+XM6A OP G1 VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XM6B ON G2 VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
 * ---- stage 2 sources, 8 IBP units a side = 16 uA (the divider draws < 1 uA of it)
 XM7A1 OP IBP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XM7A2 OP IBP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58

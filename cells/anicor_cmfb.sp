@@ -89,11 +89,11 @@ XFB DB IBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.
 XPA DA DA VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XPB DB DB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XPC VCMFB DB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
-* ---- VCMFB diode: 2 units of the CMFB load (nfet w=1.75 l=7), so 4 uA here gives 2 uA a
-* ---- unit, 12 uA in each side's 6 load units. l=7 (was 8): the VCMFB gate area sets the
-* ---- CM loop's second pole; l=6 gave pm_cm 52 deg but aol 81.6 dB at ff_hot
-XNC1 VCMFB VCMFB VSS VSS sky130_fd_pr__nfet_01v8 w=1.75 l=7 ad=0.51 as=0.51 pd=4.08 ps=4.08
-XNC2 VCMFB VCMFB VSS VSS sky130_fd_pr__nfet_01v8 w=1.75 l=7 ad=0.51 as=0.51 pd=4.08 ps=4.08
+* ---- VCMFB diode: 2 units of the CMFB load (nfet w=1.5 l=6), so 4 uA here gives 2 uA a
+* ---- unit, 12 uA in each side's 6 load units. w=1.5 l=6 (was w=1.75 l=7, before that
+* ---- w=2 l=8): the VCMFB gate area sets the CM loop's second pole (design notes 53)
+XNC1 VCMFB VCMFB VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=6 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XNC2 VCMFB VCMFB VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=6 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 * ---- estimated wire loads ----
 Cw_SA SA VSS 5f

@@ -4,10 +4,11 @@
 * Interface: IBP = gate/drain of a diode pfet_01v8 w=8 l=2 (source VDD) carrying Iu;
 *            IBN = gate/drain of a diode nfet_01v8 w=4 l=2 (source VSS) carrying Iu;
 *            Iu = 2 uA at tt. Consumers copy those devices to get Iu per unit.
-* Core law:  M1 (w=10, Iu/2) and M2 (w=160, Iu) differ in current density by
-*            Keff = (160/10)*(1/2) = 8, so Iu*R = n*UT*ln(8): gm(M2)*R = ln(8) = 2.08 in
+* Core law:  M1 (w=20 l=4, Iu/2) and M2 (w=320 l=4, Iu) differ in current density by
+*            Keff = (320/20)*(1/2) = 8, so Iu*R = n*UT*ln(8): gm(M2)*R = ln(8) = 2.08 in
 *            pure weak inversion (1.91 simulated, tt), gm(M1)*R = ln(8)/2 (1.02 simulated).
-*            Iu follows n*UT/R over corners: 2.00 / 1.45 / 2.78 uA at tt / ss_cold / ff_hot.
+*            Iu follows n*UT/R over corners: 2.00 / 1.47 / 2.75 uA at tt / ss_cold / ff_hot.
+*            Supply: 1.962 / 1.983 / 2.003 uA at 1.62 / 1.8 / 1.98 V, tt (before l=118).
 * Supply:    core 2 + 1 uA, IBN leg 2 uA: 5.2 uA at tt (budget 6 uA); the start-up leg
 *            is < 2 nA once running (detector has no DC path once latched; MSG ~1.3 nA at
 *            ff_hot).
@@ -19,17 +20,18 @@
 XM3 IBP IBP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * M4: half copy of M3 (1 uA into M1) so the M1 branch costs 1 uA, not 2 (supply budget).
 XM4 nb IBP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* M1: diode, 1 uA on w=10 l=2 = 1e-7 A/um: nfet_01v8 tt L=2 gm/ID ~22 (peak 27), i.e. at
-* the weak-inversion edge; area 20 um^2 keeps sigma(Vt) ~0.8 mV against n*UT*ln8 ~ 78 mV
-* (20-sample mismatch at tt: sigma(Iref) 2.5 %).
-XM1 nb nb VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* M2: 16 fingers of M1's width, 2 uA = 1.25e-8 A/um: nfet_01v8 tt L=2 gm/ID ~25 (peak 27;
-* simulated 24.4 / 30.9 / 19.4 at tt / ss_cold / ff_hot, ff_hot peak 21); current
-* density 8x below M1's sets Keff = 8.
-XM2 IBP nb nr VSS sky130_fd_pr__nfet_01v8 w=160 l=2 nf=16 ad=24.7 as=24.7 pd=90 ps=90
-* R: Iu*R = n*UT*ln(8) ~ 78 mV at 2 uA -> 39 k (l=119 trimmed to Iu = 2.00 uA at tt),
+* M1: diode, 1.2 uA on w=20 l=4 = 6e-8 A/um: gm/ID 21.9 simulated at tt, the weak-inversion
+* edge; area 80 um^2 keeps sigma(Vt) ~0.4 mV against n*UT*ln8 ~ 78 mV. l=4 with M2 (both
+* were l=2): M2's drain is IBP, VDD - Vsg(M3), so it moves 1:1 with the supply, and at l=2
+* its gds/gm of 0.0075 (DIBL) moved Iu by -1.3 / +1.7 % at 1.62 / 1.98 V; at l=4 gds/gm
+* is 0.0047 and Iu moves -1.1 / +1.0 % (design notes 54).
+XM1 nb nb VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=4 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* M2: 16 fingers of M1's width, 2 uA = 6.25e-9 A/um: gm/ID simulated 24.6 / 31.0 / 19.6 at
+* tt / ss_cold / ff_hot; current density 8x below M1's sets Keff = 8.
+XM2 IBP nb nr VSS sky130_fd_pr__nfet_01v8 w=320 l=4 nf=16 ad=49.4 as=49.4 pd=180 ps=180
+* R: Iu*R = n*UT*ln(8) ~ 78 mV at 2 uA -> 39 k (l=118 trimmed to Iu = 2.00 uA at tt),
 * res_high_po w=1 (~325 ohm/sq body, ~120 squares).
-XR1 nr VSS VSS sky130_fd_pr__res_high_po w=1 l=119
+XR1 nr VSS VSS sky130_fd_pr__res_high_po w=1 l=118
 * ---- IBN reference leg ----
 * M5: unit copy of M3 (2 uA) into the IBN diode.
 XM5 IBN IBP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58

@@ -241,3 +241,55 @@ schematic (ngspice through `signoff sim`, or the block's own scratch bench where
    superposition. Check at tt, nominal: the old break read 52.9 deg at 856 kHz, the new one
    52.1 deg at 887 kHz, the same DC loop gain (7.70e5) (`loop --corner tt`, and the old
    probes by hand on that run's deck).
+52. **Open-loop gain 79.9 dB or less at ff, 1.62 V, 105 C (review C5, design notes 31).**
+   Cause: there the pairs' sources sit at ~1.0 V (VDD/2 + 0.19 V of Vsg) and G1/G2 at the
+   stage-2 driver's Vgs (0.62 V); the pair and its cascode share the 0.39 V between, and
+   the cascode gate, an LVT NMOS diode from ground, put the summed drains D1/D2 at 0.79 V
+   there (cascode 0.18 V, its gm/gds ~11) but at 1.27 V at ss_cold (pair 0.16 V, 0.11 V
+   with the bridge 50 mV low, which also set cmgain's 0.179 % there, note 50). The pair's
+   gds doubles between 0.30 and 0.19 V of Vsd (1.07 to 2.0 uS a unit) and the cascode's
+   rises 8x between 0.19 and 0.08 V, so stage 1 peaks at ~40.6 dB whatever the split with
+   a w=160 l=1 cascode. Tried (`signoff sim signoff/anicor.toml loop --corner ff_hot --at
+   vdd=1.62 --samples 0` each, schematic): an LVT stage-2 driver (G1 0.50 V, but stage 2
+   fell 37.1 -> 34.9 dB and the loads' gds doubled at 0.50 V of Vds: 65.4 dB with a w=2
+   follower, 74.8 dB with w=40); a follower from VCM at w=2 l=2, 2 uA (Vgs 0.57 V at ff:
+   cascode in triode, 69.5 dB); w=100 l=0.5 at 0.25 uA (D1 0.81 V, 0.19 V each: 77.6 dB);
+   a w=32 l=2 driver (no more ro than l=1). Fix: the cascode gate VC is an LVT NMOS
+   follower from VCM in weak inversion (w=100 l=0.5, 0.25 uA), which puts D1 at 0.82 V at
+   ff, 1.62 V and 1.05 V at ss_cold; cascodes w=320 l=2 (gds 7.5 against 18.7 uS); drivers
+   W/L 32 (G1 0.57 V). Result: aol 81.4 dB at ff, 1.62 V, 105 C (stage 1 43.6, stage 2
+   37.8 dB), 87.1 / 86.5 / 83.8 dB at tt / ss_cold / ff_hot (`loop`, schematic); cmgain
+   0.006 / 0.071 / 0.069 % at tt / ss_cold / ff_hot, and at +-100 mV -0.020 / -0.024,
+   -0.119 / +0.092, +0.034 / -0.280 % (`signoff sim signoff/anicor.toml cmgain --corner
+   tt,ss_cold,ff_hot`). VCM is used again inside the macro, for this bias only.
+53. **Common-mode phase margin 45.7 deg at ff_hot (review C4: aim >= 50 deg nominal).**
+   Cause: the VCMFB line's gate area (12 CMFB loads and the diode, w=1.75 l=7) sets the
+   CM loop's second pole, ~1.1 MHz against a ~1.1 MHz crossover; the new loop bench (note
+   51) read 45.7 / 46.4 / 46.7 deg at codes 0 / 32 / 63. Fix: the CMFB loads and their
+   diode w=1.5 l=6 (same W/L, 27 % less gate area): 50.3 / 50.7 / 50.7 deg at ff_hot,
+   55.4 to 55.6 at tt, 57.3 to 57.9 at ss_cold (`loop --samples 0` at each corner,
+   schematic); on ten mismatch samples at ff_hot 50.2 to 51.2 deg (`signoff sim
+   signoff/anicor.toml loop --corner ff_hot --samples 10 --seed 1`). The loads' lower ro
+   (l=6) costs ~1.5 dB of stage 1, paid by the cascodes of note 52. Still thin: the
+   crossover is set by the fast CMFB pair's degeneration and the MID pole (~245 kHz at
+   ff_hot) lies below it.
+54. **A die trimmed at 1.8 V missed +-0.3 % at 1.62 V (review C3).** First cut: -0.412 /
+   +0.028 % at 1.62 / 1.98 V (the review's figures). After notes 50 to 53: trimmed at 1.8 V
+   to -0.153 % (code 28), then -0.316 / -0.051 % (`signoff sim signoff/anicor.toml
+   trim_supply --corner tt`, schematic). Cause: not the finite loop gain, which now moves
+   the held gain by only -0.03 / +0.02 % (aol 86.57 / 87.06 / 87.40 dB at 1.62 / 1.8 /
+   1.98 V, tt), but the closed-loop bandwidth (132.4 / 134.7 / 136.9 kHz), which through
+   the ~4.8 % attenuation moves the chopped gain by -0.08 / +0.08 %: the bias unit current
+   moved -1.3 / +1.7 %. M2's drain is IBP = VDD - Vsg(M3), so its Vds follows the supply
+   (0.42 to 0.77 V) and its gds/gm of 0.0075 at l=2 acts as 2.7 mV against the 78 mV of
+   Iu*R. Tried: an LVT cascode on M2 with its gate on nb (M2 in triode at 0.04 V of Vds),
+   and with its gate on a diode-raised copy of nb (the cascode in triode at 1.62 V): IBP
+   sits only 0.49 V above ground at tt, 1.62 V (0.37 V at ss_cold), no room for a cascode
+   under the pfet_01v8 diode. Fix: M1 and M2 at l=4 (same W/L; gds/gm 0.0047), R l=118
+   for Iu = 2.000 uA at tt (1.468 / 2.750 at ss_cold / ff_hot). Result: trimmed at 1.8 V
+   to -0.147 % (code 28), -0.284 % at 1.62 V, -0.086 % at 1.98 V (`trim_supply --corner
+   tt`). Thin: half of the 1.62 V figure is the trim's own landing at 1.8 V (predicted
+   100.05 V/V at code 28, read 99.853), the rest the remaining bias drift (M4's Vsd also
+   follows the supply) and the attenuation. Start-up with the 4x gate area on nb: 32.7 /
+   39.3 / 23.9 us at tt / ss_cold / ff_hot on a 1 us ramp (`startup --corner
+   tt,ss_cold,ff_hot`), was 33.2 / 40.3 / 15.9.

@@ -293,3 +293,19 @@ schematic (ngspice through `signoff sim`, or the block's own scratch bench where
    follows the supply) and the attenuation. Start-up with the 4x gate area on nb: 32.7 /
    39.3 / 23.9 us at tt / ss_cold / ff_hot on a 1 us ramp (`startup --corner
    tt,ss_cold,ff_hot`), was 33.2 / 40.3 / 15.9.
+55. **Open: a latched state after a +0.1 V step of the bridge's common mode at ss_cold.**
+   Failure: `signoff sim signoff/anicor.toml dc --corner tt,ss_cold,ff_hot` (20 samples,
+   schematic) reads the stretch CMRR at 60.7 / 72.7 / 73.6 / 84.1 dB on ss_cold samples
+   17 / 15 / 10 / 13 (>= 104.9 dB at tt, >= 107.9 at ff_hot). Sample 17, re-run by hand
+   on that run's deck to 2.4 ms: after the CM step (0.81 -> 0.91 V) OP / ON sit at 0.86 /
+   1.56 V, MID at 1.21 V, the feedback pair's tail at VDD (the pair off, the differential
+   loop open) and the CMFB's integrator at its rail, unchanged from 1.9 to 2.4 ms; the
+   chopped mean of OUTP - OUTN hides it (-0.4 mV). With a +50 mV step the same sample
+   settles (MID 0.857 V). Cause: since note 50 both pairs follow the bridge's CM, so at
+   +0.1 V both tails keep only ~0.10 V of Vsd at ss_cold (the feedback pair's tail had
+   0.2 V when MID was held at VCM); once the outputs' CM overshoots, the feedback pair
+   cuts off and the starved signal pair delivers less than the CMFB's smallest load (4 + 3
+   uA a side, note 26), the latch of notes 19 and 26. Not fixed (the task's ten design
+   iterations were spent). Ways on: more tail headroom (core tails XTA/XTB at a lower
+   Vsd,sat), or a CMFB whose smallest load stays below the starved signal pair's current;
+   the `latch` bench at a raised bridge CM would show it.

@@ -273,6 +273,9 @@ schematic (ngspice through `signoff sim`, or the block's own scratch bench where
    (l=6) costs ~1.5 dB of stage 1, paid by the cascodes of note 52. Still thin: the
    crossover is set by the fast CMFB pair's degeneration and the MID pole (~245 kHz at
    ff_hot) lies below it.
+   Cost also in noise: 62.8 / 67.5 / 58.8 nV/rtHz at tt / ss_cold / ff_hot (`noise
+   --corner tt,ss_cold,ff_hot`; the README's last figure was 62.0 at ss_cold), the loads
+   56 / 61 / 51 of it; the smaller CMFB loads' 1/f is the likely share (not separated).
 54. **A die trimmed at 1.8 V missed +-0.3 % at 1.62 V (review C3).** First cut: -0.412 /
    +0.028 % at 1.62 / 1.98 V (the review's figures). After notes 50 to 53: trimmed at 1.8 V
    to -0.153 % (code 28), then -0.316 / -0.051 % (`signoff sim signoff/anicor.toml

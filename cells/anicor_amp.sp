@@ -16,8 +16,8 @@
 * ---- cascodes on the summed pair drains (D1, D2 -> G1, G2): the two pair drains and the
 * ---- l=1 LVT pairs give only ~60..170 k on each node, ~28 dB; the cascode multiplies that
 * ---- by its gm*ro so that stage 1 reaches >= 43 dB at ff, 1.62 V, 105 C (design review R2).
-* ---- pfet_01v8_lvt w=320 l=2 (0.07 uA/um at 21 uA, ff_hot), body at its source: l=2 for
-* ---- its ro, gds 7.5 uS at 0.23 V of Vsd against 18.7 uS for w=160 l=1 at 0.19 V; stage 1
+* ---- pfet_01v8_lvt w=320 l=2 (0.07 uA/um at 21 uA, ff_hot: weak inversion, so it needs
+* ---- little Vsd), body at its source; l=2 for its ro (gds 7.5 uS at 0.23 V of Vsd): stage 1
 * ---- 43.6 dB at ff, 1.62 V, 105 C, where the pair and the cascode share ~0.39 V between the
 * ---- pairs' sources (~1.0 V) and G1 (~0.57 V) (design notes 52)
 XMCA G1 VC D1 D1 sky130_fd_pr__pfet_01v8_lvt w=320 l=2 ad=92.8 as=92.8 pd=640.58 ps=640.58
@@ -25,10 +25,9 @@ XMCB G2 VC D2 D2 sky130_fd_pr__pfet_01v8_lvt w=320 l=2 ad=92.8 as=92.8 pd=640.58
 * ---- cascode gate VC: an LVT NMOS follower from VCM (VDD/2, the bridge's common mode) in
 * ---- weak inversion (w=100 l=0.5 at 0.25 uA, 1/8 of an IBN unit): VC = VCM - 0.27 V at ff,
 * ---- 1.62 V, 105 C (D1 0.82 V: pair Vsd 0.19, cascode 0.25) and VCM - 0.44 V at ss_cold
-* ---- (D1 1.05 V: 0.37 V each), so D1 follows the supply and the pairs' sources, not ground.
-* ---- The LVT NMOS diode from ground that it replaces left the pair 0.16 V at ss_cold (0.11 V
-* ---- at a 50 mV lower bridge CM) and the cascode 0.18 V at ff, 1.62 V; a follower at w=2
-* ---- l=2, 2 uA (Vgs 0.57 V at ff) put the cascode in triode there (design notes 52)
+* ---- (D1 1.05 V: 0.37 V each), so D1 follows the supply and the pairs' sources, not ground;
+* ---- wide and short with a small current so that its Vgs stays low and moves little over
+* ---- the corners (design notes 52)
 XNCF VDD VCM VC VSS sky130_fd_pr__nfet_01v8_lvt w=100 l=0.5 ad=29 as=29 pd=200.58 ps=200.58
 XNCS VC IBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
@@ -36,15 +35,15 @@ XNCS VC IBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2
 XPF NF IBP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XNF NF NF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* ---- fixed load, 2 units of the NF diode (w=2 l=8, 2 uA a unit) a side: 4 uA
+* ---- fixed load, 2 units of the NF diode (w=4 l=16, 2 uA a unit) a side: 4 uA
 XLF1A G1 NF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XLF1B G1 NF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XLF2A G2 NF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XLF2B G2 NF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * ---- CMFB load, 6 units of the CMFB diode (w=1.5 l=6, 2 uA a unit at balance) a side: 12 uA;
-* ---- the VCMFB line's gate area sets the CM loop's second pole: w=1.5 l=6 (W/L of the
-* ---- w=1.75 l=7 it replaces, 27 % less area) takes pm_cm at ff_hot from 45.7 to 50.3 deg;
-* ---- its lower ro is paid for by the l=2 cascodes (aol 83.8 dB at ff_hot) (design notes 53)
+* ---- the VCMFB line's gate area sets the CM loop's second pole: w=1.5 l=6 keeps that area
+* ---- small enough for pm_cm 50.3 deg at ff_hot, and long enough for the loads' ro; the
+* ---- l=2 cascodes carry the open-loop gain (aol 83.8 dB at ff_hot) (design notes 53)
 XLC1A G1 VCMFB VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=6 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XLC1B G1 VCMFB VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=6 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XLC1C G1 VCMFB VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=6 ad=0.435 as=0.435 pd=3.58 ps=3.58
@@ -59,10 +58,10 @@ XLC2E G2 VCMFB VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=6 ad=0.435 as=0.435 pd=3.
 XLC2F G2 VCMFB VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=6 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 * ---- stage 2 drivers: nfet_01v8 W/L = 32 at 16 uA (gm ~300 uS at ff_hot); G1/G2 sit at Vgs,
-* ---- 0.57 V at ff, 1.62 V, 105 C: W/L 32 (was 16) lowers it 0.05 V for the cascode's room
-* ---- and keeps the long loads (Vdsat 0.33 V at ff_hot) saturated; l=1: l=2 at the same
-* ---- W/L gave no more ro (gds 1.55 against 1.60 uS at ff_hot) for 4x the gate; an LVT
-* ---- driver (G1 0.50 V) lost 2.2 dB of stage 2 and the loads' ro (design notes 52)
+* ---- 0.57 V at ff, 1.62 V, 105 C: W/L 32 keeps that Vgs low enough for the cascode's room
+* ---- and high enough for the long loads (Vdsat 0.33 V at ff_hot) to stay saturated; l=1,
+* ---- since a longer driver gives no more ro here (gds ~1.6 uS at ff_hot) for its larger
+* ---- gate (design notes 52)
 XM6A OP G1 VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
 XM6B ON G2 VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
 * ---- stage 2 sources, 8 IBP units a side = 16 uA (the divider draws < 1 uA of it)

@@ -36,70 +36,76 @@ XMSN1 SN  CLK VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.14
 XMSPF SP  ST  VSS VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMSNF SN  ST  VDD VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* ---- local clock: CK = CLK, CKB = not CLK with matched delays ----
-* C0 buffers the Schmitt output; CK through an always-on TG and CKB through an inverter
-* from C0 match each other (skew ~0.05 ns), so the clocked inverters see little overlap
-XMC0P C0  ST  VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.18 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMC0N C0  ST  VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMCTN C0  VDD CK  VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMCTP C0  VSS CK  VDD sky130_fd_pr__pfet_01v8 w=2 l=0.18 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMCBP CKB C0  VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.18 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMCBN CKB C0  VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* ---- local two-phase clock of the flip-flop: K1 (master writes) while CLK is low, K2
+* (slave writes) while CLK is high, never both. Cross-coupled NORs, each gated by the other
+* phase after two inverters (K1 -> K1B -> K1D), so a phase rises only after the other
+* phase's TGs are fully off (NMOS gate K1D low, PMOS gate K1B high). No memory: one DC
+* state for each CLK level. C = CLK buffered (ST is its complement). Minimum inverters;
+* NOR PMOS 2x for the series pair. The whole chain adds ~0.5 ns at tt.
+XMCP  C   ST  VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMCN  C   ST  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* K1 = NOR(C, K2D)
+XMK1P1 K1P C   VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.18 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XMK1P2 K1  K2D K1P VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.18 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XMK1N1 K1  C   VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMK1N2 K1  K2D VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMK1BP K1B K1  VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMK1BN K1B K1  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMK1DP K1D K1B VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMK1DN K1D K1B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* K2 = NOR(ST, K1D)
+XMK2P1 K2P ST  VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.18 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XMK2P2 K2  K1D K2P VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.18 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XMK2N1 K2  ST  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMK2N2 K2  K1D VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMK2BP K2B K2  VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMK2BN K2B K2  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMK2DP K2D K2B VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMK2DN K2D K2B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* ---- static C2MOS master-slave toggle flip-flop, rising CK edge, D = SB delayed ----
-* Clocked inverters (not TGs) in the data path: during a CK/CKB overlap both stages can
-* only pull the same way (1-1: down, 0-0: up), so data cannot flow through master and
-* slave at once.  Toggle path SB -> D through two long-L inverters: ~1 ns hold delay, so
-* the new state cannot reach the master before its clocked inverter has closed.
-XMDL1P DN  SB  VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMDL1N DN  SB  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMDL2P D   DN  VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMDL2N D   DN  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* master clocked inverter D -> M, on while CK low (minimum; only ~5 fF on M)
-XMMCP1 MCP D   VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMMCP2 M   CK  MCP VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMMCN2 M   CKB MCN VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMMCN1 MCN D   VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* master inverter M -> MB (minimum)
+* ---- static master-slave toggle flip-flop on K1/K2, D = SF (= S): toggles on rising CLK ----
+* Each latch: a write TG into a storage node held by a 0.2 pF MIM, a full inverter that
+* reads it, and a slow keeper (a long-L inverter, ~0.5 to 3 uA) that closes the loop
+* through a feedback TG only while the write TG is off (feedback TG: NMOS K1B, PMOS K1;
+* write TG: NMOS K1D, PMOS K1B: the feedback opens before the write starts and closes
+* before it ends, at equal levels, so nothing fights). The capacitor, not the feedback,
+* holds the state over any step the simulator takes at an edge: the keeper needs 60 to
+* 400 ns to move the node halfway, so a held node cannot flip within one step (design
+* notes 40, 41); the keeper restores it against leakage (nA at ff_hot).
+* Master: K1 phase M = D; slave: K2 phase S = MB = not M, so S toggles once per K2
+* phase, i.e. per rising CLK edge.
+XMWMN SF  K1D M   VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMWMP SF  K1B M   VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XCM   M   VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XMMIP MB  M   VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMMIN MB  M   VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* master keeper MB -> M, on while CK high.  Long-L (l=8, ~1 uS): weak against the clocked
-* inverter at edges, and weaker than the node's own C/h at a simulator step of ~1 ns, so a
-* retried transient step cannot land on the flipped latch state (see design notes)
-XMMKP1 MKP MB  VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMMKP2 M   CKB MKP VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMMKN2 M   CK  MKN VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMMKN1 MKN MB  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* slave clocked inverter M -> S, on while CK high (S = D after the rising edge)
-XMSCP1 SCP M   VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMSCP2 S   CKB SCP VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMSCN2 S   CK  SCN VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMSCN1 SCN M   VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* slave inverter S -> SB: strong PMOS on purpose (start-up skew, see header)
-XMSIP SB  S   VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.18 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+XMMKP MK  MB  VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMMKN MK  MB  VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMFMN MK  K1B M   VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMFMP MK  K1  M   VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* slave: written from MB on K2, kept from SB while K2 is low; SB and SF drive the rest
+XMWSN MB  K2D S   VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMWSP MB  K2B S   VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XCS   S   VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XMSIP SB  S   VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMSIN SB  S   VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* slave keeper SB -> S, on while CK low; long-L like the master keeper, NMOS leg (l=4)
-* stronger than the PMOS leg (l=8) on purpose (start-up skew)
-XMSKP1 SKP SB  VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMSKP2 S   CK  SKP VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMSKN2 S   CKB SKN VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMSKN1 SKN SB  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMSFP SF  SB  VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMSFN SF  SB  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMSKP SK  SB  VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMSKN SK  SB  VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMFSN SK  K2B S   VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMFSP SK  K2  S   VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
-* ---- flip-flop outputs buffered: A = S, AB = not S (keep the latch nodes lightly loaded) ----
-XMAP  A   SB  VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMAN  A   SB  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMABP AB  S   VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMABN AB  S   VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-
-* ---- non-overlap: X1 = NOR(AB, P2D), X2 = NOR(A, P1D); PH1 follows X1, PH2 follows X2 ----
+* ---- flip-flop outputs: A = SF (= S), AB = SB, both driven by full inverters of the slave
+* ---- non-overlap: X1 = NOR(SB, P2D), X2 = NOR(SF, P1D); PH1 follows X1, PH2 follows X2 ----
 * series PMOS 8x the NMOS: a fast X rise sets the PH rise edge and the gap; NMOS minimum
-XMX1P1 X1P AB  VDD VDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.18 nf=1 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
+XMX1P1 X1P SB  VDD VDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.18 nf=1 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
 XMX1P2 X1  P2D X1P VDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.18 nf=1 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
-XMX1N1 X1  AB  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMX1N1 X1  SB  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMX1N2 X1  P2D VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMX2P1 X2P A   VDD VDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.18 nf=1 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
+XMX2P1 X2P SF  VDD VDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.18 nf=1 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
 XMX2P2 X2  P1D X2P VDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.18 nf=1 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
-XMX2N1 X2  A   VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMX2N1 X2  SF  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMX2N2 X2  P1D VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * ---- phase 1 drivers: Y1 = not X1; PH1 = not Y1 via an always-on TG (matches the extra
@@ -152,17 +158,20 @@ XMG2DN P2D G2C VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0
 
 * ---- estimated wire loads ----
 Cw_ST   ST   VSS 5f
-Cw_C0   C0   VSS 5f
-Cw_CK   CK   VSS 10f
-Cw_CKB  CKB  VSS 10f
-Cw_DN   DN   VSS 5f
-Cw_D    D    VSS 5f
+Cw_C    C    VSS 5f
+Cw_K1   K1   VSS 5f
+Cw_K1B  K1B  VSS 5f
+Cw_K1D  K1D  VSS 5f
+Cw_K2   K2   VSS 5f
+Cw_K2B  K2B  VSS 5f
+Cw_K2D  K2D  VSS 5f
 Cw_M    M    VSS 5f
 Cw_MB   MB   VSS 5f
+Cw_MK   MK   VSS 5f
 Cw_S    S    VSS 5f
 Cw_SB   SB   VSS 5f
-Cw_A    A    VSS 5f
-Cw_AB   AB   VSS 5f
+Cw_SF   SF   VSS 5f
+Cw_SK   SK   VSS 5f
 Cw_X1   X1   VSS 5f
 Cw_X2   X2   VSS 5f
 Cw_Y1   Y1   VSS 5f

@@ -23,6 +23,12 @@
 *     1 ns through the edges there (checked against a 0.1 ns maximum step)
 *   duty1_pct, duty2_pct = share of time PH1 (PH2) is above VDD/2, 20 ns run, over the
 *     last 38 CLK periods (19 whole chopper periods)
+* fine = 0 leaves the 20 ns run out (20 mismatch samples in minutes); the gap and duty
+* figures then are not printed.
+* Each transient starts from the .op of benches/drive.inc's recipe (Newton, then source
+* stepping, then a 200 us transient), CLK low. It must be a rail state: if at t = 0 one
+* phase is not above 0.9 VDD and the other below 0.1 VDD (the divider's metastable point
+* leaves both low), that run's count is not printed.
 * A figure that cannot be computed is not printed.
 .param duty=0.5 fclk=20k fine=1
 .option rshunt=1e12
@@ -57,6 +63,7 @@ set num_threads=1
 let nwin = 39
 * ---- the two counting runs: max step 2 us, then 20 ns ----
 let fine = 1
+optran 1 0 1 100n 200u 0
 foreach step 2u 20n
  let st = $step
  if st > 1u | fine > 0.5
@@ -89,11 +96,19 @@ foreach step 2u 20n
     end
     let k = k + 1
   end
+  * the .op's state: one phase at a rail high, the other at a rail low
+  let p1 = v(ph1)[0]
+  let p2 = v(ph2)[0]
+  let rail = ((p1 gt 1.8*vh) * (p2 lt 0.2*vh)) + ((p2 gt 1.8*vh) * (p1 lt 0.2*vh))
   let st = $step
-  if st > 1u
-    echo "missed_2us = $&missed"
+  if rail > 0.5
+    if st > 1u
+      echo "missed_2us = $&missed"
+    else
+      echo "missed_20ns = $&missed"
+    end
   else
-    echo "missed_20ns = $&missed"
+    echo "no count: the .op is not a rail state (ph1 $&p1, ph2 $&p2)"
   end
  end
 end

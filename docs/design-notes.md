@@ -210,3 +210,60 @@ schematic (ngspice through `signoff sim`, or the block's own scratch bench where
    The way on: a lower first-stage output level (an LVT output device, or the stage-2
    device's Vgs lowered), which gives the cascode and the pair the room; it moves stage 2
    and the Miller loop, so every loop row must be run again.
+
+## Clock, the regenerating divider (notes 40 to 46)
+
+Figures from `signoff sim signoff/anicor.toml clkgen` (schematic, out folders /tmp/clk/...)
+and from scratch decks of the clock generator alone (0.34 pF on each phase line, the
+same kit files and ngspice set-up), named by corner, maximum step and time.
+
+40. **The first redesign held its state on capacitors.** The divider of commit 384ecb5
+   kept M and S on 0.2 pF MIM capacitors with l=20 keepers: it counted no missed toggle
+   (clkgen, tt: missed_2us 0, missed_20ns 0, gap 17 ns) only because no node could move
+   within one step; the storage did not regenerate (review C1). Fix: latches of a write
+   TG, a storage inverter and a feedback clocked inverter of ordinary strength, no MIM.
+41. **A closed latch took the value it was about to be written with.** First cut of the
+   regenerating latches on the old local clocks (0.5 ns between one latch closing and the
+   other opening): missed_2us 38, missed_20ns 37 at tt (/tmp/clk/it1_tt). Scratch, tt,
+   20 ns maximum step, falling CLK edge at 26.007 us: one 0.94 ns step spanned the Schmitt
+   switching, K2 falling, K1 rising and the master's write; the master, still closed at
+   the step's end, kept the written value while the slave was still open, so the output
+   toggled on both edges. Tried: 10 ns (tt) delays K1B -> K1E, K2B -> K2E in the
+   cross-coupled NORs (kept the fault at other edges, see 45).
+42. **The slave's write flipped the master through MB.** The slave was written from the
+   master's own storage-inverter output; with the skewed master (NMOS 0.42 against PMOS
+   1.68) the charge of S lifted MB past the feedback's threshold when K2 opened (scratch,
+   ff_hot, 100 ns step, 51.0095 us). Fix: a separate output inverter MO = not M writes the
+   slave; MB drives only the master's own feedback.
+43. **Start-up skew made the held states fragile.** Storage inverters 4:1 and a weak
+   feedback PMOS stack (for a definite .op) left the held "1" with ~0.9 V of margin on
+   two series 0.42 um PMOS; a held latch flipped at ff_hot (20 ns step, 51.0097 us).
+   Fix: storage inverters 2:1, feedback stacks 1.68/0.84 (as strong as the storage
+   inverter), clock devices at the rails so a held latch has no floating stack node
+   (MFP reached 2.2 V, SFN -0.35 V before). Half-width feedback failed the same case.
+44. **Source stepping can stop near the metastable point.** With CLK steady both latches
+   of the new divider hold. Newton from all nodes at 0 V gives rail states at tt,
+   ss_cold and ff_hot (divider alone); source stepping gives S = 0.93 V at ff_hot. Three
+   skews tried (storage 1.68/0.42, 1.68/0.84, 2.52/0.84 with feedback 0.84/0.84) moved
+   the metastable stop to tt or failed source stepping at ss_cold, and each missed more
+   toggles (1.68/0.84: 19 against 1 at tt over seven maximum steps). Kept: symmetric
+   latches; the clkgen bench prints no count unless the .op has one phase at each rail.
+45. **Open: ngspice steps across some CLK edges in one go.** At rising edges 5, 7, 23,
+   26, 28, 29 and 31 of the 2 ms grid the first step after the edge start is 2 to 8 ns
+   instead of the 0.5 ns that the PULSE breakpoint gives elsewhere, for every design and
+   corner tried and at maximum steps of 0.1 to 2 us; the misses sit on those edges. In
+   that one Newton solve across the Schmitt's switching a closed latch can take its next
+   value early; the same happened with method=gear, with maxord=1, with reltol 1e-4 and
+   with chgtol 1e-17 (scratch, tt, 500 ns step), and neither a 35 fF input stage nor
+   100 fF on ST made the step control cut there. Mitigation in the cell: local clocks
+   that open a latch at its own CLK edge and close it ~38 ns later (K1 = NOR(C, K2D, SW),
+   K2 = NOR(ST, K1D, CW), CW = C after six l=4 inverters), so the other latch has been
+   closed for microseconds at each edge; scratch (divider alone) then missed 1 of 273
+   windows at tt and 7 at ff_hot over maximum steps of 2 us to 20 ns (3 to 39 before).
+   With the chopper core as load it still misses (clkgen: tt 10 / 8, ff_hot 4 / 0,
+   ss_cold 0 / 0 for missed_2us / missed_20ns): an early slave value that reverts within
+   the CLK ramp glitches PH1 (tt, 20 ns step, 151.0024 us). Not solved within the eight
+   iterations of the task.
+46. **A 1 ns floor on the gap passed a glitch.** At ss_cold, 1.98 V the smallest gap read
+   1 ns where the delay chains give 15 to 26 ns: it was a PH glitch. Row clk_gap takes the
+   architecture's 10 ns budget.

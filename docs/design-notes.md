@@ -262,8 +262,10 @@ same kit files and ngspice set-up), named by corner, maximum step and time.
    windows at tt and 7 at ff_hot over maximum steps of 2 us to 20 ns (3 to 39 before).
    With the chopper core as load it still misses (clkgen: tt 10 / 8, ff_hot 4 / 0,
    ss_cold 0 / 0 for missed_2us / missed_20ns): an early slave value that reverts within
-   the CLK ramp glitches PH1 (tt, 20 ns step, 151.0024 us). Not solved within the eight
-   iterations of the task.
+   the CLK ramp glitches PH1 (tt, 20 ns step, 151.0024 us); 20 samples at tt (seed 1,
+   2 us step) read 0 to 16, 14 of them above 0, and the production trim on five samples
+   (`trim`, tt, seed 1) read -0.53, +0.10 and -1.58 % and stopped on two (e32 = 2.72 and
+   -0.25). Not solved within the eight iterations of the task.
 46. **A 1 ns floor on the gap passed a glitch.** At ss_cold, 1.98 V the smallest gap read
    1 ns where the delay chains give 15 to 26 ns: it was a PH glitch. Row clk_gap takes the
    architecture's 10 ns budget.

@@ -21,6 +21,8 @@
 *   gap_ns   = the smallest non-overlap gap (PH1 and PH2 both below VDD/2) of the 20 ns
 *     run, from interpolated crossings; ngspice's step control takes steps of well under
 *     1 ns through the edges there (checked against a 0.1 ns maximum step)
+*   delay_ns = PH1's crossing of VDD/2 after CLK rising edge 2, 2 us run (an analog figure
+*     that mismatch moves, printed beside the count)
 *   duty1_pct, duty2_pct = share of time PH1 (PH2) is above VDD/2, 20 ns run, over the
 *     last 38 CLK periods (19 whole chopper periods)
 * fine = 0 leaves the 20 ns run out (20 mismatch samples in minutes); the gap and duty
@@ -104,6 +106,14 @@ foreach step 2u 20n
   if rail > 0.5
     if st > 1u
       echo "missed_2us = $&missed"
+      * an analog figure beside the count: PH1's delay after the third CLK rising edge
+      let te2 = 1u + 2 * tclk
+      let tp = 0
+      meas tran tp when v(ph1)=$&vh cross=1 td=$&te2
+      if tp > te2
+        let delay_ns = (tp - te2) * 1e9
+        echo "delay_ns = $&delay_ns"
+      end
     else
       echo "missed_20ns = $&missed"
     end

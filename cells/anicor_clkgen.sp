@@ -12,18 +12,21 @@
 * Devices: sky130_fd_pr__nfet_01v8 / pfet_01v8, l in um (kit scale=1u).
 * Junctions: ad = as = 0.29*w, pd = ps = 2*(w + 0.29), one finger each.
 *
-* Start-up: the flip-flop has no reset and, with CLK steady, both latches hold, so any
-* rail state of M and S is a valid start (the divider only has to toggle). Newton from
-* all nodes at 0 V reaches a rail state at tt, ss_cold and ff_hot (design note 44);
-* source stepping can stop near the slave's metastable point (S ~ VDD/2): the clkgen
-* bench prints no count from such a .op.
+* Start-up: the flip-flop has no reset.  The slave latch is deliberately skewed (its
+* inverter has a strong PMOS, its keeper a stronger NMOS leg), so the operating point is
+* the rail state S = 0, not the metastable midpoint (checked at five corners); any start
+* state is a valid phase anyway, since the divider only has to toggle.
 *
-* Simulation: ngspice's transient does not always cut its step at the CLK edge (at some
-* edges its first step after the edge start is 2 to 8 ns, at any maximum step), and
-* one Newton solve across the edge then sees the whole causal chain at once.  A latch
-* that is already closed can take, in that solve, the value it would only be given later
-* (design notes 40 to 45).  Hence each latch here is open only from its CLK edge until
-* a delay after it (CW), and closed for microseconds at the other edge.
+* Storage: each latch of the divider holds its state as charge on a 0.2 pF MIM, restored by
+* a slow keeper. Regenerating latches of full-strength clocked inverters, in three
+* arrangements of the local clocks (design notes 41 to 47), had their held state flipped
+* inside one ngspice time step at some CLK edges (a Newton solve that lands in the other
+* state of a bistable loop), so the divider skipped or added toggles at tt and on most
+* mismatch samples. A node of 0.2 pF with a 0.5 to 3 uA keeper cannot move by more than
+* ~40 mV in an 8 ns step, the longest seen at a CLK edge (C/h of 25 uS against the
+* keeper's ~1 uS), so no solve can flip it, and the keeper holds it against leakage (nA at
+* ff_hot) over the 50 us of a held phase. Costs: 2 x 100 um2 of MIM, and ~60 to 400 ns for
+* a keeper to restore a disturbed node.
 
 .subckt anicor_clkgen CLK PH1 PH1B PH2 PH2B VDD VSS
 
@@ -38,94 +41,65 @@ XMSN1 SN  CLK VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.14
 XMSPF SP  ST  VSS VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMSNF SN  ST  VDD VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* ---- local two-phase clock of the flip-flop ----
-* C = CLK buffered (ST is its complement). CW = C delayed by six l=4 inverters (the
-* window: K2 stays high ~38 ns at tt), SW its complement. K1 (master writes) =
-* NOR(C, K2D, SW): from the falling CLK edge until CW has followed it; K2 (slave writes) =
-* NOR(ST, K1D, CW): from the rising edge until CW has followed it. So at either CLK edge
-* the other latch has been closed for microseconds (design note 45); the cross-coupled
-* K1D/K2D still keep the two phases apart. No memory: one DC state for each CLK level.
-* Minimum inverters; NOR PMOS 2.52 (three in series, 6x the NMOS), NMOS minimum.
-XMCP C ST VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMCN C ST VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMWDAP DA C VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMWDAN DA C VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMWDBP DB DA VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMWDBN DB DA VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMWDCP DC DB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMWDCN DC DB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMWDDP DD DC VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMWDDN DD DC VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMWDEP DE DD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMWDEN DE DD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMWDFP DF DE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMWDFN DF DE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMWXP SW DF VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMWXN SW DF VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMWYP CW SW VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMWYN CW SW VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* K1 = NOR(C, K2D, SW)
-XMK1P1 K1P C VDD VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.18 nf=1 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
-XMK1P2 K1Q K2D K1P VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.18 nf=1 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
-XMK1P3 K1 SW K1Q VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.18 nf=1 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
-XMK1N1 K1 C VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMK1N2 K1 K2D VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMK1N3 K1 SW VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMK1BP K1B K1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMK1BN K1B K1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* ---- local two-phase clock of the flip-flop: K1 (master writes) while CLK is low, K2
+* (slave writes) while CLK is high, never both. Cross-coupled NORs, each gated by the other
+* phase after two inverters (K1 -> K1B -> K1D), so a phase rises only after the other
+* phase's TGs are fully off (NMOS gate K1D low, PMOS gate K1B high). No memory: one DC
+* state for each CLK level. C = CLK buffered (ST is its complement). Minimum inverters;
+* NOR PMOS 2x for the series pair. The whole chain adds ~0.5 ns at tt.
+XMCP  C   ST  VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMCN  C   ST  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* K1 = NOR(C, K2D)
+XMK1P1 K1P C   VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.18 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XMK1P2 K1  K2D K1P VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.18 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XMK1N1 K1  C   VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMK1N2 K1  K2D VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMK1BP K1B K1  VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMK1BN K1B K1  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMK1DP K1D K1B VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMK1DN K1D K1B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* K2 = NOR(ST, K1D, CW)
-XMK2P1 K2P ST VDD VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.18 nf=1 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
-XMK2P2 K2Q K1D K2P VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.18 nf=1 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
-XMK2P3 K2 CW K2Q VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.18 nf=1 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
-XMK2N1 K2 ST VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMK2N2 K2 K1D VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMK2N3 K2 CW VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMK2BP K2B K2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMK2BN K2B K2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* K2 = NOR(ST, K1D)
+XMK2P1 K2P ST  VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.18 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XMK2P2 K2  K1D K2P VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.18 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XMK2N1 K2  ST  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMK2N2 K2  K1D VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMK2BP K2B K2  VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMK2BN K2B K2  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMK2DP K2D K2B VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMK2DN K2D K2B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * ---- static master-slave toggle flip-flop on K1/K2, D = SF (= S): toggles on rising CLK ----
-* Each latch regenerates: a write TG into the storage node, a storage inverter that reads
-* it, and a feedback clocked inverter from the inverter's output back onto the node, on
-* only while the write TG is off (feedback: PMOS clock K1, NMOS clock K1B; write TG:
-* NMOS K1D, PMOS K1B: the feedback's pull-up opens on K1 before the write starts, its
-* pull-down closes with the write's PMOS, at equal levels, when the write ends). The
-* clock devices sit at the rails, so a held latch has no floating stack node. Nothing
-* fights a write and no capacitor holds a state: a held node is driven by its feedback.
-* Master: K1 phase M = D; slave: K2 phase S = MO = not M, so S toggles once per K2
+* Each latch: a write TG into a storage node held by a 0.2 pF MIM, a full inverter that
+* reads it, and a slow keeper (a long-L inverter, ~0.5 to 3 uA) that closes the loop
+* through a feedback TG only while the write TG is off (feedback TG: NMOS K1B, PMOS K1;
+* write TG: NMOS K1D, PMOS K1B: the feedback opens before the write starts and closes
+* before it ends, at equal levels, so nothing fights). The capacitor, not the feedback,
+* holds the state over any step the simulator takes at an edge: the keeper needs 60 to
+* 400 ns to move the node halfway, so a held node cannot flip within one step (design
+* notes 47); the keeper restores it against leakage (nA at ff_hot).
+* Master: K1 phase M = D; slave: K2 phase S = MB = not M, so S toggles once per K2
 * phase, i.e. per rising CLK edge.
-* Sizes: storage inverters 2:1 (threshold near VDD/2, equal noise margins for both held
-* states); feedback stacks 1.68/0.84 a device, i.e. as strong as the storage inverter, so
-* a held node is tied to its rail by a full-strength inverter (a feedback of half this
-* width, or a storage inverter skewed 4:1 for start-up, let a held latch flip at ff_hot:
-* design note 43).
 XMWMN SF  K1D M   VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMWMP SF  K1B M   VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XCM   M   VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XMMIP MB  M   VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMMIN MB  M   VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMFMP1 MFP K1  VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.18 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-XMFMP2 M  MB  MFP VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.18 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-XMFMN2 M  MB  MFN VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMFMN1 MFN K1B VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* master output buffer MO = not M, outside the master's loop: the slave's write TG (and
-* the charge of S) lands on MO, never on the master's storage pair (design note 42)
-XMMOP MO  M   VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMMON MO  M   VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* slave: written from MO on K2, fed back from SB while K2 is low; SB and SF drive the rest
-XMWSN MO  K2D S   VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMWSP MO  K2B S   VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMMKP MK  MB  VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMMKN MK  MB  VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMFMN MK  K1B M   VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMFMP MK  K1  M   VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* slave: written from MB on K2, kept from SB while K2 is low; SB and SF drive the rest
+XMWSN MB  K2D S   VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMWSP MB  K2B S   VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XCS   S   VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XMSIP SB  S   VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMSIN SB  S   VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMFSP1 SFP K2  VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.18 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-XMFSP2 S  SB  SFP VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.18 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-XMFSN2 S  SB  SFN VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMFSN1 SFN K2B VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* output buffer SF = not SB (D of the master, and the non-overlap NOR of phase 2)
 XMSFP SF  SB  VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMSFN SF  SB  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMSKP SK  SB  VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMSKN SK  SB  VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMFSN SK  K2B S   VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMFSP SK  K2  S   VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * ---- flip-flop outputs: A = SF (= S), AB = SB, both driven by full inverters of the slave
 * ---- non-overlap: X1 = NOR(SB, P2D), X2 = NOR(SF, P1D); PH1 follows X1, PH2 follows X2 ----
@@ -193,17 +167,16 @@ Cw_C    C    VSS 5f
 Cw_K1   K1   VSS 5f
 Cw_K1B  K1B  VSS 5f
 Cw_K1D  K1D  VSS 5f
-Cw_CW   CW   VSS 5f
-Cw_SW   SW   VSS 5f
 Cw_K2   K2   VSS 5f
 Cw_K2B  K2B  VSS 5f
 Cw_K2D  K2D  VSS 5f
 Cw_M    M    VSS 5f
 Cw_MB   MB   VSS 5f
-Cw_MO   MO   VSS 5f
+Cw_MK   MK   VSS 5f
 Cw_S    S    VSS 5f
 Cw_SB   SB   VSS 5f
 Cw_SF   SF   VSS 5f
+Cw_SK   SK   VSS 5f
 Cw_X1   X1   VSS 5f
 Cw_X2   X2   VSS 5f
 Cw_Y1   Y1   VSS 5f

@@ -220,8 +220,9 @@ same kit files and ngspice set-up), named by corner, maximum step and time.
 40. **The first redesign held its state on capacitors.** The divider of commit 384ecb5
    kept M and S on 0.2 pF MIM capacitors with l=20 keepers: it counted no missed toggle
    (clkgen, tt: missed_2us 0, missed_20ns 0, gap 17 ns) only because no node could move
-   within one step; the storage did not regenerate (review C1). Fix: latches of a write
-   TG, a storage inverter and a feedback clocked inverter of ordinary strength, no MIM.
+   within one step; the storage did not regenerate (review C1). Tried: latches of a write
+   TG, a storage inverter and a feedback clocked inverter of ordinary strength, no MIM
+   (notes 41 to 45, 47); in the end the capacitor storage came back (note 47).
 41. **A closed latch took the value it was about to be written with.** First cut of the
    regenerating latches on the old local clocks (0.5 ns between one latch closing and the
    other opening): missed_2us 38, missed_20ns 37 at tt (/tmp/clk/it1_tt). Scratch, tt,
@@ -269,3 +270,24 @@ same kit files and ngspice set-up), named by corner, maximum step and time.
 46. **A 1 ns floor on the gap passed a glitch.** At ss_cold, 1.98 V the smallest gap read
    1 ns where the delay chains give 15 to 26 ns: it was a PH glitch. Row clk_gap takes the
    architecture's 10 ns budget.
+47. **A held regenerating latch flips inside one time step; the storage went back to
+   charge on a capacitor.** Third arrangement of the regenerating latches: write TG on
+   K/KB, feedback clocked inverter on K/KB, and K1D/K2D made of three l=8 inverters, so
+   that one latch opens ~70 ns (tt) after the other has closed and no latch's data input
+   moves near the moment it closes. `clkgen` still missed: tt 1 / 1 (2 us / 20 ns), 13 of
+   20 samples at tt, 3 at ss_cold (/tmp/lead/clk_*). Read by hand (tt, 20 ns step, rising
+   edge at 951.000 us): in the step from 1.50 to 2.44 ns after the edge start, CLK went
+   from 0.54 to 0.88 V, the Schmitt output ST stayed at 1.81 V and both local clocks held
+   (K1 1.80, K2 0.00), yet the held slave node S went from 1.80 to 0.09 V, and M, X1 and
+   PH1 followed, all within that one Newton solve; nothing in the circuit drives S then.
+   Whether it happens changed with the .op recipe (`optran` 1 0 1 and 0 0 1: flip; 0 0 0
+   and ngspice's default: none), with method=gear (none at the nominal die, 6 of 20
+   samples still missed) and trtol=1 (none at 951 us, 14 of 20 samples missed): a solve
+   that lands in the other state of a bistable loop, which full-strength feedback then
+   holds. The same latches with 0.2 pF MIMs added on M and S still missed (tt 1 / 0, 13 of
+   20 samples). Fix: the first redesign's storage (commit 384ecb5), a write TG into a node
+   on a 0.2 pF MIM read by an inverter, restored through a feedback TG by a long-L (l=20)
+   keeper of 0.5 to 3 uA, which cannot move the node more than ~40 mV in the longest
+   step seen at an edge (8 ns), so no solve can flip it. `clkgen`: 0 / 0 at tt, ss_cold and
+   ff_hot, 0 on 20 samples at each of them, gap 17 / 26 / 14 ns
+   (`signoff sim signoff/anicor.toml clkgen --corner C`, schematic, /tmp/lead/c3_C).

@@ -38,11 +38,11 @@ test: pytest signoff
 gmid:
 	$(PYTHON) -m anicor.gmid --out build/gmid
 
-sweeps:
-	signoff sim sweeps/crossings.toml loop
-	signoff sim sweeps/crossings.toml startup
-	signoff sim sweeps/crossings.toml noise
-	signoff sim sweeps/crossings.toml gain
+SWEEP_BENCHES := clkgen bias power latch trimstep dc loop startup noise gain cmgain
+sweeps: layout
+	@mkdir -p build/sweeps
+	@set -e; for b in $(SWEEP_BENCHES); do echo "== $$b"; \
+	  signoff sim sweeps/crossings.toml $$b --out build/sweeps/$$b | tee build/sweeps/$$b.log; done
 
 clean:
 	rm -rf build

@@ -40,6 +40,8 @@ alter Ikick dc = 0
 let tr = v(ntr)
 let tend = tr + 200u
 save i(Vpn)
+* max step 0.5 us: the start-up time is read to about one step, the bias settles in
+* tens of us
 tran 0.1u $&tend 0 0.5u uic
 let e = abs(i(Vpn) / $iu_ref - 1) - 0.02
 let n = length(e)

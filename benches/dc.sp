@@ -19,6 +19,10 @@ set num_threads=1
 * the .op recipe of every bench (benches/drive.inc says why)
 optran 1 0 1 100n 200u 0
 save v(outp) v(outn)
+* max step 0.2 us, for the residual offset's accuracy: at 1 us the residual of tt sample 2
+* read -7.45 uV against 0.03 uV at 0.2 us (the chopped gain moved by 0.02 %), a spread
+* the offset row's +-100 uV could absorb but the 20-sample figures should not carry
+* (`signoff sim signoff/anicor.toml dc --corner tt`, both steps)
 tran 0.2u 2m 0 0.2u
 let vd = v(outp) - v(outn)
 meas tran m0 avg vd from=0.1m to=0.5m

@@ -23,6 +23,8 @@ set num_threads=1
 * the .op recipe of every bench (benches/drive.inc says why)
 optran 1 0 1 100n 200u 0
 save v(xdut.mid) v(vcm) v(xdut.op) v(xdut.on) v(win)
+* max step 0.5 us: t_us is read to about one step against a limit of 100 us (the step is
+* not set by the clock generator, whose toggle no longer depends on it: rows clk_*)
 tran 0.2u 200u 0 0.5u
 let mid0 = v(xdut.mid)[0]
 echo "mid_start = $&mid0"

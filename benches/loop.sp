@@ -91,9 +91,7 @@ Vcb vcmfbl vcmfbc DC 0 AC 0
 Icb 0 vcmfbc DC 0 AC 0
 .control
 set num_threads=1
-* .op: Newton, then source stepping (not gmin stepping, which can stop on the clock
-* divider's metastable point, both phases low), then a 200 us transient (default 10 us),
-* long enough for the CMFB's integrator to settle (a start-up takes up to ~40 us)
+* the .op recipe of every bench (benches/drive.inc says why)
 optran 1 0 1 100n 200u 0
 op
 * the held clock must leave exactly one chopper phase on (the divider's rail state); any

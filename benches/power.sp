@@ -14,6 +14,8 @@ set num_threads=1
 * the .op recipe of every bench (benches/drive.inc says why)
 optran 1 0 1 100n 200u 0
 save i(Vdd) v(nvd)
+* max step 1 us: the figure is the mean supply current over 0.4 ms (eight CLK periods);
+* the CLK edges are resolved by the source's breakpoints whatever the maximum step
 tran 1u 0.6m 0 1u
 meas tran iavg avg i(Vdd) from=0.2m to=0.6m
 let p_uw = -iavg * v(nvd)[0] * 1e6

@@ -38,6 +38,8 @@ let tr = v(ntr)
 echo "vr_op = $&vr_op"
 let tend = tr + 200u
 save v(xdut.xbias.nr) v(xdut.mid) v(vcm)
+* max step 0.5 us: t_us is read to about one step against a limit of 100 us (the step is
+* not set by the clock generator, whose toggle no longer depends on it: rows clk_*)
 tran 0.2u $&tend 0 0.5u uic
 * op1 is the plot of the forced-on .op above
 let eb = abs(v(xdut.xbias.nr) / op1.vr_op - 1) - 0.02

@@ -14,6 +14,9 @@ set num_threads=1
 * the .op recipe of every bench (benches/drive.inc says why)
 optran 1 0 1 100n 200u 0
 save v(outp) v(outn) v(ncd)
+* max step 1 us: each reading is a mean over 0.4 ms, and the trim takes the difference of
+* two readings of one run, so a step-dependent offset cancels; the 20 kHz clock's edges
+* are resolved by the source's breakpoints
 tran 1u 1.2m 0 1u
 let vd = v(outp) - v(outn)
 meas tran y1 avg vd from=0.2m to=0.6m

@@ -6,9 +6,10 @@ thermocouple front end of an industrial sensing chip running from 1.62 to 1.98 V
 -40 to 105 C. Its core is a fully differential difference amplifier (DDA): two PMOS input
 pairs share one load, the signal pair behind a transmission-gate input chopper, the
 feedback pair on the R2/R1 divider of the core output, so that both pairs sit inside the
-chopped loop and both their offsets are chopped away by the output chopper. This revision
-is the first cut: every block is transistors, simulated as schematics; nothing is drawn
-yet.
+chopped loop and both their offsets are chopped away by the output chopper. Every block is
+transistors; the core (both choppers, both pairs and their tails) is drawn
+(`layout/anicor_core.py`), and every bench of the whole amplifier simulates its extracted
+netlist; the other blocks are simulated as schematics.
 
 ## Block diagram
 
@@ -21,14 +22,15 @@ yet.
         | overlap  |             |       +---^-----------^----------^----------+
         +----------+             |           |  FBP/FBN  |  MID     |
  INP -1k-+  +--------------------v--------+  |           v          |
-         +->| chop_in -> signal pair   M1 |  |      +---------+     |
- INN -1k-+  |            feedback pair M2 |<-+ VCM->| cmfb    |     |
+         +->| chop_in -> signal pair   M1 |  |INP/ +---------+     |
+ INN -1k-+  |            feedback pair M2 |<-+ INN->| cmfb    |     |
             |  (LVT, common centroid)     |         +----+----+     |
             |           anicor_core       |              | VCMFB    |
             +-------------+---------------+              |          |
                           | D1/D2 (summed pair drains)   |          |
             +-------------v------------------------------v-----+    |
-            | amp: cascodes, shared NMOS load (fixed + CMFB),  |    |
+            | amp: cascodes (gate from VCM), shared NMOS load  |    |
+            |      (fixed + CMFB),                             |    |
             |      stage 2 (CS NMOS, PMOS source), Miller Cc   |    |
             +-------------+------------------------------------+    |
                           | OP/ON (core output, chopped domain) ----+
@@ -45,6 +47,32 @@ second plan review). Anicor has no logic that synthesises: the divide-by-two, th
 non-overlap generator and the trim switch drivers are transistor circuits inside their
 cells, so the specification's logic checks (a bench around a model, an Icarus reset
 test, the OpenROAD flow, a logic fault) have nothing to judge.
+
+The common-mode loop holds the core output's common mode (MID, the divider's centre tap)
+at the input common mode, sensed on INP/INN inside the CMFB, so that the signal pair and
+the feedback pair sit at one common mode wherever the bridge's lies against VCM (the DDA's
+gain follows the ratio of the two pairs' tail currents; design notes 50). OUTP/OUTN's
+common mode is therefore the bridge's; VCM (VDD/2 from the chip) sets only the gate of the
+first-stage cascodes, through a follower in `anicor_amp`.
+
+## The drawn core
+
+![anicor_core, drawn](docs/anicor_core.png)
+
+`make layout` runs `layout/anicor_core.py` (gdstk, a short script for this core: no
+router, no generator library) and writes `build/gds/anicor_core.gds`, which is not
+committed; `make plot` draws the picture above (`layout/plot_core.py`). The core is
+38.5 x 94.5 um, 3634.3 um2 (`signoff run signoff/anicor_core.toml`, figure
+`anicor_core.area_um2`): the two choppers' transmission gates at the top, then both input
+pairs in one common-centroid array of four rows with dummies (each device's four units
+placed so that its centroid is the array's centre, the pairs interleaved against a
+gradient in either direction), each pair in its own n-well tied to its tail node, and the
+two matched tails below; the script's comments give the arrangement and the symmetric
+routing of SP/SN and FBP/FBN. `signoff/anicor_core.toml` signs it off: Magic's full DRC
+and the kit's KLayout deck, LVS against `cells/anicor_core.sp`, capacitance extraction,
+the locked `pair_offset` row on the extracted core (bench `pairs`), and the planted layout
+fault `chopper_phase_slip` (a patch to the script that exchanges one chopper gate's phases,
+caught by LVS).
 
 ## Results
 

@@ -13,6 +13,8 @@ set num_threads=1
 * the .op recipe of every bench (benches/drive.inc says why)
 optran 1 0 1 100n 200u 0
 save v(outp) v(outn)
+* max step 2 us: the chopped gain reads 100.34 V/V, against 100.37 V/V at 1 us (0.03 %,
+* `signoff sim signoff/anicor.toml gain --corner tt`, both steps), far inside its rows
 tran 2u 11m 0 2u
 let vd = v(outp) - v(outn)
 let ps = vd * sin(2*pi*100*time)

@@ -29,3 +29,22 @@ from the schematic, `signoff run signoff/anicor.toml` of this revision, unless n
 | 1 | the core can latch with both outputs at VDD | yes: the first cut's operating point sat at OP = ON = VDD until the CMFB's diodes were made LVT | fixed load 4 uA, CMFB part 12 uA that the CMFB can cut to 3 uA a side; LVT CMFB diodes; 1 pF bypass capacitors OP-MID and ON-MID; the CMFB's slow path an integrator whose authority is half the fast pair's | own rows recover_from_vdd (bench `latch`: both outputs started at VDD, every corner) and recover_from_vdd_mismatch (20 samples at ss_cold; it failed on an earlier CMFB whose slow path had the fast pair's authority) |
 | 2 | residual offset follows the CLK duty | yes (the plan passed CLK's duty to the phases) | CLK is 20 kHz and the clock generator divides it by two on one edge, so each phase lasts one CLK period | own row offset_clk_duty30 (five samples, 30 % duty) |
 | 3 | the trim law assumed R1_eff linear in code | yes (the tapped trim's step falls from 0.21 to 0.10 %) | `anicor.trim` uses R1_eff = (1 - k) R1 + (k R1 \|\| RLSB/c) with the switch resistance in RLSB; the trim measures at codes 0 and 63 | `tests/test_trim.py`; row gain_trimmed |
+
+## Review of the first cut (issue 6)
+
+The review of the first cut (titled "Review of the first cut" in the project's shared
+documents, C1 to C5): each finding with the change and the row or run that shows it. The
+rows' figures are in the README's results table, from `signoff run signoff/anicor.toml`
+of this revision, with the core extracted.
+
+| id | finding | what was done | shown by |
+|---|---|---|---|
+| C1 | the chopper clock stalls: the divide-by-two toggled or not with the simulator's step, and the production trim stopped on 4 of 18 mismatch dies | the divider's latches keep their state as charge on a 0.2 pF MIM each, restored by a slow keeper, so no ngspice time step at a CLK edge can flip a held latch; three arrangements of regenerating latches (full-strength clocked-inverter feedback), which the review suggested, had their held state flipped inside one time step and missed toggles at tt and on most samples (design notes 40 to 47); the request for regenerating storage is therefore not met, for the reason given there. `dc` keeps a 0.2 us step for its residual offset's accuracy; the other benches' steps say why they are what they are | own rows clk_no_missed_toggle (2 us step) and clk_no_missed_toggle_fine (20 ns), every corner; clk_no_missed_toggle_mismatch (20 samples, tt); clk_gap (>= 10 ns); gain_trimmed_mismatch (the production trim on five samples at tt); at the crossings and at a 30 % CLK duty in docs/sweeps.md |
+| C2 | the held gain follows the bridge's common mode (-1.42 % at +50 mV, ss_cold) | the CMFB holds MID at the input common mode sensed on INP/INN, so both pairs sit at one common mode (design notes 50); the cascode gate follows VCM (note 52) | own row gain_vs_input_cm (bench `cmgain`, +-50 mV, every corner, <= 0.2 %) |
+| C3 | the trimmed gain moves with the supply (-0.41 % at 1.62 V for a die trimmed at 1.8 V) | the bias cell's beta-multiplier devices at l=4, so the unit current moves less with the supply (design notes 54) | own rows gain_trimmed_supply_1v62 and _1v98 (bench `trim_supply`, tt) |
+| C4 | common-mode stability unshown under mismatch | the `loop` bench breaks the CM loop where it is single-ended (the VCMFB line and the feedback pair's gates, design notes 51); smaller CMFB load gates for margin (note 53) | own row pm_cm_mismatch (10 samples, ff_hot, >= 45 deg); row pm_cm |
+| C5 | open-loop gain 77.6 dB at ff, 1.62 V, 105 C | cascodes w=320 l=2 with their gate from a VCM follower, stage-2 drivers W/L 32 (design notes 52) | own row aol_ff_lowvdd (ff_hot at 1.62 V, >= 80 dB); every loop row run again |
+
+Found in this round, open: after a +0.1 V step of the bridge's common mode at ss_cold some
+mismatch samples latch with the feedback pair cut off (design notes 55); it stands in
+`signoff/pending` with its figures.

@@ -1,30 +1,48 @@
 # Runs outside CI
 
-## Crossings (`make sweeps`, `sweeps/crossings.toml`), schematic, 2026-12-25
+## Crossings (`make sweeps`, `sweeps/crossings.toml`), core extracted, 2026-12-25
 
-The whole amplifier's `loop`, `startup` (1 us ramp), `noise` and `gain` benches at the
-crossings of the specification's ranges (the first four rows by `make sweeps`, the last
-two by `signoff sim sweeps/crossings.toml BENCH --corner NAME`), code 32, no mismatch, on the CMFB with the
-integrating slow path (design notes, 27). `power`, `latch`, `trimstep` and `dc` were not
-run there, nor a bench of any block alone.
+Each block's shortest bench once at the crossings of the specification's ranges, code 32,
+no mismatch unless said: `make sweeps` runs `signoff sim sweeps/crossings.toml BENCH` for
+clkgen, bias, power, latch, trimstep, dc, loop, startup, noise, gain and cmgain, with the
+core simulated from its extracted layout (as in `signoff/anicor.toml`) and the other
+blocks as schematics. Each figure below is read from that run's printout
+(`build/sweeps/BENCH.log`); the revision is the one of this file's commit.
 
-| crossing | cm_err (MID - VCM) | aol | pm_diff | pm_cm | startup | noise | chopped gain |
-|---|---|---|---|---|---|---|---|
-| ss, 1.98 V, 105 C, R/C high (ss_hot_hv) | -0.97 mV | 86.1 dB | 87.7 deg | 56.3 deg | 25.5 us | 58.5 nV/rtHz | 99.84 V/V |
-| ff, 1.62 V, -40 C, R/C low (ff_cold_lv) | -0.84 mV | 84.3 dB | 87.8 deg | 48.5 deg | 25.8 us | 54.8 nV/rtHz | 100.98 V/V |
-| ss, 1.62 V, -40 C, R/C low (ss_lowrc) | -0.96 mV | 83.3 dB | 87.9 deg | 47.1 deg | 26.6 us | 56.2 nV/rtHz | 100.71 V/V |
-| ff, 1.98 V, 105 C, R/C high (ff_highrc) | -0.83 mV | 81.8 dB | 88.0 deg | 56.1 deg | 25.1 us | 59.6 nV/rtHz | 99.12 V/V |
-| ff, 1.62 V, 105 C, R/C typical (ff_hot_lv) | -1.11 mV | 78.2 dB (below 80) | 88.1 deg | 52.1 deg | 17.8 us | 58.0 nV/rtHz | 99.56 V/V |
-| ss, 1.98 V, -40 C, R/C typical (ss_cold_hv) | -0.76 mV | 86.3 dB | 87.9 deg | 53.6 deg | 35.7 us | 56.5 nV/rtHz | 100.28 V/V |
+| crossing | name |
+|---|---|
+| ss, 1.98 V, 105 C, R/C high | ss_hot_hv |
+| ff, 1.62 V, -40 C, R/C low | ff_cold_lv |
+| ss, 1.62 V, -40 C, R/C low (passives against transistors) | ss_lowrc |
+| ff, 1.98 V, 105 C, R/C high (passives against transistors) | ff_highrc |
+| ff, 1.62 V, 105 C, R/C typical | ff_hot_lv |
+| ss, 1.98 V, -40 C, R/C typical | ss_cold_hv |
 
-What they show: one figure leaves its row: the open-loop gain at fast, hot and low
-supply (78.2 dB against the aol row's 80 dB; stage 1 40.9 dB against 44.6 dB at ff_hot).
-There the input pairs sit at VDD/2 = 0.81 V with only ~0.19 V of Vsg (LVT, hot), so
-their tails' node is ~1.0 V and the 0.39 V between it and the first-stage output (the
-output stage's Vgs, 0.61 V) is shared by the pair (Vsd 0.21 V) and its PMOS cascode
-(Vsd 0.18 V, vdsat 0.10 V, gm/gds 14): both near triode. It stands in `signoff/pending`
-under `crossings` (design notes, 31). Otherwise the common-mode error holds within about
-1 mV, and the lowest common-mode margin (47.1 deg) is at slow, cold, low supply with low
-resistors, near the locked corners' worst (46.2 deg at ff_hot).
-The earlier table, on the CMFB with a filtered slow pair, had -19.8 mV of common-mode
-error at 1.62 V and -40 C and no start-up value at three crossings.
+### Blocks alone: clock generator (`clkgen`) and bias (`bias`)
+
+| crossing | missed toggles, 2 us / 20 ns step | least gap | duty PH1 / PH2 | bias unit current P / N | bias start-up |
+|---|---|---|---|---|---|
+| ss_hot_hv | 0 / 0 | 18 ns | 49.98 / 49.98 % | 2.10 / 2.17 uA | 1.35 us |
+| ff_cold_lv | 0 / 0 | 20 ns | 49.98 / 49.98 % | 1.94 / 1.98 uA | 3.32 us |
+| ss_lowrc | 0 / 0 | 25 ns | 49.97 / 49.97 % | 1.98 / 2.01 uA | 1.97 us |
+| ff_highrc | 0 / 0 | 14 ns | 49.98 / 49.99 % | 2.07 / 2.14 uA | 1.30 us |
+| ff_hot_lv | 0 / 0 | 20.7 ns | 49.98 / 49.98 % | 2.31 / 2.36 uA | 1.42 us |
+| ss_cold_hv | 0 / 0 | 14 ns | 49.98 / 49.99 % | 1.73 / 1.80 uA | 1.42 us |
+
+The clock generator alone also ran on 20 mismatch samples at ff_hot with 1.62 V and at
+ss_cold with 1.98 V, and at tt with a 30 % CLK duty: no missed toggle at the 2 us step on
+any sample, none at either step on the nominal die, least gap 21 / 14 / 17 ns
+(`signoff sim signoff/anicor.toml clkgen --corner ff_hot --at vdd=1.62`, `--corner ss_cold
+--at vdd=1.98`, `--corner tt --at duty=0.3`, schematic core).
+
+### The whole amplifier
+
+| crossing | power | latch recovery | trim steps max / min | aol (stage 1) | pm_diff | pm_cm | start-up (1 us ramp) | noise at 10 kHz |
+|---|---|---|---|---|---|---|---|---|
+| ss_hot_hv | 172.4 uW | 26.0 us | 0.209 / 0.098 % | 85.9 dB (47.6) | 87.6 deg | 58.2 deg | 42.2 us | 63.8 nV/rtHz |
+| ff_cold_lv | 130.0 uW | 17.0 us | no figure (see below) | 86.6 dB (48.9) | 87.6 deg | 50.6 deg | 24.8 us | 60.1 nV/rtHz |
+| ss_lowrc | 131.0 uW | 22.2 us | 0.202 / 0.094 % | 87.3 dB (49.5) | 87.6 deg | 48.9 deg | 25.8 us | 60.9 nV/rtHz |
+| ff_highrc | 171.3 uW | 19.9 us | 0.209 / 0.098 % | 84.4 dB (46.1) | 87.8 deg | 58.2 deg | 36.0 us | 65.5 nV/rtHz |
+| ff_hot_lv | 155.7 uW | 17.4 us | 0.207 / 0.096 % | 81.9 dB (44.0) | 87.7 deg | 54.3 deg | 27.7 us | 63.6 nV/rtHz |
+| ss_cold_hv | 141.1 uW | 26.8 us | 0.208 / 0.098 % | 87.4 dB (49.3) | 87.8 deg | 55.5 deg | 35.4 us | 62.7 nV/rtHz |
+

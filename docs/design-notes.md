@@ -377,7 +377,7 @@ same kit files and ngspice set-up), named by corner, maximum step and time.
    follows the supply) and the attenuation. Start-up with the 4x gate area on nb: 32.7 /
    39.3 / 23.9 us at tt / ss_cold / ff_hot on a 1 us ramp (`startup --corner
    tt,ss_cold,ff_hot`), was 33.2 / 40.3 / 15.9.
-55. **Open: a latched state after a +0.1 V step of the bridge's common mode at ss_cold.**
+55. **Closed by note 56: a latched state after a +0.1 V step of the bridge's common mode at ss_cold.**
    Failure: `signoff sim signoff/anicor.toml dc --corner tt,ss_cold,ff_hot` (20 samples,
    schematic) reads the stretch CMRR at 60.7 / 72.7 / 73.6 / 84.1 dB on ss_cold samples
    17 / 15 / 10 / 13 (>= 104.9 dB at tt, >= 107.9 at ff_hot). Sample 17, re-run by hand
@@ -389,10 +389,35 @@ same kit files and ngspice set-up), named by corner, maximum step and time.
    +0.1 V both tails keep only ~0.10 V of Vsd at ss_cold (the feedback pair's tail had
    0.2 V when MID was held at VCM); once the outputs' CM overshoots, the feedback pair
    cuts off and the starved signal pair delivers less than the CMFB's smallest load (4 + 3
-   uA a side, note 26), the latch of notes 19 and 26. Not fixed (the task's ten design
-   iterations were spent). Ways on: more tail headroom (core tails XTA/XTB at a lower
-   Vsd,sat), or a CMFB whose smallest load stays below the starved signal pair's current;
-   the `latch` bench at a raised bridge CM would show it.
+   uA a side, note 26), the latch of notes 19 and 26. The first cut of the analysis
+   (the smallest load) was incomplete: see note 56 for the cause in full and the fix.
+
+56. **The CMFB could not take the feedback pair's share off the load before it cut off
+   (the latch of note 55, closed).** On the drawn core, `signoff sim signoff/anicor.toml dc
+   --corner ss_cold` (20 samples, /tmp/cm/dc0) read cmrr 56.1 / 79.6 / 83.5 dB on samples
+   14 / 16 / 10 (87.8 on duty-0.3 sample 2). Probed by hand on sample 14: within 1 us of
+   the step (0.81 -> 0.91 V) OP = ON = VDD, MID 1.58 V, the feedback tail at VDD; it then
+   held MID at 1.27 V with 5.4 uA a side in the load, MB off and the integrator at its
+   rail, i.e. the load at its floor (4 + 3 uA a side, 5.1 uA with ss_cold's 1.47 uA bias
+   unit). Cause in full: at +0.1 V and ss_cold both core tails keep 0.10 V of Vsd, so the
+   feedback pair's current (5.6 uA a side) falls to nothing as MID rises 0.1 V above the
+   input CM, a positive common-mode path (note 4). A second, latched balance exists unless
+   the CMFB has taken that share off the load within those 0.1 V: ~1.9 uA off the VCMFB
+   diode (x3 a side), against 0.8 uA from the fast pair (gm_eff 7.9 uS) and the
+   integrator's cut of MCT's ~1 uA (0.55 uA at ss_cold, +0.1 V). Tried first: a lower
+   floor alone (fast tails 3 uA, no 1 uA sinks, RDEG 114 k; floor 4 uA a side): cmrr 63.9
+   / 68.3 / 84.3 / 87.6 dB on samples 13 / 14 / 10 / 12 (/tmp/cm/dc1, 15 of 20 samples
+   run); the balance only moved up to MID 1.20 V, where the partly steered fast pair held
+   the load at the starved signal pair's 5.2 uA a side. Fix: a larger cut for the slow
+   path, whose integrator runs to its rail for any lasting error: MCT carries ~2.5 uA at
+   balance (limiter MLM 3.5 uA), a fixed 2.5 uA sink on VCMFB keeps the diode at 4 uA,
+   and the fast tails go to 4 uA (RDEG 121 k keeps gm_eff at ff_hot), so the fast pair's
+   +-4 uA still outweighs the slow path's +1 / -2.5 uA (note 26). Within 0.1 V at ss_cold
+   0.7 + 1.7 uA are now taken off, and MB and MCT off leave no CMFB load at all. By hand
+   (samples 13, 14, 16 of the new netlist) MID is back at the input CM 10 us after the step.
+   RESULT56
+   Cost: 6 uA more at tt from the supply (fast tails 8 against 6 uA with the sinks, the
+   sink 2.5, MCT 2.5 against 1).
 
 ## Drawn core (anicor_core)
 

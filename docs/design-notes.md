@@ -415,7 +415,21 @@ same kit files and ngspice set-up), named by corner, maximum step and time.
    +-4 uA still outweighs the slow path's +1 / -2.5 uA (note 26). Within 0.1 V at ss_cold
    0.7 + 1.7 uA are now taken off, and MB and MCT off leave no CMFB load at all. By hand
    (samples 13, 14, 16 of the new netlist) MID is back at the input CM 10 us after the step.
-   RESULT56
+   Left open: MCT at w=16 l=16 now runs at 2.5x the mirror load's current density, so VI
+   sits 0.39 V below DI and MID 3.0 mV below the input CM at ff_hot, 1.62 V (`loop
+   --corner ff_hot --at vdd=1.62 --samples 0`, /tmp/cm/loop_ff162; -0.96 mV with the old
+   CMFB, note 27). Tried (iteration 3, dropped): MCT w=40 l=16 with CI cut to 0.6 pF (VI
+   0.23 V below DI, MID -1.8 mV by a hand .op on that deck), but `dc --corner ss_cold`
+   then read 76.5 dB on sample 9 and 92.5 on sample 2 (/tmp/cm/dc3, 10 of 20 samples run;
+   106.4 and 98.4 dB with w=16): not analysed for lack of time.
+   Result (drawn core): `signoff sim signoff/anicor.toml dc --corner ss_cold` (20
+   samples, /tmp/cm/dc2) cmrr 96.6 to 136.8 dB (worst sample 4), 100.9 to 119.1 on the
+   five duty-0.3 samples, offset -2.06 to +1.78 uV. `latch --corner ss_cold` (20 samples)
+   27.0 to 34.0 us; nominal 22.2 / 34.9 / 15.2 us at tt / ss_cold / ff_hot. `loop --corner
+   ff_hot`: pm_cm 49.5 to 50.1 deg on 19 of 20 samples (code 32), 49.7 deg at code 63; aol
+   83.8 dB; at 1.62 V aol 81.3 dB, pm_cm 49.4 deg. startup 13.7 / 19.7 / 10.9 us (1 us
+   ramp), noise 62.8 / 67.5 / 58.8 nV/rtHz, power 159.5 uW at tt, cmgain 0.006 / 0.093 /
+   0.045 % at tt / ss_cold / ff_hot (`--samples 0` runs, /tmp/cm/q2).
    Cost: 6 uA more at tt from the supply (fast tails 8 against 6 uA with the sinks, the
    sink 2.5, MCT 2.5 against 1).
 

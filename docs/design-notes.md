@@ -418,7 +418,7 @@ same kit files and ngspice set-up), named by corner, maximum step and time.
    Left open: MCT at w=16 l=16 now runs at 2.5x the mirror load's current density, so VI
    sits 0.39 V below DI and MID 3.0 mV below the input CM at ff_hot, 1.62 V (`loop
    --corner ff_hot --at vdd=1.62 --samples 0`, /tmp/cm/loop_ff162; -0.96 mV with the old
-   CMFB, note 27). Tried (iteration 3, dropped): MCT w=40 l=16 with CI cut to 0.6 pF (VI
+   CMFB, note 27; -2.0 / -1.7 mV at tt / ss_cold, `loop --samples 0`). Tried (iteration 3, dropped): MCT w=40 l=16 with CI cut to 0.6 pF (VI
    0.23 V below DI, MID -1.8 mV by a hand .op on that deck), but `dc --corner ss_cold`
    then read 76.5 dB on sample 9 and 92.5 on sample 2 (/tmp/cm/dc3, 10 of 20 samples run;
    106.4 and 98.4 dB with w=16): not analysed for lack of time.
@@ -429,7 +429,8 @@ same kit files and ngspice set-up), named by corner, maximum step and time.
    ff_hot`: pm_cm 49.5 to 50.1 deg on 19 of 20 samples (code 32), 49.7 deg at code 63; aol
    83.8 dB; at 1.62 V aol 81.3 dB, pm_cm 49.4 deg. startup 13.7 / 19.7 / 10.9 us (1 us
    ramp), noise 62.8 / 67.5 / 58.8 nV/rtHz, power 159.5 uW at tt, cmgain 0.006 / 0.093 /
-   0.045 % at tt / ss_cold / ff_hot (`--samples 0` runs, /tmp/cm/q2).
+   0.045 % at tt / ss_cold / ff_hot (`--samples 0` runs, /tmp/cm/q2); `dc --corner
+   tt,ff_hot --samples 2` cmrr >= 111.9 dB (/tmp/cm/dc_tf).
    Cost: 6 uA more at tt from the supply (fast tails 8 against 6 uA with the sinks, the
    sink 2.5, MCT 2.5 against 1).
 

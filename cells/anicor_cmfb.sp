@@ -78,8 +78,9 @@ XPIB VI  DI  VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=16 ad=0.58 as=0.58 pd=4.5
 XCI VI VSS sky130_fd_pr__cap_mim_m3_1 w=40 l=50
 * ---- bounded steering into the VCMFB diode: MCT (gate VI, LVT w=16 l=16) in series with
 * ---- MLM, a 7:4 copy of the local PMOS bias diode PBD, at most 3.5 uA. At balance ~2.5 uA
-* ---- flows (2.5x the mirror load's density: VI ~30 mV below DI, ~0.3 mV of MID), so the
-* ---- slow path moves VCMFB by +1 / -2.5 uA, less than the fast pair's +-4 uA either way
+* ---- flows, 2.5x the mirror load's density: VI sits below DI (0.39 V at ff, 1.62 V, 105 C)
+* ---- and MID 2 to 3 mV below the input CM (design notes 56, open); the slow path moves
+* ---- VCMFB by +1 / -2.5 uA, less than the fast pair's +-4 uA either way
 XMLM SLP PB  VDD VDD sky130_fd_pr__pfet_01v8_lvt w=7 l=4 ad=2.03 as=2.03 pd=14.58 ps=14.58
 XMCT VCMFB VI SLP VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=16 ad=4.64 as=4.64 pd=32.58 ps=32.58
 * ---- local PMOS bias (the cell has no IBP port): one IBN unit (2 uA) into diode PBD
@@ -96,8 +97,8 @@ XPC VCMFB DB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=4 ad=5.8 as=5.8 pd=40.58
 * ---- CMFB load fall to zero when MB and MCT are both off (design notes 56)
 XSV VCMFB IBN VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * ---- VCMFB diode: 2 units of the CMFB load (nfet w=1.5 l=6), so 4 uA here gives 2 uA a
-* ---- unit, 12 uA in each side's 6 load units. w=1.5 l=6 (was w=1.75 l=7, before that
-* ---- w=2 l=8): the VCMFB gate area sets the CM loop's second pole (design notes 53)
+* ---- unit, 12 uA in each side's 6 load units. w=1.5 l=6: the VCMFB gate area sets the CM
+* ---- loop's second pole (design notes 53)
 XNC1 VCMFB VCMFB VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=6 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XNC2 VCMFB VCMFB VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=6 ad=0.435 as=0.435 pd=3.58 ps=3.58
 

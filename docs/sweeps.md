@@ -7,7 +7,12 @@ no mismatch unless said: `make sweeps` runs `signoff sim sweeps/crossings.toml B
 clkgen, bias, power, latch, trimstep, dc, loop, startup, noise, gain and cmgain, with the
 core simulated from its extracted layout (as in `signoff/anicor.toml`) and the other
 blocks as schematics. Each figure below is read from that run's printout
-(`build/sweeps/BENCH.log`); the revision is the one of this file's commit.
+(`build/sweeps/BENCH.log`). They ran on commit 8bf6a78, before the CMFB change of design
+notes 56 (the slow path's larger cut, which removed a latched state after a +0.1 V common-
+mode step); that change moves the common-mode figures (pm_cm about 1 deg lower at ff_hot,
+MID about 2 mV lower) and has not been run at the crossings. `cmgain` was stopped before it
+reached the first crossing, and `dc` (five samples) ran at ss_hot_hv only: neither has
+figures here.
 
 | crossing | name |
 |---|---|
@@ -46,3 +51,25 @@ any sample, none at either step on the nominal die, least gap 21 / 14 / 17 ns
 | ff_hot_lv | 155.7 uW | 17.4 us | 0.207 / 0.096 % | 81.9 dB (44.0) | 87.7 deg | 54.3 deg | 27.7 us | 63.6 nV/rtHz |
 | ss_cold_hv | 141.1 uW | 26.8 us | 0.208 / 0.098 % | 87.4 dB (49.3) | 87.8 deg | 55.5 deg | 35.4 us | 62.7 nV/rtHz |
 
+| crossing | chopped gain (code 32) |
+|---|---|
+| ss_hot_hv | 99.46 V/V |
+| ff_cold_lv | 101.21 V/V |
+| ss_lowrc | 101.07 V/V |
+| ff_highrc | 99.16 V/V |
+| ff_hot_lv | 99.93 V/V |
+| ss_cold_hv | 100.29 V/V |
+
+dc at ss_hot_hv, five samples: residual offset 0.19 to 0.66 uV, chopped gain 99.36 to
+99.77 V/V, CMRR 109.5 to 140 dB.
+
+What they show. Every figure meets the row it would have at a locked corner except one:
+the trim-step bench at ff, 1.62 V, -40 C with low passives gives no valid step (largest
+and smallest step 7.7e14 and -100 %, so one code's held gain read near zero). There every
+code's operating point fell to ngspice's transient fallback after source stepping failed;
+the cause is not found yet, and it stands in `signoff/pending` under `crossings`. The
+open-loop gain at fast, hot and low supply, which missed 80 dB on the first cut (78.2 dB),
+reads 81.9 dB (design notes 52). The lowest common-mode margin is 48.9 deg at slow, cold,
+low supply with low passives. Power at the high-supply crossings (172.4 uW at ss, 1.98 V,
+105 C) is above the tt row's figure but inside its 180 uW, which the specification asks at
+tt only.

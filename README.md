@@ -76,38 +76,47 @@ caught by LVS).
 
 ## Results
 
-All figures below come from `signoff run signoff/anicor.toml` on this revision
-(2026-12-25), from the schematic (no layout is extracted yet) unless the column says
-model. The run's own table is `build/signoff/anicor/spec/table.md` after a run.
+All figures below come from one CI run, `signoff run signoff/anicor.toml` on commit
+8a2e6c2 (2026-12-25, a fresh clone), with the core simulated from its extracted layout in
+every bench and the other blocks as schematics, unless the last column says model. The
+run's own table is `build/signoff/anicor/spec/table.md` after a run. That run ended
+SIGNOFF FAIL on one row, gain_trimmed_mismatch, which now stands in `signoff/pending`.
 
 | row | limit | figure (worst) | where | state | from |
 |---|---|---|---|---|---|
-| amplify_tt | 90 to 110 V/V | 100.31 V/V | tt | met | schematic |
-| amplify | 90 to 110 V/V | 98.17 V/V (tt 100.31, ff_hot 101.31) | ss_cold | met | schematic |
-| gain_trimmed | +-0.3 % at 27 C | -0.239 % (code 41); tt -0.080 % (code 29), ff_hot 0.013 % (code 22) | ss_cold, 27 C | met | schematic |
-| gain_corners | +-3 % | -1.83 % (tt 0.31, ff_hot 1.31) | ss_cold | met | schematic |
-| gain_corners_tight (stretch) | +-1.5 % | -1.83 % | ss_cold | missed (stretch, gates nothing) | schematic |
-| trim_step | <= 0.25 % | 0.208 % | ff_hot | met | schematic |
-| offset | +-100 uV, 20 samples, extracted core | -1.19 uV | tt sample 8 | met on the schematic; pending until the core is drawn and extracted | schematic |
-| cmrr (stretch) | >= 90 dB, 20 samples | 104.4 dB | tt sample 19 | met | schematic |
-| headroom | Aol >= 80 dB, 20 samples, ss_cold, codes 32 and 63 | 83.09 dB | ss_cold code 63 sample 15 | met | schematic |
-| noise | <= 80 nV/rtHz | 62.0 nV/rtHz (an estimate from .noise, choppers held) | ss_cold | met | schematic |
-| power | <= 180 uW | 153.2 uW | tt | met | schematic |
-| pm_diff | >= 55 deg, codes 0 and 63 | 87.3 deg | ff_hot code 0 | met | schematic |
-| pm_cm | >= 45 deg, codes 0 and 63 | 46.2 deg (tt 52.5, ss_cold 55.7) | ff_hot code 0 | met | schematic |
-| aol | >= 80 dB | 82.16 dB (tt 85.86, ss_cold 83.54) | ff_hot | met | schematic |
-| startup | <= 100 us, ramps of 1 us and 1 ms | 40.3 us (tt 33.2, ff_hot 15.9; 0 after the 1 ms ramps) | ss_cold, 1 us ramp | met | schematic |
+| amplify_tt | 90 to 110 V/V | 100.34 V/V | tt | met | extracted core |
+| amplify | 90 to 110 V/V | 98.49 V/V (to 101.36) | ss_cold | met | extracted core |
+| gain_trimmed | +-0.3 % at 27 C | 0.071 % (from 0.035) | tt | met | extracted core |
+| gain_corners | +-3 % | -1.51 % (to +1.36) | ss_cold | met | extracted core |
+| gain_corners_tight (stretch) | +-1.5 % | -1.51 % | ss_cold | missed (stretch, gates nothing) | extracted core |
+| trim_step | <= 0.25 % | 0.209 % | tt | met | extracted core |
+| offset | +-100 uV, 20 samples | -0.82 uV | tt sample 2 | met | extracted core |
+| cmrr (stretch) | >= 90 dB, 20 samples | 108.7 dB (the least over the corners' samples, read from the run's dc logs) | tt sample 16 | met | extracted core |
+| headroom | Aol >= 80 dB, 20 samples, ss_cold, codes 32 and 63 | 85.94 dB | ss_cold code 63 sample 18 | met | extracted core |
+| noise | <= 80 nV/rtHz | 67.5 nV/rtHz (an estimate from .noise, choppers held) | ss_cold | met | extracted core |
+| power | <= 180 uW | 159.5 uW | tt | met | extracted core |
+| pm_diff | >= 55 deg, codes 0 and 63 | 87.1 deg | ff_hot code 0 | met | extracted core |
+| pm_cm | >= 45 deg, codes 0 and 63 | 49.7 deg (to 56.6) | ff_hot code 63 | met | extracted core |
+| aol | >= 80 dB | 83.82 dB (to 87.06) | ff_hot | met | extracted core |
+| startup | <= 100 us, ramps of 1 us and 1 ms | 19.7 us | ss_cold, 1 us ramp | met | extracted core |
 | model_30k .. model_100k | 6.5-7.1, 11.1-11.7, 17.9-18.5, 22.4-23.0 % | 6.821, 11.368, 18.189, 22.730 % | - | met | model |
-| model_match | +-1.5 points | +0.33 points | tt | met | model against schematic |
-| trim_monotonic (own) | smallest step > 0 | 0.095 % | ss_cold | met | schematic |
-| recover_from_vdd (own) | <= 100 us | 33.6 us (tt 21.0, ff_hot 14.0) | ss_cold | met | schematic |
-| recover_from_vdd_mismatch (own) | <= 100 us, 20 samples, 50 mV window | 31.8 us | ss_cold sample 18 | met | schematic |
-| offset_clk_duty30 (own) | +-100 uV, 5 samples, 30 % CLK duty | 0.63 uV | tt sample 5 | met | schematic |
+| model_match | +-1.5 points | 0.037 points | tt | met | model against extracted core |
+| pair_offset (`signoff/anicor_core.toml`) | sigma <= 2 mV, 20 samples | 1.387 mV (tt 1.341, ff_hot 1.311) | ss_cold | met | extracted core (`signoff sim signoff/anicor_core.toml pairs`, each corner, before the CMFB change of design notes 56) |
+| trim_monotonic (own) | smallest step > 0 | 0.097 % | ss_cold | met | extracted core |
+| recover_from_vdd (own) | <= 100 us | 34.9 us | ss_cold | met | extracted core |
+| recover_from_vdd_mismatch (own) | <= 100 us, 20 samples | 34.0 us | ss_cold sample 17 | met | extracted core |
+| offset_clk_duty30 (own) | +-100 uV, 5 samples, 30 % duty | -0.82 uV | tt sample 2 | met | extracted core |
+| gain_trimmed_mismatch (own, C1) | +-0.3 %, 5 samples, tt | -0.353 % (others -0.03 to +0.05 %) | tt sample 2 | missed, in `signoff/pending` | extracted core |
+| gain_trimmed_supply_1v62 / _1v98 (own, C3) | +-0.3 % | -0.080 / +0.158 % | tt | met | extracted core |
+| gain_vs_input_cm (own, C2) | <= 0.2 % at +-50 mV | 0.093 % | ss_cold | met | extracted core |
+| aol_ff_lowvdd (own, C5) | >= 80 dB at ff_hot, 1.62 V | 81.33 dB | ff_hot, 1.62 V | met | extracted core |
+| pm_cm_mismatch (own, C4) | >= 45 deg, 10 samples, ff_hot | 49.50 deg (to 50.14) | ff_hot sample 2 | met | extracted core |
+| clk_no_missed_toggle, _fine (own, C1) | 0 missed at 2 us and 20 ns steps | 0 | every corner | met | schematic clock generator, extracted core as load |
+| clk_no_missed_toggle_mismatch (own, C1) | 0 missed, 20 samples, tt | 0 on every sample | tt | met | as above |
+| clk_gap (own, C1) | >= 10 ns | 14 ns (to 25.7) | ff_hot | met | as above |
 
-Attenuation e = 1 - (chopped gain at 100 Hz, `gain` bench) / (held DC gain at code 32,
-`trimstep` bench), both from the same run, schematic: 4.5 % at tt, 6.3 % at ss_cold,
-3.3 % at ff_hot (the plan's target 5.3 +- 1.3 points). Held DC gain at code 32: 105.03 /
-104.73 / 104.75 V/V.
+The crossings of the specification's ranges are in `docs/sweeps.md` (outside CI); the
+trim-step bench gives no valid figure at one of them, listed in `signoff/pending`.
 
 What is not built yet, and every row not met, stands in `signoff/pending` with its
 figure and reason; `docs/review.md` maps each review finding to the run that shows it,
@@ -125,23 +134,36 @@ On a fresh machine (ngspice, `signoff` and the kit under `$PDK_ROOT` installed):
 
 The project needs `signoff`, the sign-off tool of this workplace: it runs the benches at
 the locked corners and mismatch samples and holds each figure to the specification's
-locked rows (`signoff/anicor.limits.toml`, an equal copy of the locked file). Its last
-line is the verdict; only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
-that failed stands on the pending list. `make test` prints `signoff/pending` after the
-runs. Today `signoff run signoff/anicor.toml` ends SIGNOFF PASS: every row that this
-configuration holds is met on the schematic. That is not the whole specification: the
-drawn and extracted core (with its own configuration, on which the offset row must be
-met), two planted faults and the datasheet are not built yet; they stand in
-`signoff/pending` under keys without a colon.
+locked rows (`signoff/anicor.limits.toml` and `signoff/anicor_core.limits.toml`, equal
+copies of the locked files). Its last line is the verdict; only SIGNOFF PASS is signed
+off. SIGNOFF OPEN means that everything that failed stands on the pending list.
+`make test` builds the layout, runs the tests and both configurations, and prints
+`signoff/pending`. Today `signoff run signoff/anicor.toml` is not signed off: the row
+gain_trimmed_mismatch misses on one sample and stands in `signoff/pending`, so the run
+ends SIGNOFF OPEN at best. `signoff run signoff/anicor_core.toml` ended SIGNOFF PASS on the
+core before the CMFB change of design notes 56 (DRC, LVS, extraction, pair_offset, the
+layout fault). The model's circuit fault and the datasheet are not built yet; they stand
+in `signoff/pending` under keys without a colon.
+
+`make layout` writes the core's GDS, `make plot` its picture, and `make sweeps` runs the
+crossings outside CI (`docs/sweeps.md`).
 
 ## Run times
 
-One whole `signoff run signoff/anicor.toml` (every bench at tt, ss_cold and ff_hot, the
-mismatch samples and the planted fault) took 4 min 50 s of wall time and 36.1 CPU-minutes
-(user and system time of the run and its children) on this 8-core machine (2026-12-25),
-inside the plan's 60 CPU-minutes. Single benches, `signoff sim ... --corner tt`, wall
-time here (2026-12-25; the benches' own mismatch samples run in parallel): `gain` 65 s
-(11 ms transient); `trim` 80 s (two 1.2 ms readings and one `gain` run); `trimstep` 28 s
-(64 operating points); `dc` 115 s (20 samples, and 5 at 30 % CLK duty, 2 ms each at 0.2 us
-steps); `loop` 23 s; `startup` 8 s (both ramps); `latch` 10 s; `power` 5 s; `noise` 2 s;
-`model` 11 s; `model_ref` under 1 s.
+One whole CI run on a fresh clone (`CI=true bash .ci/run`: pytest, the layout, then
+`signoff run` on `signoff/anicor.toml`) took 32 min 23 s of wall time and 191 CPU-minutes
+on this 8-core machine (commit 8a2e6c2, 2026-12-25, measured with `/usr/bin/time -v`); its
+first ~8 minutes shared the machine with an earlier CI run that had been stopped only in
+part, so the figure is an upper bound for that commit. It stopped after
+`signoff/anicor.toml` (SIGNOFF FAIL on gain_trimmed_mismatch, before that row was
+listed), so `signoff/anicor_core.toml` did not run in it; alone that configuration took
+19 s (wt-lay, before the CMFB change). In `signoff/anicor.toml` the `spec` check took
+1902 s and the planted fault 32 s. Each bench's span in that run, from its first deck
+written to its last log closed (benches run side by side, so the spans overlap): `trim`
+1576 s (three corners and five samples, each a chain of two DC readings and a `gain` run),
+`trimstep` 838 s, `dc` 749 s (20 samples and 5 at 30 % duty, 2 ms each at 0.2 us steps),
+`loop` 710 s (60 runs), `trim_supply` 633 s, `gain` 551 s (11 ms transients with the
+extracted core), `clkgen` 253 s (23 runs of two 2 ms transients), `cmgain` 63 s, `startup`
+45 s, `latch` 39 s, `noise` 32 s, `model` 31 s, `power` 13 s, `model_ref` 1 s. The
+issue's bound of 30 minutes for a whole CI run is not shown met: the critical path is the
+trim's chain of `gain` runs on the extracted core.

@@ -2,8 +2,10 @@
 
 The faults found in the plan's design review (one round, three reviewers; titled "Design
 review of the plan" in the project's shared documents), and the cases of the second review
-of the plan (issue 4), each with the run or test that shows it fixed today. Figures are
-from the schematic, `signoff run signoff/anicor.toml` of this revision, unless named.
+of the plan (issue 4), each with the run or test that shows it fixed. The figures in the
+first two tables are from the first cut's `signoff run signoff/anicor.toml` on the
+schematic (before the review of the first cut); today's figures of the same rows, with the
+core extracted, are in the README's results table.
 
 ## Plan review
 

@@ -434,6 +434,20 @@ same kit files and ngspice set-up), named by corner, maximum step and time.
    Cost: 6 uA more at tt from the supply (fast tails 8 against 6 uA with the sinks, the
    sink 2.5, MCT 2.5 against 1).
 
+57. **Open: the production trim misses on one mismatch sample after note 56.** CI run on
+   commit 8a2e6c2 (fresh clone, core extracted): gain_trimmed_mismatch reads -0.353 % on
+   tt sample 2 (the trim's law predicted 100.05 V/V at code 29, the `gain` bench read 99.65
+   V/V); the other samples -0.03 to +0.05 %. Before the CMFB change of note 56 the same
+   five samples read 0.002 to 0.055 % (`signoff sim signoff/anicor.toml trim --corner tt`).
+   Read by hand on that run's code-0 DC reading of sample 2 (`trim_dc_0.sp`): the +1 mV
+   reading averages 93.38 mV over 0.2 to 0.4 ms and 94.80 mV over 0.4 to 0.6 ms, so the
+   output still moves inside the reading window. Cause and fix not found yet.
+58. **Open: the trim-step bench gives no valid figure at ff, 1.62 V, -40 C, low R/C.**
+   `make sweeps` (crossing ff_cold_lv, before note 56): largest and smallest step 7.7e14
+   and -100 %, i.e. one code's held gain read near zero; every code's operating point there
+   fell to the transient fallback after source stepping failed. Which code, and why, is not
+   found yet.
+
 ## Drawn core (anicor_core)
 
 Layout by `layout/anicor_core.py`; checks by `signoff run signoff/anicor_core.toml --only

@@ -101,7 +101,7 @@ SIGNOFF FAIL on one row, gain_trimmed_mismatch, which now stands in `signoff/pen
 | startup | <= 100 us, ramps of 1 us and 1 ms | 19.7 us | ss_cold, 1 us ramp | met | extracted core |
 | model_30k .. model_100k | 6.5-7.1, 11.1-11.7, 17.9-18.5, 22.4-23.0 % | 6.821, 11.368, 18.189, 22.730 % | - | met | model |
 | model_match | +-1.5 points | 0.037 points | tt | met | model against extracted core |
-| pair_offset (`signoff/anicor_core.toml`) | sigma <= 2 mV, 20 samples | 1.387 mV (tt 1.341, ff_hot 1.311) | ss_cold | met | extracted core (`signoff sim signoff/anicor_core.toml pairs`, each corner, before the CMFB change of design notes 56) |
+| pair_offset (`signoff/anicor_core.toml`) | sigma <= 2 mV, 20 samples, each corner | 1.365 mV | tt (worst corner) | met | extracted core (CI run on commit 07ff446) |
 | trim_monotonic (own) | smallest step > 0 | 0.097 % | ss_cold | met | extracted core |
 | recover_from_vdd (own) | <= 100 us | 34.9 us | ss_cold | met | extracted core |
 | recover_from_vdd_mismatch (own) | <= 100 us, 20 samples | 34.0 us | ss_cold sample 17 | met | extracted core |
@@ -138,12 +138,12 @@ locked rows (`signoff/anicor.limits.toml` and `signoff/anicor_core.limits.toml`,
 copies of the locked files). Its last line is the verdict; only SIGNOFF PASS is signed
 off. SIGNOFF OPEN means that everything that failed stands on the pending list.
 `make test` builds the layout, runs the tests and both configurations, and prints
-`signoff/pending`. Today `signoff run signoff/anicor.toml` is not signed off: the row
-gain_trimmed_mismatch misses on one sample and stands in `signoff/pending`, so the run
-ends SIGNOFF OPEN at best. `signoff run signoff/anicor_core.toml` ended SIGNOFF PASS on the
-core before the CMFB change of design notes 56 (DRC, LVS, extraction, pair_offset, the
-layout fault). The model's circuit fault and the datasheet are not built yet; they stand
-in `signoff/pending` under keys without a colon.
+`signoff/pending`. In the CI run on commit 07ff446 (fresh clone) `signoff run
+signoff/anicor.toml` ended SIGNOFF OPEN, not signed off: the row gain_trimmed_mismatch
+misses on one sample and stands in `signoff/pending`; `signoff run
+signoff/anicor_core.toml` ended SIGNOFF PASS (DRC, LVS, extraction, pair_offset, the layout
+fault). The model's circuit fault and the datasheet are not built yet; they stand in
+`signoff/pending` under keys without a colon.
 
 `make layout` writes the core's GDS, `make plot` its picture, and `make sweeps` runs the
 crossings outside CI (`docs/sweeps.md`).
@@ -151,19 +151,16 @@ crossings outside CI (`docs/sweeps.md`).
 ## Run times
 
 One whole CI run on a fresh clone (`CI=true bash .ci/run`: pytest, the layout, then
-`signoff run` on `signoff/anicor.toml`) took 32 min 23 s of wall time and 191 CPU-minutes
-on this 8-core machine (commit 8a2e6c2, 2026-12-25, measured with `/usr/bin/time -v`); its
-first ~8 minutes shared the machine with an earlier CI run that had been stopped only in
-part, so the figure is an upper bound for that commit. It stopped after
-`signoff/anicor.toml` (SIGNOFF FAIL on gain_trimmed_mismatch, before that row was
-listed), so `signoff/anicor_core.toml` did not run in it; alone that configuration took
-19 s (wt-lay, before the CMFB change). In `signoff/anicor.toml` the `spec` check took
-1902 s and the planted fault 32 s. Each bench's span in that run, from its first deck
-written to its last log closed (benches run side by side, so the spans overlap): `trim`
-1576 s (three corners and five samples, each a chain of two DC readings and a `gain` run),
+`signoff run` on `signoff/anicor.toml` and on `signoff/anicor_core.toml`) took 26 min 52 s
+of wall time and 176 CPU-minutes on this 8-core machine, alone on it (commit 07ff446,
+2026-12-25, measured with `/usr/bin/time -v`). In `signoff/anicor.toml` the `spec` check
+took 1553 s and the planted fault 30 s; in `signoff/anicor_core.toml` DRC 6 s, LVS 2 s,
+extraction 2 s, `spec` (the `pairs` bench, 60 runs) 20 s, the layout fault 2 s. Each
+bench's span in an earlier CI run (commit 8a2e6c2, same circuits, its first ~8 minutes
+shared with another run; benches run side by side, so the spans overlap): `trim` 1576 s
+(three corners and five samples, each a chain of two DC readings and a `gain` run),
 `trimstep` 838 s, `dc` 749 s (20 samples and 5 at 30 % duty, 2 ms each at 0.2 us steps),
 `loop` 710 s (60 runs), `trim_supply` 633 s, `gain` 551 s (11 ms transients with the
 extracted core), `clkgen` 253 s (23 runs of two 2 ms transients), `cmgain` 63 s, `startup`
 45 s, `latch` 39 s, `noise` 32 s, `model` 31 s, `power` 13 s, `model_ref` 1 s. The
-issue's bound of 30 minutes for a whole CI run is not shown met: the critical path is the
-trim's chain of `gain` runs on the extracted core.
+critical path is the trim's chain of `gain` runs on the extracted core.

@@ -496,3 +496,9 @@ drc,lvs,pex`; figures from the extracted layout unless named.
    from an `.op` with the slave latch of the old divider at 1.02 V (metastable), which
    resolves in the transient: the divider's false `.op` is the clock generator's, mended
    with its redesign (notes 40 on).
+66. **noise bench: no figure once the core was extracted.** Cause: its contributor groups
+   named the core's pair devices (`onoise.m.xdut.xcore.xm1a1...`), which extraction
+   renumbers (`signoff sim signoff/anicor.toml noise --corner tt`, extracted core: ngspice
+   error on those vectors). Fix: the bench names only anicor_amp's devices (load, cascodes)
+   and prints the rest as the root of the difference of squares; vn_nv 57.3 nV/rtHz at tt
+   on that run.

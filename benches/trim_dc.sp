@@ -14,10 +14,13 @@ set num_threads=1
 * the .op recipe of every bench (benches/drive.inc says why)
 optran 1 0 1 100n 200u 0
 save v(outp) v(outn) v(ncd)
-* max step 1 us: each reading is a mean over 0.4 ms, and the trim takes the difference of
-* two readings of one run, so a step-dependent offset cancels; the 20 kHz clock's edges
-* are resolved by the source's breakpoints
-tran 1u 1.2m 0 1u
+* max step 0.2 us: a die's offset times 100 sits at the core output, and at each chopper
+* edge the output chopper swaps the 5 pF loads between OP and ON, a transient of up to
+* ~0.5 V (tt sample 2: 3.6 mV of offset). The means over whole chopper periods integrate
+* those edges; at 1 us that sample's code-0 gain read 95.40 V/V against 95.18 / 95.04 /
+* 95.01 / 95.02 at 0.5 / 0.2 / 0.1 / 0.05 us, and the trim chose code 29 for 32
+* (design notes 57)
+tran 0.2u 1.2m 0 0.2u
 let vd = v(outp) - v(outn)
 meas tran y1 avg vd from=0.2m to=0.6m
 meas tran y2 avg vd from=0.8m to=1.2m

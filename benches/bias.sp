@@ -25,6 +25,10 @@ Vhv hv 0 DC {vdd/2} PWL(0 0 {tramp} {vdd/2})
 Vtr ntr 0 {tramp}
 Ikick 0 xbias.nb DC 20n
 .option rshunt=1e12
+* Gear integration: the probes Vpp/Vpn feed only a drain's capacitance, and with the
+* trapezoidal rule their current rang from step to step (1.737 / 1.822 uA at every step
+* to the end at ss, 1.98 V, -40 C), which read as a start-up that never settled
+.option method=gear
 .control
 set num_threads=1
 optran 1 1 1 100n 200u 0

@@ -9,9 +9,9 @@
 *            pure weak inversion (1.91 simulated, tt), gm(M1)*R = ln(8)/2 (1.02 simulated).
 *            Iu follows n*UT/R over corners: 2.00 / 1.47 / 2.75 uA at tt / ss_cold / ff_hot.
 *            Supply: 1.962 / 1.983 / 2.003 uA at 1.62 / 1.8 / 1.98 V, tt (before l=118).
-* Supply:    core 2 + 1 uA, IBN leg 2 uA: 5.2 uA at tt (budget 6 uA); the start-up leg
-*            is < 2 nA once running (detector has no DC path once latched; MSG ~1.3 nA at
-*            ff_hot).
+* Supply:    core 2 + 1 uA, IBN leg 2 uA, start-up pull-down MS2A-H 0.3 to 0.65 uA: about
+*            5.6 uA at tt (budget 6 uA; 6.3 uA at ff, 1.62 V, 105 C, where Iu is 2.3 uA);
+*            MSG ~1.3 nA at ff_hot.
 * gm/ID references: build/gmid tables (anicor.gmid), W=10 um, |Vds|=0.4 V.
 .subckt anicor_bias IBP IBN VDD VSS
 * ---- core ----
@@ -38,27 +38,38 @@ XM5 IBN IBP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.5
 * M6: the IBN reference diode (contract device). nfet_01v8 tt L=2 at 0.5 uA/um: gm/ID ~17.
 XM6 IBN IBN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * ---- start-up ----
-* Zero state: IBP ~ VDD, nb = 0, so MS1 is off, MSK/MS2A-D hold x low, su is high and MST
-* drives current into the M1 diode. Once the core runs, MS1 (a copy of M3) overpowers the weak latch keeper MS2A-D and flips x high; su falls to 0, MST
-* and MS2A-D turn off, and the detector leg is left with no DC path (MS1 in triode at 0 V).
-* MS1: double copy of M3 (4 uA at tt, ~2.6 uA at ss_cold) so it beats the keeper MS2A-D
-* (~0.6 to 1.5 uA at VDD) at every corner; it carries no current once x has reached VDD.
+* Zero state: IBP ~ VDD, nb = 0, so MS1 is off, the pull-down MS2A-H (and MSK, MSG) hold x
+* low, su is high and MST drives current into the M1 diode. Once the core runs, MS1 (a
+* copy of M3) overpowers MS2A-H and x goes high; su falls to 0 and MST turns off.
+* MS2A-H is always on (gate at VDD): x stays high only while MS1 carries more than MS2A-H's
+* 0.28 to 0.65 uA (ff 1.62 V 105 C to ss 1.98 V -40 C), i.e. while the core runs at more
+* than ~10 to 20 % of Iu. With its gate on su
+* (a latch: off once x was high) the beta multiplier kept a DC solution at 12 nA with x
+* high and the start-up off (ff, 1.62 V, -40 C), which the trim-step bench's .op found on
+* most codes (design notes 58); that solution no longer exists. Cost: MS2A-H's current,
+* 0.28 to 0.65 uA flows for good (the cell's supply current rose from 4.5..6.0 to
+* 5.2..6.3 uA over the crossings, `bias` bench).
+* MS1: double copy of M3 (4 uA at tt, 3.5 uA at ss, 1.98 V, -40 C), >= 5x MS2A-H.
 XMS1 x IBP VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=2 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-* MS2A-D: latch keeper, four w=0.5 l=20 in series (l = 80 in all; the kit's bins stop at
-* l = 20, and w=0.42 l=20 gives NaN at ss -40 C) so that a running copy in MS1 wins (~0.6 uA
-* at ss_cold); strong-inversion nfet at Vgs = VDD varies only ~1.5x over corners.
-XMS2A x su xk1 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMS2B xk1 su xk2 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMS2C xk2 su xk3 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMS2D xk3 su VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* MS2A-H: the pull-down, eight w=0.5 l=20 in series (l = 160 in all; the kit's bins stop at
+* l = 20, and w=0.42 l=20 gives NaN at ss -40 C): small against a running MS1, strong
+* against a dead one; a strong-inversion nfet at Vgs = VDD varies only ~1.5x over corners.
+XMS2A x VDD xk1 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMS2B xk1 VDD xk2 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMS2C xk2 VDD xk3 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMS2D xk3 VDD xk4 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMS2E xk4 VDD xk5 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMS2F xk5 VDD xk6 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMS2G xk6 VDD xk7 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMS2H xk7 VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * MSK: off nfet (gate at VSS); its leakage keeps x low against MS1's when no bias flows.
 XMSK x VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * MSG: dead-core detector. With the core off IBP ~ VDD and nb = 0, so MSG (Vgs ~ VDD) pulls
-* x low (and feeds nb) even if the latch reads 'running'; once running its Vgs = V(IBP) -
+* x low (and feeds nb) whatever x was; once running its Vgs = V(IBP) -
 * V(nb) is 0.45 V at ff_hot (~Vth plus body effect), -0.2 V at ss_cold: < 10 nA leg.
 XMSG x IBP nb VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * CX: holds x at VSS while VDD ramps (x's junction and overlap capacitance to VDD via MS1
-* is ~15 fF and once coupled x up to ~0.5 VDD, a false 'running' latch state); 128 fF MIM.
+* is ~15 fF and once coupled x up to ~0.5 VDD, a false 'running' state); 128 fF MIM.
 XCX x VSS sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 * MS3/MS4: inverter x -> su; no static current with x at a rail.
 XMS3 su x VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -74,4 +85,8 @@ Cw_su su VSS 5f
 Cw_xk1 xk1 VSS 2f
 Cw_xk2 xk2 VSS 2f
 Cw_xk3 xk3 VSS 2f
+Cw_xk4 xk4 VSS 2f
+Cw_xk5 xk5 VSS 2f
+Cw_xk6 xk6 VSS 2f
+Cw_xk7 xk7 VSS 2f
 .ends anicor_bias

@@ -455,11 +455,28 @@ same kit files and ngspice set-up), named by corner, maximum step and time.
    Fix: `trim_dc` at a 0.2 us maximum step (about 40 s a reading against ~20 s). Result:
    -0.031 to +0.050 % on the five samples, sample 2 at code 32 (`signoff sim
    signoff/anicor.toml trim --corner tt`, core extracted, /tmp/trim1).
-58. **Open: the trim-step bench gives no valid figure at ff, 1.62 V, -40 C, low R/C.**
-   `make sweeps` (crossing ff_cold_lv, before note 56): largest and smallest step 7.7e14
-   and -100 %, i.e. one code's held gain read near zero; every code's operating point there
-   fell to the transient fallback after source stepping failed. Which code, and why, is not
-   found yet.
+58. **The trim-step bench gave no valid figure at ff, 1.62 V, -40 C, low R/C: a second DC
+   solution of the bias (closed).** `make sweeps` (crossing ff_cold_lv, commit 8bf6a78):
+   largest and smallest step 7.7e14 and -100 %. Per code by hand (that run's deck with an
+   echo a code): code 0 read 99.51 V/V, codes 1 to 13 about 1e-8 V/V; code 5 alone also read
+   1e-8, so nothing carried over from code to code. Source stepping failed on every code
+   and the transient fallback's closing Newton landed on a second DC solution: the bias
+   core at 12 nA (M3 7.7 nA, nb 0.35 V, IBP 0.67 V) with the start-up's x high and su low,
+   i.e. the start-up released. The keeper MS2A-D had its gate on su, a latch: once x was
+   high nothing but MS1's few nA was needed to hold it. The solution is unstable (a
+   transient started from it reaches 1.94 uA within 100 us) and a 1 ns supply step from
+   zero starts the bias in 1 us, so a die powers up; but a DC solution with the start-up
+   off and the core nearly dead is one a solver (or a supply glitch that leaves x high) can
+   find. Fix: the pull-down of x always on (gate at VDD), eight w=0.5 l=20 in series
+   (0.28 to 0.65 uA over the crossings): x stays high only while MS1 carries more, i.e.
+   the core runs at more than ~10 to 20 % of Iu. Result: `signoff sim sweeps/crossings.toml
+   trimstep --corner ff_cold_lv` steps 0.208 / 0.097 % (/tmp/ts2; source stepping still
+   fails there and the transient fallback now finds the running bias). Cost: 0.28 to 0.65
+   uA of supply (`bias` at the crossings: the cell's supply 5.2 to 6.3 uA, was 4.5 to
+   6.0). The `bias` bench then read a start-up of 199.9 us at ss, 1.98 V, -40 C: its probe
+   current rang between 1.737 and 1.822 uA at every trapezoidal step to the end of the run
+   (the probe feeds only a drain's capacitance); the bench now integrates with Gear
+   (start-up 0.85 to 2.16 us over the crossings, /tmp/bias2).
 
 ## Drawn core (anicor_core)
 

@@ -5,11 +5,12 @@
 #   make layout   the drawn core, build/gds/anicor_core.gds (layout/anicor_core.py)
 #   make plot     its picture for the README, docs/anicor_core.png
 #   make sweeps   the runs outside CI (the crossings), whose results are in docs/sweeps.md
+#   make datasheet  the runs behind the datasheet's curves, then its plots (docs/plots)
 PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all sim test pytest signoff gmid sweeps deps clean layout plot
+.PHONY: all sim test pytest signoff gmid sweeps deps clean layout plot datasheet
 
 all: test
 
@@ -49,6 +50,21 @@ sweeps: layout
 	@set -e; for c in $(SWEEP_CROSSINGS); do echo "== dc at $$c"; \
 	  signoff sim sweeps/crossings.toml dc --corner $$c --out build/sweeps/dc_$$c \
 	  | tee build/sweeps/dc_$$c.log; done
+
+# the datasheet's curves: each run into build/datasheet/NAME, then the plots from their outputs.
+# signoff sim exits 1 when a row misses, as the code sweep does on rows meant for code 32
+# (gain_corners), so its exit is not taken; the plot script fails on any run whose figure
+# or table is missing, which is how a crashed run shows.
+DS := build/datasheet
+DS_CODES := 0,4,8,12,16,20,24,28,32,36,40,44,48,52,56,60,63
+datasheet: layout
+	@mkdir -p $(DS)
+	-signoff sim signoff/anicor.toml gain --corner tt --at code=$(DS_CODES) --out $(DS)/gain_codes
+	-signoff sim signoff/anicor.toml trim --corner tt --samples 0 --out $(DS)/trim
+	-signoff sim signoff/anicor.toml model --corner tt,ss_cold,ff_hot --out $(DS)/model
+	-signoff sim signoff/anicor.toml noise --corner tt,ss_cold,ff_hot --out $(DS)/noise
+	-signoff sim sweeps/datasheet.toml wave --corner tt --out $(DS)/wave
+	$(PYTHON) docs/plots/datasheet_plots.py --runs $(DS) --out docs/plots
 
 clean:
 	rm -rf build

@@ -26,23 +26,26 @@ if phases_on <> 1
   echo "noise bench: held clock with $&phases_on phases on"
   quit 1
 end
-noise v(outp,outn) Vsp dec 10 1k 100k 1
+* 10 Hz to 1 MHz: the datasheet plots the whole density (noise_spectrum.txt, written in
+* the working folder); the figures are read at 10 kHz
+noise v(outp,outn) Vsp dec 10 10 1meg 1
 setplot noise1
-* dec 10 from 1 kHz: point 10 is 10 kHz
-let f10 = frequency[10]
+* dec 10 from 10 Hz: point 30 is 10 kHz
+let f10 = frequency[30]
 echo "f_hz = $&f10"
 if abs(f10 - 10k) > 1
-  echo "noise bench: point 10 is not at 10 kHz"
+  echo "noise bench: point 30 is not at 10 kHz"
   quit 1
 end
-let gain = onoise_spectrum[10] / inoise_spectrum[10]
-let vn_nv = inoise_spectrum[10] * 1e9
+wrdata noise_spectrum.txt inoise_spectrum onoise_spectrum
+let gain = onoise_spectrum[30] / inoise_spectrum[30]
+let vn_nv = inoise_spectrum[30] * 1e9
 echo "vn_nv = $&vn_nv"
 echo "gain_noise_vv = $&gain"
 * contributors of anicor_amp, input-referred, in nV/rtHz (root of the summed squares of a group)
-let load = sqrt(onoise.m.xdut.xamp.xlc1a.msky130_fd_pr__nfet_01v8[10]^2 + onoise.m.xdut.xamp.xlc1b.msky130_fd_pr__nfet_01v8[10]^2 + onoise.m.xdut.xamp.xlc1c.msky130_fd_pr__nfet_01v8[10]^2 + onoise.m.xdut.xamp.xlc1d.msky130_fd_pr__nfet_01v8[10]^2 + onoise.m.xdut.xamp.xlc1e.msky130_fd_pr__nfet_01v8[10]^2 + onoise.m.xdut.xamp.xlc1f.msky130_fd_pr__nfet_01v8[10]^2 + onoise.m.xdut.xamp.xlc2a.msky130_fd_pr__nfet_01v8[10]^2 + onoise.m.xdut.xamp.xlc2b.msky130_fd_pr__nfet_01v8[10]^2 + onoise.m.xdut.xamp.xlc2c.msky130_fd_pr__nfet_01v8[10]^2 + onoise.m.xdut.xamp.xlc2d.msky130_fd_pr__nfet_01v8[10]^2 + onoise.m.xdut.xamp.xlc2e.msky130_fd_pr__nfet_01v8[10]^2 + onoise.m.xdut.xamp.xlc2f.msky130_fd_pr__nfet_01v8[10]^2 + onoise.m.xdut.xamp.xlf1a.msky130_fd_pr__nfet_01v8[10]^2 + onoise.m.xdut.xamp.xlf1b.msky130_fd_pr__nfet_01v8[10]^2 + onoise.m.xdut.xamp.xlf2a.msky130_fd_pr__nfet_01v8[10]^2 + onoise.m.xdut.xamp.xlf2b.msky130_fd_pr__nfet_01v8[10]^2) / gain * 1e9
+let load = sqrt(onoise.m.xdut.xamp.xlc1a.msky130_fd_pr__nfet_01v8[30]^2 + onoise.m.xdut.xamp.xlc1b.msky130_fd_pr__nfet_01v8[30]^2 + onoise.m.xdut.xamp.xlc1c.msky130_fd_pr__nfet_01v8[30]^2 + onoise.m.xdut.xamp.xlc1d.msky130_fd_pr__nfet_01v8[30]^2 + onoise.m.xdut.xamp.xlc1e.msky130_fd_pr__nfet_01v8[30]^2 + onoise.m.xdut.xamp.xlc1f.msky130_fd_pr__nfet_01v8[30]^2 + onoise.m.xdut.xamp.xlc2a.msky130_fd_pr__nfet_01v8[30]^2 + onoise.m.xdut.xamp.xlc2b.msky130_fd_pr__nfet_01v8[30]^2 + onoise.m.xdut.xamp.xlc2c.msky130_fd_pr__nfet_01v8[30]^2 + onoise.m.xdut.xamp.xlc2d.msky130_fd_pr__nfet_01v8[30]^2 + onoise.m.xdut.xamp.xlc2e.msky130_fd_pr__nfet_01v8[30]^2 + onoise.m.xdut.xamp.xlc2f.msky130_fd_pr__nfet_01v8[30]^2 + onoise.m.xdut.xamp.xlf1a.msky130_fd_pr__nfet_01v8[30]^2 + onoise.m.xdut.xamp.xlf1b.msky130_fd_pr__nfet_01v8[30]^2 + onoise.m.xdut.xamp.xlf2a.msky130_fd_pr__nfet_01v8[30]^2 + onoise.m.xdut.xamp.xlf2b.msky130_fd_pr__nfet_01v8[30]^2) / gain * 1e9
 echo "load_nv = $&load"
-let cascode = sqrt(onoise.m.xdut.xamp.xmca.msky130_fd_pr__pfet_01v8_lvt[10]^2 + onoise.m.xdut.xamp.xmcb.msky130_fd_pr__pfet_01v8_lvt[10]^2) / gain * 1e9
+let cascode = sqrt(onoise.m.xdut.xamp.xmca.msky130_fd_pr__pfet_01v8_lvt[30]^2 + onoise.m.xdut.xamp.xmcb.msky130_fd_pr__pfet_01v8_lvt[30]^2) / gain * 1e9
 echo "cascode_nv = $&cascode"
 let rest = sqrt(vn_nv^2 - load^2 - cascode^2)
 echo "rest_nv = $&rest"

@@ -19,7 +19,7 @@
 * ---- pfet_01v8_lvt w=320 l=2 (0.07 uA/um at 21 uA, ff_hot: weak inversion, so it needs
 * ---- little Vsd), body at its source; l=2 for its ro (gds 7.5 uS at 0.23 V of Vsd): stage 1
 * ---- 43.6 dB at ff, 1.62 V, 105 C, where the pair and the cascode share ~0.39 V between the
-* ---- pairs' sources (~1.0 V) and G1 (~0.57 V) (design notes 52)
+* ---- pairs' sources (~1.0 V) and G1 (~0.55 V) (design notes 52)
 XMCA G1 VC D1 D1 sky130_fd_pr__pfet_01v8_lvt w=320 l=2 ad=92.8 as=92.8 pd=640.58 ps=640.58
 XMCB G2 VC D2 D2 sky130_fd_pr__pfet_01v8_lvt w=320 l=2 ad=92.8 as=92.8 pd=640.58 ps=640.58
 * ---- cascode gate VC: an LVT NMOS follower from VCM (VDD/2, the bridge's common mode) in
@@ -57,13 +57,15 @@ XLC2D G2 VCMFB VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=6 ad=0.435 as=0.435 pd=3.
 XLC2E G2 VCMFB VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=6 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XLC2F G2 VCMFB VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=6 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
-* ---- stage 2 drivers: nfet_01v8 W/L = 32 at 16 uA (gm ~300 uS at ff_hot); G1/G2 sit at Vgs,
-* ---- 0.57 V at ff, 1.62 V, 105 C: W/L 32 keeps that Vgs low enough for the cascode's room
-* ---- and high enough for the long loads (Vdsat 0.33 V at ff_hot) to stay saturated; l=1,
-* ---- since a longer driver gives no more ro here (gds ~1.6 uS at ff_hot) for its larger
-* ---- gate (design notes 52)
-XM6A OP G1 VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
-XM6B ON G2 VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
+* ---- stage 2 drivers: nfet_01v8 W/L = 64 at 16 uA (gm ~300 uS at ff_hot); G1/G2 sit at Vgs,
+* ---- ~0.55 V at ff, 1.62 V, 105 C, which leaves stage 1 its room: at W/L 32 the held gain
+* ---- there moved 0.21 % with the bridge's common mode 50 mV low (the pairs' Vsd fell to
+* ---- 0.13 V), 0.145 % at W/L 64; the long loads (Vdsat 0.33 V at ff_hot) stay saturated,
+* ---- and the loads' lower Vds costs 0.4 dB of open-loop gain there (80.9 dB). l=1, since a
+* ---- longer driver gives no more ro here (gds ~1.6 uS at ff_hot) for its larger gate
+* ---- (design notes 52, 59)
+XM6A OP G1 VSS VSS sky130_fd_pr__nfet_01v8 w=64 l=1 ad=18.56 as=18.56 pd=129.16 ps=129.16
+XM6B ON G2 VSS VSS sky130_fd_pr__nfet_01v8 w=64 l=1 ad=18.56 as=18.56 pd=129.16 ps=129.16
 * ---- stage 2 sources, 8 IBP units a side = 16 uA (the divider draws < 1 uA of it)
 XM7A1 OP IBP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XM7A2 OP IBP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58

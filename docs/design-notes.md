@@ -478,6 +478,22 @@ same kit files and ngspice set-up), named by corner, maximum step and time.
    (the probe feeds only a drain's capacitance); the bench now integrates with Gear
    (start-up 0.85 to 2.16 us over the crossings, /tmp/bias2).
 
+59. **The held gain moved 0.21 % with the bridge's common mode 50 mV low at ff, 1.62 V,
+   105 C (crossing ff_hot_lv).** `make sweeps` on commit 47f4e0e: `cmgain` read
+   dgain_max 0.210 % there (-0.915 % at -100 mV), against the 0.2 % of the own row
+   gain_vs_input_cm, which runs at the three locked corners (0.045 % at ff_hot, 1.98 V).
+   Cause: the cascode gate follows VCM, so D1/D2 stay put while the pairs' sources fall
+   with the input common mode; at 1.62 V the pairs' Vsd falls from 0.18 to 0.13 V at
+   -50 mV, their gds rises and the open-loop gain, whose 1/(A beta) error is ~0.8 % of the
+   held gain there, drops. Fix: stage-2 drivers at W/L 64 (were 32): G1/G2 sit ~20 mV
+   lower, which the cascode's fixed level hands to nothing but the loads' Vds. Result:
+   0.145 % at ff_hot_lv (`signoff sim sweeps/crossings.toml cmgain --corner ff_hot_lv`,
+   /tmp/x_cm); cost: aol at ff_hot, 1.62 V 80.94 dB against 81.33 (the loads at lower
+   Vds), pm_cm 49.4 deg unchanged (`signoff sim signoff/anicor.toml loop --corner ff_hot
+   --at vdd=1.62 --samples 0`, /tmp/x_loop). Not tried for lack of time: a cascode gate
+   that follows the input common mode (a new common-mode path into the CM loop, whose
+   margin is 49.4 deg there).
+
 ## Drawn core (anicor_core)
 
 Layout by `layout/anicor_core.py`; checks by `signoff run signoff/anicor_core.toml --only

@@ -18,7 +18,7 @@
 * ---- by its gm*ro so that stage 1 reaches >= 43 dB at ff, 1.62 V, 105 C (design review R2).
 * ---- pfet_01v8_lvt w=320 l=2 (0.07 uA/um at 21 uA, ff_hot: weak inversion, so it needs
 * ---- little Vsd), body at its source; l=2 for its ro (gds 7.5 uS at 0.23 V of Vsd): stage 1
-* ---- 43.6 dB at ff, 1.62 V, 105 C, where the pair and the cascode share ~0.39 V between the
+* ---- 43.0 dB at ff, 1.62 V, 105 C, where the pair and the cascode share ~0.39 V between the
 * ---- pairs' sources (~1.0 V) and G1 (~0.55 V) (design notes 52)
 XMCA G1 VC D1 D1 sky130_fd_pr__pfet_01v8_lvt w=320 l=2 ad=92.8 as=92.8 pd=640.58 ps=640.58
 XMCB G2 VC D2 D2 sky130_fd_pr__pfet_01v8_lvt w=320 l=2 ad=92.8 as=92.8 pd=640.58 ps=640.58

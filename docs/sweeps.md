@@ -4,15 +4,15 @@
 
 Each block's shortest bench once at the crossings of the specification's ranges, code 32,
 no mismatch unless said: `make sweeps` runs `signoff sim sweeps/crossings.toml BENCH` for
-clkgen, bias, power, latch, trimstep, dc, loop, startup, noise, gain and cmgain, with the
-core simulated from its extracted layout (as in `signoff/anicor.toml`) and the other
-blocks as schematics. Each figure below is read from that run's printout
-(`build/sweeps/BENCH.log`). They ran on commit 8bf6a78, before the CMFB change of design
-notes 56 (the slow path's larger cut, which removed a latched state after a +0.1 V common-
-mode step); that change moves the common-mode figures (pm_cm about 1 deg lower at ff_hot,
-MID about 2 mV lower) and has not been run at the crossings. `cmgain` was stopped before it
-reached the first crossing, and `dc` (five samples) ran at ss_hot_hv only: neither has
-figures here.
+clkgen, bias, power, latch, trimstep, loop, startup, noise, gain and cmgain, and `dc` (five
+mismatch samples) at each crossing with `--corner NAME`, with the core simulated from its
+extracted layout (as in `signoff/anicor.toml`) and the other blocks as schematics. Each
+figure below is read from that run's printout (`build/sweeps/BENCH.log`,
+`build/sweeps/dc_CROSSING.log`). Two runs: the whole of `make sweeps` on commit 47f4e0e
+(after the trim reading's step, design notes 57, and the bias start-up, note 58), then
+`loop`, `cmgain` and `gain` again on commit 3c5b4f0 (the stage-2 drivers of note 59, which
+the crossings of the first run asked for). The figures of clkgen, bias, power, latch,
+trimstep, startup, noise and dc are from the first run, the others from the second.
 
 | crossing | name |
 |---|---|
@@ -23,53 +23,81 @@ figures here.
 | ff, 1.62 V, 105 C, R/C typical | ff_hot_lv |
 | ss, 1.98 V, -40 C, R/C typical | ss_cold_hv |
 
-### Blocks alone: clock generator (`clkgen`) and bias (`bias`)
+### Blocks alone: clock generator (`clkgen`) and bias (`bias`), commit 47f4e0e
 
-| crossing | missed toggles, 2 us / 20 ns step | least gap | duty PH1 / PH2 | bias unit current P / N | bias start-up |
-|---|---|---|---|---|---|
-| ss_hot_hv | 0 / 0 | 18 ns | 49.98 / 49.98 % | 2.10 / 2.17 uA | 1.35 us |
-| ff_cold_lv | 0 / 0 | 20 ns | 49.98 / 49.98 % | 1.94 / 1.98 uA | 3.32 us |
-| ss_lowrc | 0 / 0 | 25 ns | 49.97 / 49.97 % | 1.98 / 2.01 uA | 1.97 us |
-| ff_highrc | 0 / 0 | 14 ns | 49.98 / 49.99 % | 2.07 / 2.14 uA | 1.30 us |
-| ff_hot_lv | 0 / 0 | 20.7 ns | 49.98 / 49.98 % | 2.31 / 2.36 uA | 1.42 us |
-| ss_cold_hv | 0 / 0 | 14 ns | 49.98 / 49.99 % | 1.73 / 1.80 uA | 1.42 us |
+| crossing | missed toggles, 2 us / 20 ns step | least gap | duty PH1 / PH2 | bias unit current P / N | bias start-up | bias cell supply |
+|---|---|---|---|---|---|---|
+| ss_hot_hv | 0 / 0 | 18 ns | 49.98 / 49.98 % | 2.10 / 2.17 uA | 1.18 us | 5.80 uA |
+| ff_cold_lv | 0 / 0 | 20 ns | 49.98 / 49.98 % | 1.94 / 1.98 uA | 1.45 us | 5.59 uA |
+| ss_lowrc | 0 / 0 | 25 ns | 49.97 / 49.97 % | 1.98 / 2.01 uA | 1.56 us | 5.55 uA |
+| ff_highrc | 0 / 0 | 14 ns | 49.98 / 49.99 % | 2.07 / 2.14 uA | 0.95 us | 5.82 uA |
+| ff_hot_lv | 0 / 0 | 20 ns | 49.98 / 49.98 % | 2.31 / 2.36 uA | 0.85 us | 6.26 uA |
+| ss_cold_hv | 0 / 0 | 14 ns | 49.98 / 49.99 % | 1.73 / 1.80 uA | 2.16 us | 5.19 uA |
 
 The clock generator alone also ran on 20 mismatch samples at ff_hot with 1.62 V and at
 ss_cold with 1.98 V, and at tt with a 30 % CLK duty: no missed toggle at the 2 us step on
 any sample, none at either step on the nominal die, least gap 21 / 14 / 17 ns
 (`signoff sim signoff/anicor.toml clkgen --corner ff_hot --at vdd=1.62`, `--corner ss_cold
---at vdd=1.98`, `--corner tt --at duty=0.3`, schematic core).
+--at vdd=1.98`, `--corner tt --at duty=0.3`, schematic core, before note 56).
 
 ### The whole amplifier
 
-| crossing | power | latch recovery | trim steps max / min | aol (stage 1) | pm_diff | pm_cm | start-up (1 us ramp) | noise at 10 kHz |
-|---|---|---|---|---|---|---|---|---|
-| ss_hot_hv | 172.4 uW | 26.0 us | 0.209 / 0.098 % | 85.9 dB (47.6) | 87.6 deg | 58.2 deg | 42.2 us | 63.8 nV/rtHz |
-| ff_cold_lv | 130.0 uW | 17.0 us | no figure (see below) | 86.6 dB (48.9) | 87.6 deg | 50.6 deg | 24.8 us | 60.1 nV/rtHz |
-| ss_lowrc | 131.0 uW | 22.2 us | 0.202 / 0.094 % | 87.3 dB (49.5) | 87.6 deg | 48.9 deg | 25.8 us | 60.9 nV/rtHz |
-| ff_highrc | 171.3 uW | 19.9 us | 0.209 / 0.098 % | 84.4 dB (46.1) | 87.8 deg | 58.2 deg | 36.0 us | 65.5 nV/rtHz |
-| ff_hot_lv | 155.7 uW | 17.4 us | 0.207 / 0.096 % | 81.9 dB (44.0) | 87.7 deg | 54.3 deg | 27.7 us | 63.6 nV/rtHz |
-| ss_cold_hv | 141.1 uW | 26.8 us | 0.208 / 0.098 % | 87.4 dB (49.3) | 87.8 deg | 55.5 deg | 35.4 us | 62.7 nV/rtHz |
+| crossing | power | latch recovery | trim steps max / min | start-up (1 us ramp) | noise at 10 kHz |
+|---|---|---|---|---|---|
+| ss_hot_hv | 184.5 uW | 26.5 us | 0.209 / 0.098 % | 18.8 us | 63.9 nV/rtHz |
+| ff_cold_lv | 139.2 uW | 18.1 us | 0.208 / 0.097 % | 9.9 us | 60.1 nV/rtHz |
+| ss_lowrc | 140.7 uW | 26.1 us | 0.202 / 0.095 % | 12.7 us | 60.9 nV/rtHz |
+| ff_highrc | 182.7 uW | 20.8 us | 0.209 / 0.097 % | 18.1 us | 65.6 nV/rtHz |
+| ff_hot_lv | 165.6 uW | 19.1 us | 0.208 / 0.096 % | 11.3 us | 63.6 nV/rtHz |
+| ss_cold_hv | 152.4 uW | 26.5 us | 0.208 / 0.099 % | 16.7 us | 62.7 nV/rtHz |
 
-| crossing | chopped gain (code 32) |
-|---|---|
-| ss_hot_hv | 99.46 V/V |
-| ff_cold_lv | 101.21 V/V |
-| ss_lowrc | 101.07 V/V |
-| ff_highrc | 99.16 V/V |
-| ff_hot_lv | 99.93 V/V |
-| ss_cold_hv | 100.29 V/V |
+(commit 47f4e0e)
 
-dc at ss_hot_hv, five samples: residual offset 0.19 to 0.66 uV, chopped gain 99.36 to
-99.77 V/V, CMRR 109.5 to 140 dB.
+| crossing | aol (stage 1) | pm_diff | pm_cm | MID against the input CM | chopped gain (code 32) | held gain change at +-50 mV of bridge CM (at +-100 mV) |
+|---|---|---|---|---|---|---|
+| ss_hot_hv | 84.8 dB (46.4) | 87.7 deg | 57.8 deg | -2.27 mV | 99.36 V/V | +0.004 / -0.017 % (+0.001 / -0.067 %) |
+| ff_cold_lv | 86.8 dB (48.9) | 87.6 deg | 50.3 deg | -1.96 mV | 101.18 V/V | -0.029 / +0.012 % (-0.069 / +0.011 %) |
+| ss_lowrc | 87.4 dB (49.4) | 87.6 deg | 48.2 deg | -1.89 mV | 101.03 V/V | -0.158 / +0.099 % (no valid gain at +100 mV, see below / +0.140 %) |
+| ff_highrc | 83.2 dB (44.9) | 87.8 deg | 57.6 deg | -2.47 mV | 99.04 V/V | +0.019 / -0.053 % (+0.025 / -0.221 %) |
+| ff_hot_lv | 81.5 dB (43.5) | 87.8 deg | 54.1 deg | -2.83 mV | 99.88 V/V | +0.045 / -0.145 % (+0.053 / -0.648 %) |
+| ss_cold_hv | 87.5 dB (49.2) | 87.8 deg | 55.1 deg | -1.54 mV | 100.24 V/V | -0.012 / +0.003 % (-0.031 / +0.003 %) |
 
-What they show. Every figure meets the row it would have at a locked corner except one:
-the trim-step bench at ff, 1.62 V, -40 C with low passives gives no valid step (largest
-and smallest step 7.7e14 and -100 %, so one code's held gain read near zero). There every
-code's operating point fell to ngspice's transient fallback after source stepping failed;
-the cause is not found yet, and it stands in `signoff/pending` under `crossings`. The
-open-loop gain at fast, hot and low supply, which missed 80 dB on the first cut (78.2 dB),
-reads 81.9 dB (design notes 52). The lowest common-mode margin is 48.9 deg at slow, cold,
-low supply with low passives. Power at the high-supply crossings (172.4 uW at ss, 1.98 V,
-105 C) is above the tt row's figure but inside its 180 uW, which the specification asks at
-tt only.
+(commit 3c5b4f0)
+
+`dc` at each crossing, five mismatch samples (commit 47f4e0e):
+
+| crossing | residual offset | chopped gain | CMRR (+0.1 V step) |
+|---|---|---|---|
+| ss_hot_hv | -1.02 to +0.73 uV | 99.19 to 99.84 V/V | 117.1 to 132.0 dB |
+| ff_cold_lv | -1.13 to +0.70 uV | 100.91 to 101.81 V/V | 120.4 to 140 dB |
+| ss_lowrc | -1.85 to +1.11 uV | 100.81 to 101.67 V/V | 74.7 to 115.3 dB (see below) |
+| ff_highrc | -0.64 to +0.48 uV | 98.91 to 99.51 V/V | 119.5 to 140 dB |
+| ff_hot_lv | -0.62 to +0.55 uV | 99.77 to 100.38 V/V | 115.1 to 129.4 dB |
+| ss_cold_hv | +0.33 to +0.99 uV | 99.91 to 100.88 V/V | 98.4 to 132 dB |
+
+What they show.
+
+- Every figure meets the row it would have at a locked corner, with two exceptions that
+  lie beyond the rows' conditions, below. The open-loop gain at fast, hot and low supply,
+  which missed 80 dB on the first cut (78.2 dB), reads 81.5 dB (design notes 52, 59). The
+  lowest common-mode margin is 48.2 deg at slow, cold, low supply with low passives.
+- The trim-step bench at ff, 1.62 V, -40 C with low passives gave no valid step on commit
+  8bf6a78 (7.7e14 / -100 %): the bias's second DC solution, design notes 58. It now reads
+  0.208 / 0.097 %.
+- The held gain against the bridge's common mode at ff, 1.62 V, 105 C read 0.210 % at
+  -50 mV on the first run (the own row gain_vs_input_cm's 0.2 % at the locked corners);
+  the stage-2 drivers at W/L 64 bring it to 0.145 % (design notes 59).
+- Power at the high-supply crossings (184.5 uW at ss, 1.98 V, 105 C; 182.7 uW at ff,
+  1.98 V, 105 C, R/C high) is above the 180 uW that the specification's power row asks at
+  tt, 1.8 V, 27 C (160.3 uW there); the row bounds tt only, and the datasheet gives the
+  supply current over the range.
+- Beyond the input common-mode range. At ss, 1.62 V, -40 C with low passives (ss_lowrc)
+  the bridge's common mode at VDD/2 + 0.1 V leaves the core tails ~0.1 V of Vsd, and the
+  common-mode loop does not hold: `cmgain` finds no valid held gain at +100 mV (the .op's
+  MID sits at 1.15 V with the input at 0.91 V, the feedback pair's tail at VDD), and in
+  `dc` the +0.1 V step leaves sample 2's MID 35 mV above the input CM and still rising at
+  2 ms (CMRR 74.7 dB; read by hand on that run's deck). This is the latched state of design
+  notes 55 and 56 at a corner where the bias current is higher (low R). At +-50 mV, the
+  range the own row gain_vs_input_cm covers and the datasheet states, every crossing holds
+  (0.158 % worst, ss_lowrc). The stretch CMRR row (>= 90 dB, locked corners only, gates
+  nothing) would read 74.7 dB there.

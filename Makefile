@@ -5,11 +5,12 @@
 #   make layout   the drawn core, build/gds/anicor_core.gds (layout/anicor_core.py)
 #   make plot     its picture for the README, docs/anicor_core.png
 #   make sweeps   the runs outside CI (the crossings), whose results are in docs/sweeps.md
+#   make records  the attenuation model's long records (runs in build/records), docs/records.md
 PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all sim test pytest signoff gmid sweeps deps clean layout plot
+.PHONY: all sim test pytest signoff gmid sweeps deps clean layout plot records
 
 all: test
 
@@ -49,6 +50,21 @@ sweeps: layout
 	@set -e; for c in $(SWEEP_CROSSINGS); do echo "== dc at $$c"; \
 	  signoff sim sweeps/crossings.toml dc --corner $$c --out build/sweeps/dc_$$c \
 	  | tee build/sweeps/dc_$$c.log; done
+
+# the model bench at tt over -40/27/65/105 C x 1.62/1.8/1.98 V, at -5 and 85 C (the
+# interpolation's check), at ss_cold and ff_hot, and at ss and ff at 27 C and 1.8 V (the
+# trim's groups); the gain bench at -40 and 105 C at each supply; the trim gates' Ron/R;
+# then the document (anicor/records.py says which run feeds which figure). Measured: 29 CPU
+# minutes, 15.5 on 2 cores, half of it the gain bench's six runs.
+records: layout
+	@mkdir -p build/records
+	signoff sim signoff/anicor.toml model --corner tt --at temp=-40,27,65,105 --at vdd=1.62,1.8,1.98 -j 2 --out build/records/model_temp
+	signoff sim signoff/anicor.toml model --corner tt --at temp=-5,85 --at vdd=1.8 -j 2 --out build/records/model_checks
+	signoff sim signoff/anicor.toml model --corner ss_cold,ff_hot -j 2 --out build/records/model_corners
+	signoff sim signoff/anicor.toml model --corner ss_cold,ff_hot --at temp=27 --at vdd=1.8 -j 2 --out build/records/model_groups
+	signoff sim signoff/anicor.toml gain --corner tt --at temp=-40,105 --at vdd=1.62,1.8,1.98 -j 2 --out build/records/gain_ends
+	$(PYTHON) -m anicor.records ron --runs build/records
+	$(PYTHON) -m anicor.records write --runs build/records --out docs/records.md
 
 clean:
 	rm -rf build

@@ -532,3 +532,45 @@ drc,lvs,pex`; figures from the extracted layout unless named.
    error on those vectors). Fix: the bench names only anicor_amp's devices (load, cascodes)
    and prints the rest as the root of the difference of squares; vn_nv 57.3 nV/rtHz at tt
    on that run.
+
+## Model records (notes 70 to 74)
+
+`make records` (anicor/records.py, anicor/twopole.py, anicor/dies.py) writes
+docs/records.md; runs named below are the development runs in /tmp/rec, the document's own
+figures come from the target's runs in build/records.
+
+70. **The two-pole fit of the closed loop was biased by the table's first point and the
+   band's top.** First cut of anicor.twopole: x1 = 1/f1 from Im(h0/h - 1) and x2 = 1/(f1 f2)
+   from its real part, fitted apart over 3 kHz to 1 MHz, with the table's 1 Hz point taken
+   as DC. On an exact two-pole table (137.9 kHz, 4.38 MHz) it returned f1 = 137.92 kHz
+   (1.8e-4 high: the 1 Hz point's own phase, f0/f1, is 1e-3 of Im y/f at 1 kHz); on the
+   model bench's tt table its loss was 0.033 points below the table's harmonic sum at
+   100 kHz, and with the band to 3 MHz 1.0 point below at ss_cold (the loop's third pole and
+   the switches' feedthrough above 1 MHz pull the fit; `model --corner tt,ss_cold,ff_hot`,
+   /tmp/rec/m_corners). Fix: 1/h = (1 + j f x1 - f^2 x2)/G0 with G0 an unknown, one real
+   least-squares solve over real and imaginary parts weighted by |h|, table up to 100 kHz:
+   exact on the two-pole table (1e-9), and within 0.003 / 0.007 / 0.002 points of the
+   table's loss from 1 to 100 kHz at tt / ss_cold / ff_hot (record 1).
+71. **The gain's temperature model, a quadratic through -40, 27 and 105 C, missed a run at
+   65 C by 0.045 %.** Model bench at tt, 1.8 V, 65 C (/tmp/rec/m_65c): loss 4.5019 % run
+   against 4.5330 % interpolated, held gain 105.062 against 105.049 V/V, chopped gain
+   100.332 against 100.287 V/V. Cause: neither is a parabola in T. The loss falls 0.0027 to
+   0.0031 points/C from -40 to 65 C and flattens above (4.5019 / 4.4665 / 4.4570 % at 65 /
+   85 / 105 C), and the held gain falls faster above 65 C (105.062 / 105.021 / 104.954 V/V;
+   /tmp/rec/m_chk, /tmp/rec/m_temp). Fix: 65 C added to the grid at each supply, and the
+   cubic through the four temperatures; runs at -5 and 85 C, 1.8 V, check it: chopped gain
+   +0.0074 and -0.0002 % off the runs. Cost: five model runs more (about 4 CPU minutes).
+72. **Open: modelled dies whose 100 V/V lies outside the trim's range (record 2).** With
+   the spread of 20 mismatch samples, 76 of 10,000 modelled dies (0.76 %) are refused by
+   the trim (target above the range at code 63), 70 of them in the ss group (2.1 % of it);
+   with the 20 measured dies resampled in place of normal draws, 27 (0.27 %). Every die the
+   trim accepts lands within -0.112 to +0.120 %. Cause: the dies' gain scale a spreads
+   1.19 % (a = 0.974 to 1.016, tt dies trimmed to codes 19 to 50; `signoff sim
+   signoff/anicor.toml trim --corner tt --samples 20 --seed 1`, /tmp/rec/trim20), against
+   the architecture's budget of about 0.45 % (pair gm ratio 0.4 %, R2/R1 0.2 %) and the
+   0.29 % of the 5-sample run (/tmp/trim1). Five of the 20 read a = 0.974 to 0.987, the other
+   15 0.997 to 1.016. At 27 C and 1.8 V the ss group's nominal die already needs code 41,
+   and the trim spans about -4.8 to +3.8 % about 100 V/V (95.24 to 103.77 V/V at tt), so an
+   ss die 2.5 sigma low is beyond code 63. Not mended here (the cells are outside this
+   task): the trim's range (its step may grow from ~0.17 to 0.25 %) or the gain-scale
+   spread, whose cause (the pairs' tail ratio? two operating states?) is not found yet.

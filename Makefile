@@ -58,7 +58,7 @@ sweeps: layout
 # or table is missing, which is how a crashed run shows.
 DS := build/datasheet
 DS_CODES := 0,4,8,12,16,20,24,28,32,36,40,44,48,52,56,60,63
-datasheet: layout
+datasheet: layout records
 	@mkdir -p $(DS)
 	-signoff sim signoff/anicor.toml gain --corner tt --at code=$(DS_CODES) --out $(DS)/gain_codes
 	-signoff sim signoff/anicor.toml trim --corner tt --samples 0 --out $(DS)/trim

@@ -8,7 +8,8 @@ some decks write beside them) and draws, into docs/plots/:
                      points over the trim's law G_ch(c) = a G_dc(c) (1 - e32 G_dc(c)/G_dc(32)),
                      with a and e32 of the same die from the trim bench's two DC readings;
   attenuation.png    the loss e against the chopping frequency at each corner (model, from
-                     the corner's held-loop AC response, docs/records.md), with the
+                     the corner's held-loop AC response: build/records/e_vs_fchop.csv of make records,
+                     docs/records.md), with the
                      transistors' figure at 10 kHz (the model bench's e_tr);
   noise.png          input-referred noise density at each corner, the held .noise estimate;
   waveform.png       OUTP - OUTN and MID from power-up with 1 mV at 100 Hz: the start-up and
@@ -119,16 +120,18 @@ def gain_vs_code(runs: Path, out: Path) -> None:
 
 
 def attenuation(runs: Path, records: Path, out: Path) -> None:
+    path = records / "e_vs_fchop.csv"
+    if not path.is_file():
+        raise PlotError(f"missing {path} (make records)")
+    with path.open() as f:
+        rows = list(csv.DictReader(f))
+    if len(rows) < 3:
+        raise PlotError(f"{path}: {len(rows)} rows")
     fig, ax = plt.subplots(figsize=(6, 3.6))
     for corner in CORNERS:
-        path = records / f"loss_vs_fchop_{corner}.csv"
-        if not path.is_file():
-            raise PlotError(f"missing {path} (make records)")
-        with path.open() as f:
-            rows = [r for r in csv.DictReader(f)]
         try:
             fc = np.array([float(r["f_chop_hz"]) for r in rows])
-            e = np.array([float(r["e_model_pct"]) for r in rows])
+            e = np.array([float(r[f"e_{corner}_pct"]) for r in rows])
         except (KeyError, ValueError) as exc:
             raise PlotError(f"{path}: {exc}") from None
         ax.semilogx(fc / 1e3, e, "-", color=COLOURS[corner], label=f"{corner} (model)")

@@ -49,3 +49,27 @@ the closed-loop bandwidth); the production trim removes it with two DC readings 
 | CLK frequency | | 20 kHz | |
 | input common mode | VDD/2 - 50 mV | VDD/2 | VDD/2 + 50 mV |
 | load per output | | 5 pF | 5 pF |
+
+## 6. Trimming in production
+
+The gain is trimmed once, at 27 C and the supply of the test (1.8 V), by two DC readings
+at each of two codes; `anicor.trim` computes the code (`python3 -m anicor.trim --readings
+FILE`, FILE a text or JSON list of `code v1 y1 v2 y2`).
+
+1. Set TRIM to code 0. Apply a differential DC input v1 = +1 mV (bridge or test source of
+   ~1 k a leg), let the output settle for 0.2 ms (two chopper periods plus the start of the
+   reading), and read y1 = OUTP - OUTN as its mean over a whole number of chopper periods
+   (four, 0.4 ms). Apply v2 = -1 mV and read y2 the same way.
+2. Repeat at code 63.
+3. The chopped gain at each code is (y1 - y2) / (v1 - v2); the input offset cancels. The
+   trim's law is G_ch(c) = a G_dc(c) (1 - e32 G_dc(c) / G_dc(32)), where G_dc(c) is the
+   divider's held gain at code c (1 + R2 / R1_eff(c), R1_eff(c) = (1 - K) R1 + (K R1 ||
+   RLSB / c)) and a, e32 are the die's gain scale and chopping loss; the two readings give
+   a and e32, and the code is the one whose G_ch is nearest 100 V/V.
+4. Write the code to the chip's trim register (TRIM0 .. TRIM5, static).
+
+The readings must be means over whole chopper periods: the core's offset times the gain
+sits at the output as a 10 kHz square wave (section 5), and a part period would leave up
+to its amplitude in the mean. `anicor.trim` refuses a missing or garbled reading, equal
+inputs, two readings at one code, a solution with e32 outside 0 to 0.5 or a <= 0, and a
+target outside the trim's range.

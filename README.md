@@ -76,47 +76,53 @@ caught by LVS).
 
 ## Results
 
-All figures below come from one CI run, `signoff run signoff/anicor.toml` on commit
-8a2e6c2 (2026-12-25, a fresh clone), with the core simulated from its extracted layout in
-every bench and the other blocks as schematics, unless the last column says model. The
-run's own table is `build/signoff/anicor/spec/table.md` after a run. That run ended
-SIGNOFF FAIL on one row, gain_trimmed_mismatch, which now stands in `signoff/pending`.
+All figures below come from one CI run, `CI=true bash .ci/run` on a fresh clone of commit
+699b21f (2026-12-25; its circuits, benches and configurations are those of this revision),
+with the core simulated from its extracted layout in every bench and the other blocks as
+schematics, unless the last column says model. The run's own table is
+`build/signoff/anicor/spec/table.md` after a run. Both configurations ended SIGNOFF PASS,
+and both planted faults of `signoff/anicor.toml` (no_startup_leg, miller_cap_doubled) and
+the layout fault of `signoff/anicor_core.toml` were caught.
 
 | row | limit | figure (worst) | where | state | from |
 |---|---|---|---|---|---|
-| amplify_tt | 90 to 110 V/V | 100.34 V/V | tt | met | extracted core |
-| amplify | 90 to 110 V/V | 98.49 V/V (to 101.36) | ss_cold | met | extracted core |
-| gain_trimmed | +-0.3 % at 27 C | 0.071 % (from 0.035) | tt | met | extracted core |
-| gain_corners | +-3 % | -1.51 % (to +1.36) | ss_cold | met | extracted core |
-| gain_corners_tight (stretch) | +-1.5 % | -1.51 % | ss_cold | missed (stretch, gates nothing) | extracted core |
+| amplify_tt | 90 to 110 V/V | 100.31 V/V | tt | met | extracted core |
+| amplify | 90 to 110 V/V | 98.46 V/V (to 101.21) | ss_cold | met | extracted core |
+| gain_trimmed | +-0.3 % at 27 C | 0.040 % (from -0.002) | tt | met | extracted core |
+| gain_corners | +-3 % | -1.55 % (to +1.21) | ss_cold | met | extracted core |
+| gain_corners_tight (stretch) | +-1.5 % | -1.55 % | ss_cold | missed (stretch, gates nothing) | extracted core |
 | trim_step | <= 0.25 % | 0.209 % | tt | met | extracted core |
-| offset | +-100 uV, 20 samples | -0.82 uV | tt sample 2 | met | extracted core |
-| cmrr (stretch) | >= 90 dB, 20 samples | 108.7 dB (the least over the corners' samples, read from the run's dc logs) | tt sample 16 | met | extracted core |
-| headroom | Aol >= 80 dB, 20 samples, ss_cold, codes 32 and 63 | 85.94 dB | ss_cold code 63 sample 18 | met | extracted core |
-| noise | <= 80 nV/rtHz | 67.5 nV/rtHz (an estimate from .noise, choppers held) | ss_cold | met | extracted core |
-| power | <= 180 uW | 159.5 uW | tt | met | extracted core |
-| pm_diff | >= 55 deg, codes 0 and 63 | 87.1 deg | ff_hot code 0 | met | extracted core |
-| pm_cm | >= 45 deg, codes 0 and 63 | 49.7 deg (to 56.6) | ff_hot code 63 | met | extracted core |
-| aol | >= 80 dB | 83.82 dB (to 87.06) | ff_hot | met | extracted core |
-| startup | <= 100 us, ramps of 1 us and 1 ms | 19.7 us | ss_cold, 1 us ramp | met | extracted core |
+| offset | +-100 uV, 20 samples | 0.83 uV (from -0.73) | tt sample 18 | met | extracted core |
+| cmrr (stretch) | >= 90 dB, 20 samples | 110.4 dB | tt sample 20 | met | extracted core |
+| headroom | Aol >= 80 dB, 20 samples, ss_cold, codes 32 and 63 | 85.99 dB | ss_cold code 63 sample 18 | met | extracted core |
+| noise | <= 80 nV/rtHz | 67.4 nV/rtHz (an estimate from .noise, choppers held) | ss_cold | met | extracted core |
+| power | <= 180 uW | 160.3 uW | tt | met | extracted core |
+| pm_diff | >= 55 deg, codes 0 and 63 | 87.2 deg | ff_hot code 0 | met | extracted core |
+| pm_cm | >= 45 deg, codes 0 and 63 | 49.7 deg (to 56.7) | ff_hot code 63 | met | extracted core |
+| aol | >= 80 dB | 82.36 dB (to 86.85) | ff_hot | met | extracted core |
+| startup | <= 100 us, ramps of 1 us and 1 ms | 19.0 us | ss_cold, 1 us ramp | met | extracted core |
 | model_30k .. model_100k | 6.5-7.1, 11.1-11.7, 17.9-18.5, 22.4-23.0 % | 6.821, 11.368, 18.189, 22.730 % | - | met | model |
-| model_match | +-1.5 points | 0.037 points | tt | met | model against extracted core |
-| pair_offset (`signoff/anicor_core.toml`) | sigma <= 2 mV, 20 samples, each corner | 1.365 mV | tt (worst corner) | met | extracted core (CI run on commit 07ff446) |
-| trim_monotonic (own) | smallest step > 0 | 0.097 % | ss_cold | met | extracted core |
+| model_match | +-1.5 points | 0.050 points | tt | met | model against extracted core |
+| pair_offset (`signoff/anicor_core.toml`) | sigma <= 2 mV, 20 samples, each corner | 1.365 mV | tt (worst corner) | met | extracted core |
+| trim_monotonic (own) | smallest step > 0 | 0.095 % | ss_cold | met | extracted core |
 | recover_from_vdd (own) | <= 100 us | 34.9 us | ss_cold | met | extracted core |
-| recover_from_vdd_mismatch (own) | <= 100 us, 20 samples | 34.0 us | ss_cold sample 17 | met | extracted core |
+| recover_from_vdd_mismatch (own) | <= 100 us, 20 samples | 34.1 us | ss_cold sample 17 | met | extracted core |
 | offset_clk_duty30 (own) | +-100 uV, 5 samples, 30 % duty | -0.82 uV | tt sample 2 | met | extracted core |
-| gain_trimmed_mismatch (own, C1) | +-0.3 %, 5 samples, tt | -0.353 % (others -0.03 to +0.05 %) | tt sample 2 | missed, in `signoff/pending` | extracted core |
-| gain_trimmed_supply_1v62 / _1v98 (own, C3) | +-0.3 % | -0.080 / +0.158 % | tt | met | extracted core |
+| gain_trimmed_mismatch (own, C1) | +-0.3 %, 5 samples, tt | 0.118 % (from 0.007) | tt sample 4 | met | extracted core |
+| gain_trimmed_supply_1v62 / _1v98 (own, C3) | +-0.3 % | -0.118 / +0.117 % | tt | met | extracted core |
 | gain_vs_input_cm (own, C2) | <= 0.2 % at +-50 mV | 0.093 % | ss_cold | met | extracted core |
-| aol_ff_lowvdd (own, C5) | >= 80 dB at ff_hot, 1.62 V | 81.33 dB | ff_hot, 1.62 V | met | extracted core |
-| pm_cm_mismatch (own, C4) | >= 45 deg, 10 samples, ff_hot | 49.50 deg (to 50.14) | ff_hot sample 2 | met | extracted core |
+| aol_ff_lowvdd (own, C5) | >= 80 dB at ff_hot, 1.62 V | 80.94 dB | ff_hot, 1.62 V | met | extracted core |
+| pm_cm_mismatch (own, C4) | >= 45 deg, 10 samples, ff_hot | 49.46 deg (to 50.14) | ff_hot sample 2 | met | extracted core |
 | clk_no_missed_toggle, _fine (own, C1) | 0 missed at 2 us and 20 ns steps | 0 | every corner | met | schematic clock generator, extracted core as load |
 | clk_no_missed_toggle_mismatch (own, C1) | 0 missed, 20 samples, tt | 0 on every sample | tt | met | as above |
 | clk_gap (own, C1) | >= 10 ns | 14 ns (to 25.7) | ff_hot | met | as above |
+| model_match_corners (own) | +-1.5 points at ss_cold and ff_hot | 0.180 points | ss_cold | met | model against extracted core |
+| attenuation_trim_range (own) | e at 10 kHz within 2 to 7 % | 6.40 % (from 3.47) | ss_cold | met | model |
 
-The crossings of the specification's ranges are in `docs/sweeps.md` (outside CI); the
-trim-step bench gives no valid figure at one of them, listed in `signoff/pending`.
+The crossings of the specification's ranges are in `docs/sweeps.md` (outside CI), the
+model's long records (the loss against the chopping frequency, the trim on 10,000
+modelled dies, the gain over temperature and supply) in `docs/records.md`, and the
+macro's user guide in `docs/datasheet.md`.
 
 What is not built yet, and every row not met, stands in `signoff/pending` with its
 figure and reason; `docs/review.md` maps each review finding to the run that shows it,
@@ -138,15 +144,14 @@ locked rows (`signoff/anicor.limits.toml` and `signoff/anicor_core.limits.toml`,
 copies of the locked files). Its last line is the verdict; only SIGNOFF PASS is signed
 off. SIGNOFF OPEN means that everything that failed stands on the pending list.
 `make test` builds the layout, runs the tests and both configurations, and prints
-`signoff/pending`. In the CI run on commit 07ff446 (fresh clone) `signoff run
-signoff/anicor.toml` ended SIGNOFF OPEN, not signed off: the row gain_trimmed_mismatch
-misses on one sample and stands in `signoff/pending`; `signoff run
-signoff/anicor_core.toml` ended SIGNOFF PASS (DRC, LVS, extraction, pair_offset, the layout
-fault). The model's circuit fault and the datasheet are not built yet; they stand in
-`signoff/pending` under keys without a colon.
+`signoff/pending`. In the CI run on commit 699b21f (fresh clone) both `signoff run
+signoff/anicor.toml` and `signoff run signoff/anicor_core.toml` ended SIGNOFF PASS.
 
-`make layout` writes the core's GDS, `make plot` its picture, and `make sweeps` runs the
-crossings outside CI (`docs/sweeps.md`).
+`make layout` writes the core's GDS, `make plot` its picture. Outside CI: `make sweeps`
+runs the crossings (`docs/sweeps.md`), `make records` the attenuation model's long records
+(`docs/records.md`), `make datasheet` the runs behind the datasheet's curves and then its
+plots (`docs/plots/`, drawn by `docs/plots/datasheet_plots.py`), and `make datasheet-runs`
+the benches of the datasheet's figures that the specification does not bound.
 
 ## Run times
 

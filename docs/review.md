@@ -45,8 +45,14 @@ of this revision, with the core extracted.
 | C2 | the held gain follows the bridge's common mode (-1.42 % at +50 mV, ss_cold) | the CMFB holds MID at the input common mode sensed on INP/INN, so both pairs sit at one common mode (design notes 50); the cascode gate follows VCM (note 52) | own row gain_vs_input_cm (bench `cmgain`, +-50 mV, every corner, <= 0.2 %) |
 | C3 | the trimmed gain moves with the supply (-0.41 % at 1.62 V for a die trimmed at 1.8 V) | the bias cell's beta-multiplier devices at l=4, so the unit current moves less with the supply (design notes 54) | own rows gain_trimmed_supply_1v62 and _1v98 (bench `trim_supply`, tt) |
 | C4 | common-mode stability unshown under mismatch | the `loop` bench breaks the CM loop where it is single-ended (the VCMFB line and the feedback pair's gates, design notes 51); smaller CMFB load gates for margin (note 53) | own row pm_cm_mismatch (10 samples, ff_hot, >= 45 deg); row pm_cm |
-| C5 | open-loop gain 77.6 dB at ff, 1.62 V, 105 C | cascodes w=320 l=2 with their gate from a VCM follower, stage-2 drivers W/L 32 (design notes 52) | own row aol_ff_lowvdd (ff_hot at 1.62 V, >= 80 dB); every loop row run again |
+| C5 | open-loop gain 77.6 dB at ff, 1.62 V, 105 C | cascodes w=320 l=2 with their gate from a VCM follower, stage-2 drivers W/L 32, since W/L 64 (design notes 52, 59) | own row aol_ff_lowvdd (ff_hot at 1.62 V, >= 80 dB); every loop row run again |
 
-Found in this round, open: after a +0.1 V step of the bridge's common mode at ss_cold some
-mismatch samples latch with the feedback pair cut off (design notes 55); it stands in
-`signoff/pending` with its figures.
+Found in this round and closed: after a +0.1 V step of the bridge's common mode at ss_cold
+some mismatch samples latched with the feedback pair cut off (design notes 55, closed by
+the CMFB's larger slow-path cut of note 56); the production trim missed on one tt sample
+after that change, a DC reading's simulator step on a die with 3.6 mV of offset (note 57);
+the trim-step bench found a second DC solution of the bias at ff, 1.62 V, -40 C (note 58,
+the start-up's pull-down always on); the held gain moved 0.21 % with the bridge 50 mV low
+at ff, 1.62 V, 105 C (note 59, stage-2 drivers at W/L 64). Beyond the input common-mode
+range that the datasheet states (+-50 mV), at +0.1 V and ss, 1.62 V, -40 C with low
+passives the common-mode loop does not hold (docs/sweeps.md).

@@ -50,6 +50,46 @@ the closed-loop bandwidth); the production trim removes it with two DC readings 
 | input common mode | VDD/2 - 50 mV | VDD/2 | VDD/2 + 50 mV |
 | load per output | | 5 pF | 5 pF |
 
+## 4. Electrical characteristics
+
+Conditions: 1 mV differential at 100 Hz (or DC where said) through the bridge's 1 k legs,
+5 pF a side, CLK 20 kHz at 50 % duty, code 32 (the typical code) unless trimmed, VCM =
+VDD/2. Runs: **CI** is `CI=true bash .ci/run` on a fresh clone of commit 699b21f
+(`signoff run signoff/anicor.toml`, every row at its corners; figures in its
+`build/signoff/anicor/spec/values.csv`); **records** is `make records` (docs/records.md);
+**crossings** is `make sweeps` (docs/sweeps.md); other runs are named in the row. Min /
+typ / max over ss_cold / tt / ff_hot unless the row says otherwise.
+
+| parameter | conditions | min | typ | max | unit | run, level |
+|---|---|---|---|---|---|---|
+| chopped gain, untrimmed | code 32 | 98.46 (ss_cold) | 100.31 | 101.21 (ff_hot) | V/V | CI, extracted |
+| gain error, untrimmed | code 32 | -1.55 (ss_cold) | +0.31 | +1.21 (ff_hot) | % | CI, extracted |
+| gain error, trimmed | production trim at 27 C, each corner's nominal die | -0.002 (ff_hot) | +0.040 | +0.040 (tt) | % | CI (gain_trimmed), extracted |
+| gain error, trimmed, mismatch | five mismatch samples, tt, 27 C | +0.007 | | +0.118 | % | CI (gain_trimmed_mismatch), extracted |
+| gain error, trimmed at 1.8 V, read at 1.62 / 1.98 V | tt die, 27 C | -0.118 (1.62 V) | | +0.117 (1.98 V) | % | CI (trim_supply), extracted |
+| gain at code 32 over -40 to 105 C and 1.62 to 1.98 V | tt process | 99.83 | 100.24 (27 C, 1.8 V) | 100.43 | V/V | records (model; transistor points at the ends within 0.1 %) |
+| trim step between adjacent codes | held gain, every code | 0.095 | | 0.209 | % | CI (trim_step, trim_monotonic), extracted |
+| trim range | held gain, codes 0 to 63, tt | 99.5 (code 0) | 105.0 (code 32) | 108.9 (code 63) | V/V | crossings (trimstep), extracted |
+| chopped residual offset, input-referred | 20 mismatch samples, tt, untrimmed | -0.73 | | +0.83 | uV | CI (offset), extracted |
+| same, CLK at 30 % duty | five samples, tt | -0.82 | | +0.52 | uV | CI (offset_clk_duty30), extracted |
+| DC CMRR | +0.1 V step of the bridge's common mode, 20 samples, tt | 110.4 | | | dB | CI (cmrr), extracted |
+| held-gain change with the input common mode | bridge CM at VDD/2 +- 50 mV | | 0.007 (tt) | 0.093 (ss_cold) | % | CI (gain_vs_input_cm), extracted |
+| input-referred noise density at 10 kHz | held .noise estimate (section 7) | 58.3 (ff_hot) | 62.6 | 67.4 (ss_cold) | nV/rtHz | CI (noise), extracted |
+| open-loop DC gain | held | 82.4 (ff_hot) | 86.9 | 86.9 (tt; ss_cold 86.6) | dB | CI (aol), extracted |
+| open-loop DC gain at ff, 1.62 V, 105 C | held | 80.9 | | | dB | CI (aol_ff_lowvdd), extracted |
+| differential phase margin | codes 0 and 63 | 87.2 | | | deg | CI (pm_diff), extracted |
+| common-mode phase margin | codes 0 and 63; ten samples at ff_hot | 49.5 | | | deg | CI (pm_cm, pm_cm_mismatch), extracted |
+| chopping loss e at 10 kHz | code 32 | 3.47 (ff_hot) | 4.65 | 6.40 (ss_cold) | % | CI (attenuation_trim_range), model |
+| same, transistors | 1 - chopped / held gain, DC readings | 3.40 (ff_hot) | 4.57 | 6.18 (ss_cold) | % | records, extracted |
+| closed-loop first pole (two-pole fit of the held loop) | code 32 | 100 (ss_cold) | 138 | 185 (ff_hot) | kHz | records, model fit to the extracted core's AC response |
+| supply current | | 64.8 (ss_cold) | 89.0 | 123.1 (ff_hot) | uA | `signoff sim signoff/anicor.toml power --corner tt,ss_cold,ff_hot` on commit 23e1f00, extracted |
+| power | 1.8 V, 27 C | | 160.3 | | uW | CI (power), extracted |
+| power at the crossings | 1.62 to 1.98 V, -40 to 105 C | 139.2 | | 184.5 (ss, 1.98 V, 105 C) | uW | crossings, extracted |
+| start-up | supply ramp of 1 us (from a 1 ms ramp: settled by the ramp's end), to bias and output CM settled | 11.1 (ff_hot) | 13.8 | 19.0 (ss_cold) | us | CI (startup), extracted |
+| recovery from both core outputs at VDD | nominal; 20 samples at ss_cold up to 34.1 | 15.0 (ff_hot) | 22.1 | 34.9 (ss_cold) | us | CI (recover_from_vdd, _mismatch), extracted |
+| chopper clock non-overlap gap | every corner | 14 (ff_hot) | 18 | 25.7 (ss_cold) | ns | CI (clk_gap), schematic clock generator |
+| output common mode against the input's | MID - input CM (OUTP/OUTN's common mode is MID's) | -2.70 (ff_hot) | -2.05 | -1.71 (ss_cold) | mV | CI (loop, cm_err_mv), extracted; -2.83 at ff, 1.62 V, 105 C (crossings) |
+
 ## 6. Trimming in production
 
 The gain is trimmed once, at 27 C and the supply of the test (1.8 V), by two DC readings

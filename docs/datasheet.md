@@ -113,3 +113,48 @@ sits at the output as a 10 kHz square wave (section 5), and a part period would 
 to its amplitude in the mean. `anicor.trim` refuses a missing or garbled reading, equal
 inputs, two readings at one code, a solution with e32 outside 0 to 0.5 or a <= 0, and a
 target outside the trim's range.
+
+## 7. Typical curves
+
+Drawn by `make datasheet` (`docs/plots/datasheet_plots.py`) from the outputs of the runs it
+makes under `build/datasheet/` and of `make records`; each plot says its conditions.
+
+![Chopped gain against trim code](plots/gain_vs_code.png)
+
+Chopped gain against the TRIM code at tt, 27 C: the `gain` bench at every fourth code
+(transistors, extracted core; `signoff sim signoff/anicor.toml gain --corner tt --at
+code=...`) over the trim's law with a and e32 of the same die from the `trim` bench's two
+DC readings at codes 0 and 63, and the code the trim chose.
+
+![Chopping loss against chopping frequency](plots/attenuation.png)
+
+The chopping loss e against the chopping frequency at each corner, code 32: the model
+from each corner's held-loop AC response (docs/records.md, record 1), with the
+transistors' loss at 10 kHz (1 - chopped / held gain from the `model` bench's DC readings,
+extracted core). The benches chop at 10 kHz only; off 10 kHz the curve is the model's.
+
+![Input-referred noise density](plots/noise.png)
+
+Input-referred noise density at each corner: the `.noise` estimate of the amplifier with
+the choppers held in one phase (ngspice has no periodic noise analysis). In operation the
+chopper moves the signal to 10 kHz, so the density near 10 kHz (dashed line) is the one
+the chopped amplifier sees; the rise below ~1 kHz is the held amplifier's 1/f noise, which
+chopping moves away from the signal band. Extracted core.
+
+![Demodulated output and start-up](plots/waveform.png)
+
+`benches/wave.sp` at tt: the supply ramps in 1 us with 1 mV at 100 Hz on the bridge; left
+the power-up (MID, the output common mode, settles to the input's within ~15 us), middle
+OUTP - OUTN with its mean over each chopper period, right the chopper spikes: at each phase
+change the core output swaps sign with the signal and the output settles again within a
+few microseconds, which is the loss e. Extracted core.
+
+## 8. The drawn core
+
+![anicor_core, drawn](anicor_core.png)
+
+`anicor_core` (both choppers, both input pairs and their tails), 38.5 x 94.5 um, 3634.3
+um2 (`signoff run signoff/anicor_core.toml`, CI on commit 699b21f): DRC clean in Magic's
+full rules and the kit's KLayout deck, LVS matched, extracted; the pairs' offset sigma
+1.365 mV over 20 samples at tt on the extracted core (row pair_offset, <= 2 mV). The other
+blocks are schematics in this release; their area is not drawn.

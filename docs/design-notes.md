@@ -532,3 +532,52 @@ drc,lvs,pex`; figures from the extracted layout unless named.
    error on those vectors). Fix: the bench names only anicor_amp's devices (load, cascodes)
    and prints the rest as the root of the difference of squares; vn_nv 57.3 nV/rtHz at tt
    on that run.
+
+## Datasheet benches (notes 75 to 79)
+
+Benches of `sweeps/datasheet.toml` (`make datasheet-runs`, outside CI), core extracted.
+
+75. **Window means read by `meas avg` moved with where the data points fell.** `settle`
+   (sliding one-period mean of OUTP - OUTN after a 1 mV step) read t_0p1pct_us = 277.5 us
+   at tt, with lone excursions of 0.05 to 0.4 % at 226 and 277 us between readings within
+   0.015 % (`signoff sim sweeps/datasheet.toml settle --corner tt`, 0.2 us step,
+   /tmp/ds/set0). Cause: `meas
+   avg` (and `meas integ`) takes the first data point at or past each end of its window,
+   so a window ran up to one step (0.2 us) long or short; where an end met a phase change
+   its glitch, or on a die with offset the 10 kHz square wave, counted with it: the sliding
+   mean jumped by up to 0.4 % (OUTP - OUTN at 100 mV). At reltol 1e-3 (note 76) the same
+   reading put `psrr` on tt sample 2 at 108.3 dB against 114.4 dB with the fix. Fix: every mean of these benches is the difference of
+   the running integral (`integ`), read at the window's exact ends by `meas find at`
+   (linear between data points of a continuous integral). Result: t_0p1pct_us 103 us at
+   tt, the same at 0.1 us and at reltol 1e-4 (/tmp/ds/set1 and hand runs on its deck).
+   Not changed here: `dc`, `power` and `trim_dc` use `meas avg` windows too; their ends
+   mostly sit on breakpoints (a few ns past), but a start such as 0.1 ms can run up to one
+   step past, worth ~0.37 V x 0.2 us / 0.4 ms = 0.19 mV of a window mean on a die with
+   3.7 mV of offset (estimate, not run).
+76. **Chopped DC supply rejection read at the solver's floor.** `psrr` (supply +-50 mV,
+   chopped means) read 110.3 / 111.9 / 116.6 dB on tt sample 1 at a 0.2 / 0.1 / 0.05 us
+   step with ngspice's default reltol 1e-3; 134.8 dB at reltol 1e-4 (0.2 and 0.1 us),
+   134.95 at 0.05 us, 134.8 at 1e-5 (hand runs on the deck of `signoff sim
+   sweeps/datasheet.toml psrr --corner tt --samples 2`, /tmp/ds/psrr1). Cause: the input-
+   referred change is ~0.02 uV for the 100 mV step, while at reltol 1e-3 the chopped means
+   carry ~0.3 uV of solver error (the residual offset of that sample read 0.65 uV at 1e-3,
+   0.18 uV at 1e-4). Fix: `psrr` and `zin` at reltol 1e-4 (zin's common-mode current moved
+   4 %, 39.50 -> 37.96 pA at tt). Checked on the least sample, ss_cold sample 4: 114.57 dB,
+   114.62 at 0.1 us, 114.69 at 1e-5. The `dc` bench's residual offset carries the same
+   ~0.5 uV (not changed here; far inside its +-100 uV row).
+77. **The chopped gain rises 0.3 to 0.6 % with the level before it compresses (open).**
+   `swing`: against the chopped small-signal gain (+-1 mV), the chopped gain at DC inputs
+   of 0.5 to 1.0 times the held 1 %-compression input peaks at +0.557 / +0.583 / +0.425 %
+   at tt / ss_cold / ff_hot (near 1.3 to 1.45 V out), +0.444 / +0.326 % at tt / ff_hot
+   with 1.62 V (`signoff sim sweeps/datasheet.toml swing --corner tt,ss_cold,ff_hot`,
+   /tmp/ds/swF; `--corner tt,ff_hot --at vdd=1.62`, /tmp/ds/swF162). The held gain shows
+   no rise (its large-signal gain stays 0.9993 of G0 up to 13 mV in, then falls; a scratch
+   read of the same run's held ramp), and with the next stage's 5 pF cut to 0.1 pF on
+   OUTP/OUTN the chopped rise is gone (-0.02 % at most up to Vs, a scratch run on the tt
+   deck). Cause, as far as run: at each phase change the core output moves by 2 x G x Vin
+   and the output chopper connects each 5 pF load, still at the previous phase's value, to
+   the other core output; at small levels this transient is linear (Gc is 100.30 V/V with
+   either load), at large ones it is not, and what the load gives back shortens the
+   transient's loss. Not analysed further (no cell is changed by this task). It means a
+   gain trimmed at 1 mV reads up to 0.58 % high at 1.3 to 1.45 V of output, more than the
+   +-0.3 % of the trimmed-gain row, which is stated at 1 mV.

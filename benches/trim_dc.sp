@@ -14,16 +14,23 @@ set num_threads=1
 * the .op recipe of every bench (benches/drive.inc says why)
 optran 1 0 1 100n 200u 0
 save v(outp) v(outn) v(ncd)
-* max step 0.2 us: a die's offset times 100 sits at the core output, and at each chopper
+* max step 0.5 us: a die's offset times 100 sits at the core output, and at each chopper
 * edge the output chopper swaps the 5 pF loads between OP and ON, a transient of up to
-* ~0.5 V (tt sample 2: 3.6 mV of offset). The means over whole chopper periods integrate
-* those edges; at 1 us that sample's code-0 gain read 95.40 V/V against 95.18 / 95.04 /
-* 95.01 / 95.02 at 0.5 / 0.2 / 0.1 / 0.05 us, and the trim chose code 29 for 32
-* (design notes 57)
-tran 0.2u 1.2m 0 0.2u
+* ~0.5 V (tt sample 2: 3.6 mV of offset). With the means read at the windows' exact ends
+* (below) that sample's code-0 gain reads 95.02 / 95.00 / 95.00 V/V at 1 / 0.5 / 0.2 us;
+* with meas avg's windows it read 95.40 / 95.18 / 95.04 (design notes 57)
+tran 0.5u 1.2m 0 0.5u
 let vd = v(outp) - v(outn)
-meas tran y1 avg vd from=0.2m to=0.6m
-meas tran y2 avg vd from=0.8m to=1.2m
+* each mean as a difference of the running integral read at the window's ends by
+* interpolation: meas avg takes the data points at or past its ends, which on a die's
+* +-0.4 V offset ripple moves a 0.4 ms mean by up to ~0.2 mV (design notes 75)
+let ci = integ(vd)
+meas tran c02 find ci at=0.2m
+meas tran c06 find ci at=0.6m
+meas tran c08 find ci at=0.8m
+meas tran c12 find ci at=1.2m
+let y1 = (c06 - c02) / 0.4m
+let y2 = (c12 - c08) / 0.4m
 let cd = v(ncd)[0]
 echo "trim_code = $&cd"
 echo "trim_v1 = 1e-3"

@@ -434,27 +434,29 @@ same kit files and ngspice set-up), named by corner, maximum step and time.
    Cost: 6 uA more at tt from the supply (fast tails 8 against 6 uA with the sinks, the
    sink 2.5, MCT 2.5 against 1).
 
-57. **The production trim missed on one mismatch sample: the DC reading's step (closed).**
-   CI run on commit 8a2e6c2 (fresh clone, core extracted): gain_trimmed_mismatch read
-   -0.353 % on tt sample 2 (the trim's law predicted 100.05 V/V at code 29, the `gain`
-   bench read 99.65 V/V); before the CMFB change of note 56 the five samples read 0.002 to
-   0.055 %. Cause: not the CMFB but the trim's DC reading (`trim_dc`) at a 1 us step on a
-   die with a large offset. Sample 2 carries 3.6 mV of input offset, so its core output
-   sits 357 mV off balance (OP 0.67 V, ON 1.13 V); at each chopper edge the output chopper
-   swaps the 5 pF loads between OP and ON, a transient of ~0.5 V on the core output, and
-   the means over whole chopper periods integrate those edges. Read by hand on that run's
-   deck (code 0, signoff's .spiceinit, only the step changed): chopped gain 95.40 / 95.18
-   / 95.04 / 95.01 / 95.02 V/V at 1 / 0.5 / 0.2 / 0.1 / 0.05 us; code 63 103.92 V/V at 1
-   us, 103.49 at 0.1 us. With the 0.1 us readings the trim chooses code 32 (predicted
-   100.04 V/V), not 29. The `gain` bench's sine projection is not step-bound in the same
-   way (code 29: 99.647 V/V at 2 us, 99.637 at 0.2 us): the edges' error is the same at
-   every edge and projects to nothing on the 100 Hz sine. A hand run must use signoff's
-   .spiceinit (its `ngbehavior=hsa`): the same deck run without it put the core output
-   only 110 mV off balance and read other gains; the earlier hand reading of the two
-   halves (93.38 against 94.80 mV) was not repeated.
-   Fix: `trim_dc` at a 0.2 us maximum step (about 40 s a reading against ~20 s). Result:
-   -0.031 to +0.050 % on the five samples, sample 2 at code 32 (`signoff sim
-   signoff/anicor.toml trim --corner tt`, core extracted, /tmp/trim1).
+57. **The production trim missed on one mismatch sample: the DC reading's window ends
+   (closed).** CI run on commit 8a2e6c2 (fresh clone, core extracted):
+   gain_trimmed_mismatch read -0.353 % on tt sample 2 (the trim's law predicted 100.05 V/V
+   at code 29, the `gain` bench read 99.65 V/V); before the CMFB change of note 56 the five
+   samples read 0.002 to 0.055 %. Cause: not the CMFB but the trim's DC reading
+   (`trim_dc`) on a die with a large offset. Sample 2 carries 3.6 mV of input offset, so
+   its core output sits 357 mV off balance (OP 0.67 V, ON 1.13 V), and the demodulated
+   output carries that as a +-0.36 V square wave at 10 kHz, with a ~0.5 V transient at each
+   chopper edge where the output chopper swaps the 5 pF loads. `meas avg` takes the data
+   points at or past its window's ends (note 75), so at a 1 us step a 0.4 ms mean could
+   take up to 1 us of that ripple too much or too little. Read by hand on that run's deck
+   (code 0, signoff's .spiceinit, only the step changed), with meas avg: chopped gain
+   95.40 / 95.18 / 95.04 / 95.01 / 95.02 V/V at 1 / 0.5 / 0.2 / 0.1 / 0.05 us; code 63
+   103.92 V/V at 1 us, 103.49 at 0.1 us; with the 0.1 us readings the trim chooses code
+   32, not 29. First fix (commit c8e8b4d): a 0.2 us step, which shrank the error with the
+   step (-0.031 to +0.050 % on the five samples, /tmp/trim1). The cause was named by note
+   75: with each mean read as a difference of the running integral at the windows' exact
+   ends, the same reading is 95.02 / 95.00 / 95.00 / 95.00 V/V at 1 / 0.5 / 0.2 / 0.1 us.
+   Fix: exact-end means and a 0.5 us step. The `gain` bench's sine projection over one
+   signal period is not bound in the same way (code 29: 99.647 V/V at 2 us, 99.637 at
+   0.2 us). A hand run must use signoff's .spiceinit (its `ngbehavior=hsa`): the same
+   deck run without it put the core output only 110 mV off balance and read other gains.
+
 58. **The trim-step bench gave no valid figure at ff, 1.62 V, -40 C, low R/C: a second DC
    solution of the bias (closed).** `make sweeps` (crossing ff_cold_lv, commit 8bf6a78):
    largest and smallest step 7.7e14 and -100 %. Per code by hand (that run's deck with an

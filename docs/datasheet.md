@@ -33,10 +33,10 @@ the closed-loop bandwidth); the production trim removes it with two DC readings 
 
 | pin | direction | function |
 |---|---|---|
-| INP, INN | analog in | bridge inputs; common mode anywhere within VDD/2 +- 50 mV (see 4), each leg's source impedance ~1 k (the benches' bridge) |
+| INP, INN | analog in | bridge inputs; common mode within VDD/2 +- 50 mV (section 5), each leg's source impedance ~1 k (the benches' bridge) |
 | OUTP, OUTN | analog out | demodulated differential output, common mode that of INP/INN; load up to 5 pF a side (the next stage's sampling capacitor) |
 | VCM | analog in | VDD/2 from the chip's divider (the benches: 20 k / 20 k, 10 k source); biases the first stage's cascode gate only, draws no DC current |
-| CLK | digital in | 20 kHz clock, any duty from 30 to 70 % (divided by two inside: each chopper phase lasts one CLK period) |
+| CLK | digital in | 20 kHz clock (divided by two inside: each chopper phase lasts one CLK period, so the phases' duty does not follow CLK's; run at 50 % and 30 % duty) |
 | TRIM0 .. TRIM5 | digital in, static | gain trim code, TRIM5 the most significant bit; 0 / VDD levels |
 | VDD, VSS | supply | 1.62 to 1.98 V |
 
@@ -89,6 +89,47 @@ typ / max over ss_cold / tt / ff_hot unless the row says otherwise.
 | recovery from both core outputs at VDD | nominal; 20 samples at ss_cold up to 34.1 | 15.0 (ff_hot) | 22.1 | 34.9 (ss_cold) | us | CI (recover_from_vdd, _mismatch), extracted |
 | chopper clock non-overlap gap | every corner | 14 (ff_hot) | 18 | 25.7 (ss_cold) | ns | CI (clk_gap), schematic clock generator |
 | output common mode against the input's | MID - input CM (OUTP/OUTN's common mode is MID's) | -2.70 (ff_hot) | -2.05 | -1.71 (ss_cold) | mV | CI (loop, cm_err_mv), extracted; -2.83 at ff, 1.62 V, 105 C (crossings) |
+
+## 5. Figures the specification does not bound
+
+Measured for the chip's integrator by the benches of `sweeps/datasheet.toml` (`make
+datasheet-runs`, outside CI; each run's folder is `build/datasheet/BENCH` or
+`build/datasheet/BENCH_CORNER`), on mismatch samples where a symmetric nominal die would
+hide the figure. Run on commit 6a965e9, extracted core; min / typical (tt) / max over the
+three corners.
+
+| parameter | conditions | ss_cold | tt | ff_hot | unit | bench |
+|---|---|---|---|---|---|---|
+| supply rejection, chopped, at DC | VDD and the bench's VB +-50 mV, change of the chopped output mean / gain; 10 samples, least value | PSRR_SS_DC | PSRR_TT_DC | PSRR_FF_DC | dB | psrr |
+| supply rejection, DC to 10 kHz | held clock .ac estimate (choppers in one phase), least value over 1 Hz to 10 kHz; 10 samples, least value | PSRR_SS_AC | PSRR_TT_AC | PSRR_FF_AC | dB | psrr |
+| differential input impedance | DC +-1 mV, chopping; mean input current | ZIN_SS | ZIN_TT | ZIN_FF | MOhm | zin |
+| common-mode input current | chopping, mean | ICM_SS | ICM_TT | ICM_FF | pA | zin |
+| output ripple at 10 kHz (offset times gain), peak to peak | zero input, 20 samples: median / largest | RIP_SS | RIP_TT | RIP_FF | mV | ripple |
+| settling to 0.1 % after a 0 to 1 mV step | mean over a sliding chopper period (the window itself takes ~100 us of it) | SET_SS | SET_TT | SET_FF | us | settle |
+| differential output swing at 1 % compression, held clock | nominal die | SW_SS | SW_TT | SW_FF | V | swing |
+| same, chopped | nominal die | SWC_SS | SWC_TT | SWC_FF | V | swing |
+| same at 1.62 V, held / chopped | nominal die | (1.62 V is ss_cold's) | SW162_TT | SW162_FF | V | swing |
+
+Notes to the table.
+
+- The input chopper presents a switched capacitance: each half period it swaps the pair's
+  gate capacitance (~0.53 pF a side at tt) between INP and INN, so the differential input
+  behaves as ~1 / (2 f_chop C) = 94.5 MOhm by hand; the extracted core's wiring adds ~0.09
+  pF (design notes of the datasheet benches, 75 to 77).
+- The output ripple is the core's own offset times the held gain, chopped to 10 kHz: the
+  next stage must filter or sample it synchronously. Its size follows the pairs' offset
+  (sigma 1.365 mV on the extracted core, row pair_offset), not the residual offset, which
+  stays below 1 uV.
+- Gain against level: the chopped gain rises by up to +0.58 % (ss_cold; +0.56 % at tt,
+  +0.43 % at ff_hot) at 1.3 to 1.45 V of differential output before it compresses, while
+  the held gain does not (design notes 77, open): the trimmed +-0.3 % holds at the 1 mV of
+  the trim and the gain rows, not at full scale.
+- Input common-mode range: VDD/2 +- 50 mV, where the held gain moves by at most 0.093 % at
+  the locked corners and 0.158 % at the crossings (docs/sweeps.md). At VDD/2 + 0.1 V and
+  ss, 1.62 V, -40 C with low passives the common-mode loop does not hold (docs/sweeps.md).
+- The production trim on modelled dies: 99.24 % of 10,000 modelled dies land within
+  +-0.3 % (docs/records.md, record 2); the rest are dies whose 100 V/V lies beyond the trim's
+  range, almost all of the ss group with a low gain scale (design notes 72, open).
 
 ## 6. Trimming in production
 

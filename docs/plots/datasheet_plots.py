@@ -90,6 +90,18 @@ def one(folder: Path, pattern: str) -> Path:
     return hits[0]
 
 
+def finish(fig, ax, path: Path, title: str, xlabel: str, ylabel: str) -> None:
+    """Labels, grid and legend of a single-panel plot, then save it and close it."""
+    ax.set_xlabel(xlabel)
+    ax.set_ylabel(ylabel)
+    ax.set_title(title, fontsize=9)
+    ax.grid(alpha=0.3, which="both")
+    ax.legend(fontsize=7)
+    fig.tight_layout()
+    fig.savefig(path, dpi=110)
+    plt.close(fig)
+
+
 # ---- the plots -------------------------------------------------------------------------
 def gain_vs_code(runs: Path, out: Path) -> None:
     points = []
@@ -109,14 +121,9 @@ def gain_vs_code(runs: Path, out: Path) -> None:
     ax.plot([die["code"]], [die["gain_vv"]], "s", color="tab:red", ms=6,
             label=f"trimmed: code {int(die['code'])}, {die['gain_vv']:.2f} V/V")
     ax.axhline(100, color="0.7", lw=0.8)
-    ax.set_xlabel("TRIM code")
-    ax.set_ylabel("chopped gain (V/V)")
-    ax.set_title("Chopped gain against trim code, tt, 27 C, extracted core", fontsize=9)
-    ax.grid(alpha=0.3)
-    ax.legend(fontsize=7)
-    fig.tight_layout()
-    fig.savefig(out / "gain_vs_code.png", dpi=110)
-    plt.close(fig)
+    finish(fig, ax, out / "gain_vs_code.png",
+           "Chopped gain against trim code, tt, 27 C, extracted core",
+           "TRIM code", "chopped gain (V/V)")
 
 
 def attenuation(runs: Path, records: Path, out: Path) -> None:
@@ -139,14 +146,9 @@ def attenuation(runs: Path, records: Path, out: Path) -> None:
                      ("e_tr_pct",))
         ax.plot([10], [tr["e_tr_pct"]], "o", color=COLOURS[corner], ms=5)
     ax.plot([], [], "o", color="0.3", label="transistors at 10 kHz")
-    ax.set_xlabel("chopping frequency (kHz)")
-    ax.set_ylabel("loss e (%)")
-    ax.set_title("Chopping loss against chopping frequency, code 32", fontsize=9)
-    ax.grid(alpha=0.3, which="both")
-    ax.legend(fontsize=7)
-    fig.tight_layout()
-    fig.savefig(out / "attenuation.png", dpi=110)
-    plt.close(fig)
+    finish(fig, ax, out / "attenuation.png",
+           "Chopping loss against chopping frequency, code 32",
+           "chopping frequency (kHz)", "loss e (%)")
 
 
 def noise(runs: Path, out: Path) -> None:
@@ -155,14 +157,9 @@ def noise(runs: Path, out: Path) -> None:
         rows = table(one(runs / "noise" / "spec" / "noise", corner) / "noise_spectrum.txt", 2)
         ax.loglog(rows[:, 0], rows[:, 1] * 1e9, color=COLOURS[corner], label=corner)
     ax.axvline(10e3, color="0.6", lw=0.8, ls="--")
-    ax.set_xlabel("frequency (Hz)")
-    ax.set_ylabel("input noise (nV/rtHz)")
-    ax.set_title("Input-referred noise density, choppers held (.noise estimate)", fontsize=9)
-    ax.grid(alpha=0.3, which="both")
-    ax.legend(fontsize=7)
-    fig.tight_layout()
-    fig.savefig(out / "noise.png", dpi=110)
-    plt.close(fig)
+    finish(fig, ax, out / "noise.png",
+           "Input-referred noise density, choppers held (.noise estimate)",
+           "frequency (Hz)", "input noise (nV/rtHz)")
 
 
 def waveform(runs: Path, out: Path) -> None:

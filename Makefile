@@ -9,6 +9,8 @@
 #   make records  the attenuation model's long records (runs in build/records), docs/records.md
 #   make datasheet-runs  the datasheet's benches outside CI (sweeps/datasheet.toml), build/datasheet
 PYTHON ?= python3
+# cores for the runs outside CI (make records, datasheet-runs)
+JOBS ?= 8
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
@@ -61,7 +63,7 @@ DS := build/datasheet
 DS_CODES := 0,4,8,12,16,20,24,28,32,36,40,44,48,52,56,60,63
 datasheet: layout records
 	@mkdir -p $(DS)
-	-signoff sim signoff/anicor.toml gain --corner tt --at code=$(DS_CODES) --out $(DS)/gain_codes
+	-signoff sim signoff/anicor.toml gain --corner tt -j $(JOBS) --at code=$(DS_CODES) --out $(DS)/gain_codes
 	-signoff sim signoff/anicor.toml trim --corner tt --samples 0 --out $(DS)/trim
 	-signoff sim signoff/anicor.toml model --corner tt,ss_cold,ff_hot --out $(DS)/model
 	-signoff sim signoff/anicor.toml noise --corner tt,ss_cold,ff_hot --out $(DS)/noise
@@ -74,11 +76,11 @@ datasheet: layout records
 # minutes, 15.5 on 2 cores, half of it the gain bench's six runs.
 records: layout
 	@mkdir -p build/records
-	signoff sim signoff/anicor.toml model --corner tt --at temp=-40,27,65,105 --at vdd=1.62,1.8,1.98 -j 2 --out build/records/model_temp
-	signoff sim signoff/anicor.toml model --corner tt --at temp=-5,85 --at vdd=1.8 -j 2 --out build/records/model_checks
-	signoff sim signoff/anicor.toml model --corner ss_cold,ff_hot -j 2 --out build/records/model_corners
-	signoff sim signoff/anicor.toml model --corner ss_cold,ff_hot --at temp=27 --at vdd=1.8 -j 2 --out build/records/model_groups
-	signoff sim signoff/anicor.toml gain --corner tt --at temp=-40,105 --at vdd=1.62,1.8,1.98 -j 2 --out build/records/gain_ends
+	signoff sim signoff/anicor.toml model --corner tt --at temp=-40,27,65,105 --at vdd=1.62,1.8,1.98 -j $(JOBS) --out build/records/model_temp
+	signoff sim signoff/anicor.toml model --corner tt --at temp=-5,85 --at vdd=1.8 -j $(JOBS) --out build/records/model_checks
+	signoff sim signoff/anicor.toml model --corner ss_cold,ff_hot -j $(JOBS) --out build/records/model_corners
+	signoff sim signoff/anicor.toml model --corner ss_cold,ff_hot --at temp=27 --at vdd=1.8 -j $(JOBS) --out build/records/model_groups
+	signoff sim signoff/anicor.toml gain --corner tt --at temp=-40,105 --at vdd=1.62,1.8,1.98 -j $(JOBS) --out build/records/gain_ends
 	$(PYTHON) -m anicor.records ron --runs build/records
 	$(PYTHON) -m anicor.records write --runs build/records --out docs/records.md
 # the datasheet's benches at the three corners, swing also at 1.62 V; psrr (10 samples) and
@@ -86,12 +88,12 @@ records: layout
 datasheet-runs: layout
 	@mkdir -p build/datasheet
 	@set -e; for b in zin settle swing; do echo "== $$b"; \
-	  signoff sim sweeps/datasheet.toml $$b --corner tt,ss_cold,ff_hot -j 2 \
+	  signoff sim sweeps/datasheet.toml $$b --corner tt,ss_cold,ff_hot -j $(JOBS) \
 	  --out build/datasheet/$$b | tee build/datasheet/$$b.log; done
 	@echo "== swing at 1.62 V"; signoff sim sweeps/datasheet.toml swing --corner tt,ff_hot \
-	  --at vdd=1.62 -j 2 --out build/datasheet/swing_1v62 | tee build/datasheet/swing_1v62.log
+	  --at vdd=1.62 -j $(JOBS) --out build/datasheet/swing_1v62 | tee build/datasheet/swing_1v62.log
 	@set -e; for b in psrr ripple; do for c in tt ss_cold ff_hot; do echo "== $$b at $$c"; \
-	  signoff sim sweeps/datasheet.toml $$b --corner $$c -j 2 \
+	  signoff sim sweeps/datasheet.toml $$b --corner $$c -j $(JOBS) \
 	  --out build/datasheet/$${b}_$$c | tee build/datasheet/$${b}_$$c.log; done; done
 
 clean:

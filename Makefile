@@ -1,6 +1,6 @@
 # Anicor: chopper-stabilised instrumentation amplifier, SKY130.
 #   make sim      the main job: the gain bench at typical, printing the chopped gain
-#   make test     the project's own tests, then signoff run on each configuration
+#   make test     the project's own tests, then signoff run --release on each configuration
 #   make gmid     gm/ID tables of the kit's devices at the three corners (build/gmid)
 #   make layout   the drawn core, build/gds/anicor_core.gds (layout/anicor_core.py)
 #   make plot     its picture for the README, docs/anicor_core.png
@@ -34,7 +34,7 @@ plot: layout
 	$(PYTHON) layout/plot_core.py --gds build/gds/anicor_core.gds --out docs/anicor_core.png
 
 signoff: layout
-	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
+	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c --release"; signoff run $$c --release; done
 	@echo "== signoff/pending: figures not yet met, and parts of the specification not built yet"
 	@cat signoff/pending
 

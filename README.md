@@ -133,7 +133,7 @@ and `docs/design-notes.md` keeps each design failure with its cause and fix.
 On a fresh machine (ngspice, `signoff` and the kit under `$PDK_ROOT` installed):
 
     make sim     # the main job: the gain bench at typical; prints the chopped gain (gain_vv)
-    make test    # the project's tests (pytest), then signoff run on each configuration in signoff/
+    make test    # the project's tests (pytest), then signoff run --release on each configuration in signoff/
 
 `make test` is the test command; `.ci/run` installs what it uses and calls it.
 `make gmid` writes the gm/ID tables (`anicor/gmid.py`) under `build/gmid`.
@@ -143,8 +143,9 @@ the locked corners and mismatch samples and holds each figure to the specificati
 locked rows (`signoff/anicor.limits.toml` and `signoff/anicor_core.limits.toml`, equal
 copies of the locked files). Its last line is the verdict; only SIGNOFF PASS is signed
 off. SIGNOFF OPEN means that everything that failed stands on the pending list.
-`make test` builds the layout, runs the tests and both configurations, and prints
-`signoff/pending`. In the CI run on commit 699b21f (fresh clone) both `signoff run
+`make test` builds the layout, runs the tests and both configurations with `--release`
+(the release bars: nothing may stand open), and prints `signoff/pending`, which is empty.
+In the CI run on commit 699b21f (fresh clone) both `signoff run
 signoff/anicor.toml` and `signoff run signoff/anicor_core.toml` ended SIGNOFF PASS.
 
 `make layout` writes the core's GDS, `make plot` its picture. Outside CI: `make sweeps`

@@ -95,20 +95,20 @@ typ / max over ss_cold / tt / ff_hot unless the row says otherwise.
 Measured for the chip's integrator by the benches of `sweeps/datasheet.toml` (`make
 datasheet-runs`, outside CI; each run's folder is `build/datasheet/BENCH` or
 `build/datasheet/BENCH_CORNER`), on mismatch samples where a symmetric nominal die would
-hide the figure. Run on commit 6a965e9, extracted core; min / typical (tt) / max over the
-three corners.
+hide the figure. `make datasheet-runs` on commit 6a965e9 (the circuits of this
+revision), extracted core; a column a corner.
 
 | parameter | conditions | ss_cold | tt | ff_hot | unit | bench |
 |---|---|---|---|---|---|---|
-| supply rejection, chopped, at DC | VDD and the bench's VB +-50 mV, change of the chopped output mean / gain; 10 samples, least value | PSRR_SS_DC | PSRR_TT_DC | PSRR_FF_DC | dB | psrr |
-| supply rejection, DC to 10 kHz | held clock .ac estimate (choppers in one phase), least value over 1 Hz to 10 kHz; 10 samples, least value | PSRR_SS_AC | PSRR_TT_AC | PSRR_FF_AC | dB | psrr |
-| differential input impedance | DC +-1 mV, chopping; mean input current | ZIN_SS | ZIN_TT | ZIN_FF | MOhm | zin |
-| common-mode input current | chopping, mean | ICM_SS | ICM_TT | ICM_FF | pA | zin |
-| output ripple at 10 kHz (offset times gain), peak to peak | zero input, 20 samples: median / largest | RIP_SS | RIP_TT | RIP_FF | mV | ripple |
-| settling to 0.1 % after a 0 to 1 mV step | mean over a sliding chopper period (the window itself takes ~100 us of it) | SET_SS | SET_TT | SET_FF | us | settle |
-| differential output swing at 1 % compression, held clock | nominal die | SW_SS | SW_TT | SW_FF | V | swing |
-| same, chopped | nominal die | SWC_SS | SWC_TT | SWC_FF | V | swing |
-| same at 1.62 V, held / chopped | nominal die | (1.62 V is ss_cold's) | SW162_TT | SW162_FF | V | swing |
+| supply rejection, chopped, at DC | VDD and the bench's VB +-50 mV, change of the chopped output mean / gain; 10 samples, least value | 114.6 (median 116.4, 10 samples) | 129.7 (median 134.5, 10 samples) | >= 140 on all 10 samples (the bench's floor) | dB | psrr |
+| supply rejection, DC to 10 kHz | held clock .ac estimate (choppers in one phase), least value over 1 Hz to 10 kHz; 10 samples, least value | 66.4 (median 83.6, 10 samples) | 89.0 (median 94.3, 10 samples) | 72.6 (median 81.4, 10 samples) | dB | psrr |
+| differential input impedance | DC +-1 mV, chopping; mean input current | 87.2 | 80.7 | 72.9 | MOhm | zin |
+| common-mode input current | chopping, mean | 34.0 | 38.0 | 89.9 | pA | zin |
+| output ripple at 10 kHz (offset times gain), peak to peak | zero input, 20 samples: median / largest | 198 / 810 (20 samples) | 195 / 779 (20 samples) | 184 / 733 (20 samples) | mV | ripple |
+| settling to 0.1 % after a 0 to 1 mV step | mean over a sliding chopper period (the window itself takes ~100 us of it) | 105.5 | 103.0 | 102.0 | us | settle |
+| differential output swing at 1 % compression, held clock | nominal die | 1.545 | 1.700 | 1.789 | V | swing |
+| same, chopped | nominal die | 1.478 | 1.655 | 1.762 | V | swing |
+| same at 1.62 V, held / chopped | nominal die | (1.62 V is ss_cold's) | 1.514 / 1.474 | 1.409 / 1.396 | V | swing |
 
 Notes to the table.
 
@@ -120,10 +120,10 @@ Notes to the table.
   next stage must filter or sample it synchronously. Its size follows the pairs' offset
   (sigma 1.365 mV on the extracted core, row pair_offset), not the residual offset, which
   stays below 1 uV.
-- Gain against level: the chopped gain rises by up to +0.58 % (ss_cold; +0.56 % at tt,
-  +0.43 % at ff_hot) at 1.3 to 1.45 V of differential output before it compresses, while
-  the held gain does not (design notes 77, open): the trimmed +-0.3 % holds at the 1 mV of
-  the trim and the gain rows, not at full scale.
+- Gain against level: the chopped gain rises by up to +0.58 % (ss_cold; +0.57 % at
+  tt, +0.42 % at ff_hot; `swing`, cgain_peak_pct) at 1.3 to 1.45 V of differential
+  output before it compresses, while the held gain does not (design notes 77, open): the
+  trimmed +-0.3 % holds at the 1 mV of the trim and the gain rows, not at full scale.
 - Input common-mode range: VDD/2 +- 50 mV, where the held gain moves by at most 0.093 % at
   the locked corners and 0.158 % at the crossings (docs/sweeps.md). At VDD/2 + 0.1 V and
   ss, 1.62 V, -40 C with low passives the common-mode loop does not hold (docs/sweeps.md).

@@ -95,7 +95,7 @@ typ / max over ss_cold / tt / ff_hot unless the row says otherwise.
 Measured for the chip's integrator by the benches of `sweeps/datasheet.toml` (`make
 datasheet-runs`, outside CI; each run's folder is `build/datasheet/BENCH` or
 `build/datasheet/BENCH_CORNER`), on mismatch samples where a symmetric nominal die would
-hide the figure. `make datasheet-runs` on commit 6a965e9 (the circuits of this
+hide the figure. `make datasheet-runs` on commit 87d3204 (the circuits of this
 revision), extracted core; a column a corner.
 
 | parameter | conditions | ss_cold | tt | ff_hot | unit | bench |

@@ -67,8 +67,8 @@ passives the common-mode loop does not hold (docs/sweeps.md).
 
 Datasheet figures and their runs: electrical characteristics from the CI run on 699b21f
 and `make records`; supply rejection (`psrr`), input impedance (`zin`), output ripple
-(`ripple`), settling (`settle`) and swing (`swing`) from `make datasheet-runs` on 6a965e9;
-the curves from `make datasheet` on 6a965e9 (gain against code, loss against chopping
+(`ripple`), settling (`settle`) and swing (`swing`) from `make datasheet-runs` on 87d3204;
+the curves from `make datasheet` on 87d3204 (gain against code, loss against chopping
 frequency, noise density, waveform and start-up) and the drawn core from `make plot`.
 Found while building them and open: the chopped gain rises up to 0.58 % at large outputs
 (design notes 77) and 0.76 % of modelled dies lie beyond the trim's range (design notes

@@ -56,7 +56,8 @@ Conditions: 1 mV differential at 100 Hz (or DC where said) through the bridge's 
 5 pF a side, CLK 20 kHz at 50 % duty, code 32 (the typical code) unless trimmed, VCM =
 VDD/2. Runs: **CI** is `CI=true bash .ci/run` on a fresh clone of commit 699b21f
 (`signoff run signoff/anicor.toml`, every row at its corners; figures in its
-`build/signoff/anicor/spec/values.csv`); **records** is `make records` (docs/records.md);
+`build/signoff/anicor/spec/values.csv`); **records** is `make records` on commit 87d3204
+(docs/records.md);
 **crossings** is `make sweeps` (docs/sweeps.md); other runs are named in the row. Min /
 typ / max over ss_cold / tt / ff_hot unless the row says otherwise.
 
@@ -67,7 +68,7 @@ typ / max over ss_cold / tt / ff_hot unless the row says otherwise.
 | gain error, trimmed | production trim at 27 C, each corner's nominal die | -0.002 (ff_hot) | +0.040 | +0.040 (tt) | % | CI (gain_trimmed), extracted |
 | gain error, trimmed, mismatch | five mismatch samples, tt, 27 C | +0.007 | | +0.118 | % | CI (gain_trimmed_mismatch), extracted |
 | gain error, trimmed at 1.8 V, read at 1.62 / 1.98 V | tt die, 27 C | -0.118 (1.62 V) | | +0.117 (1.98 V) | % | CI (trim_supply), extracted |
-| gain at code 32 over -40 to 105 C and 1.62 to 1.98 V | tt process | 99.83 | 100.24 (27 C, 1.8 V) | 100.43 | V/V | records (model; transistor points at the ends within 0.1 %) |
+| gain at code 32 over -40 to 105 C and 1.62 to 1.98 V | tt process | 99.80 | 100.20 (27 C, 1.8 V) | 100.37 | V/V | records (model; the gain bench at the six ends reads 0.09 to 0.13 % higher) |
 | trim step between adjacent codes | held gain, every code | 0.095 | | 0.209 | % | CI (trim_step, trim_monotonic), extracted |
 | trim range | held gain, codes 0 to 63, tt | 99.5 (code 0) | 105.0 (code 32) | 108.9 (code 63) | V/V | crossings (trimstep), extracted |
 | chopped residual offset, input-referred | 20 mismatch samples, tt, untrimmed | -0.73 | | +0.83 | uV | CI (offset), extracted |
@@ -80,8 +81,8 @@ typ / max over ss_cold / tt / ff_hot unless the row says otherwise.
 | differential phase margin | codes 0 and 63 | 87.2 | | | deg | CI (pm_diff), extracted |
 | common-mode phase margin | codes 0 and 63; ten samples at ff_hot | 49.5 | | | deg | CI (pm_cm, pm_cm_mismatch), extracted |
 | chopping loss e at 10 kHz | code 32 | 3.47 (ff_hot) | 4.65 | 6.40 (ss_cold) | % | CI (attenuation_trim_range), model |
-| same, transistors | 1 - chopped / held gain, DC readings | 3.40 (ff_hot) | 4.57 | 6.18 (ss_cold) | % | records, extracted |
-| closed-loop first pole (two-pole fit of the held loop) | code 32 | 100 (ss_cold) | 138 | 185 (ff_hot) | kHz | records, model fit to the extracted core's AC response |
+| same, transistors | 1 - chopped / held gain, DC readings | 3.42 (ff_hot) | 4.60 | 6.21 (ss_cold) | % | records, extracted |
+| closed-loop first pole (two-pole fit of the held loop) | code 32 | 99.6 (ss_cold) | 137.0 | 183.3 (ff_hot) | kHz | records, model fit to the extracted core's AC response |
 | supply current | | 64.8 (ss_cold) | 89.0 | 123.1 (ff_hot) | uA | `signoff sim signoff/anicor.toml power --corner tt,ss_cold,ff_hot` on commit 23e1f00, extracted |
 | power | 1.8 V, 27 C | | 160.3 | | uW | CI (power), extracted |
 | power at the crossings | 1.62 to 1.98 V, -40 to 105 C | 139.2 | | 184.5 (ss, 1.98 V, 105 C) | uW | crossings, extracted |
@@ -127,9 +128,10 @@ Notes to the table.
 - Input common-mode range: VDD/2 +- 50 mV, where the held gain moves by at most 0.093 % at
   the locked corners and 0.158 % at the crossings (docs/sweeps.md). At VDD/2 + 0.1 V and
   ss, 1.62 V, -40 C with low passives the common-mode loop does not hold (docs/sweeps.md).
-- The production trim on modelled dies: 99.24 % of 10,000 modelled dies land within
-  +-0.3 % (docs/records.md, record 2); the rest are dies whose 100 V/V lies beyond the trim's
-  range, almost all of the ss group with a low gain scale (design notes 72, open).
+- The production trim on modelled dies: 99.19 % of 10,000 modelled dies land within
+  +-0.3 % (docs/records.md, record 2, with ss and ff as a third of the dies each); the
+  other 81 are dies whose 100 V/V lies beyond the trim's range, 75 of them in the ss group
+  with a low gain scale (design notes 72, open).
 
 ## 6. Trimming in production
 

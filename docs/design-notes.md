@@ -592,6 +592,8 @@ figures come from the target's runs in build/records.
    ss die 2.5 sigma low is beyond code 63. Not mended here (the cells are outside this
    task): the trim's range (its step may grow from ~0.17 to 0.25 %) or the gain-scale
    spread, whose cause (the pairs' tail ratio? two operating states?) is not found yet.
+   `make records` again on commit 87d3204 (stage-2 drivers of note 59, trim readings of
+   note 57): 81 of 10,000 refused (0.81 %), 75 of them in the ss group.
 
 ## Datasheet benches (notes 75 to 79)
 

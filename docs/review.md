@@ -71,5 +71,5 @@ and `make records`; supply rejection (`psrr`), input impedance (`zin`), output r
 the curves from `make datasheet` on 87d3204 (gain against code, loss against chopping
 frequency, noise density, waveform and start-up) and the drawn core from `make plot`.
 Found while building them and open: the chopped gain rises up to 0.58 % at large outputs
-(design notes 77) and 0.76 % of modelled dies lie beyond the trim's range (design notes
+(design notes 77) and 0.81 % of modelled dies lie beyond the trim's range (design notes
 72).

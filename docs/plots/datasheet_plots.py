@@ -106,7 +106,7 @@ def finish(fig, ax, path: Path, title: str, xlabel: str, ylabel: str) -> None:
 def gain_vs_code(runs: Path, out: Path) -> None:
     points = []
     for run in sorted((runs / "gain_codes" / "spec" / "gain").glob("tt_code_*")):
-        code = int(run.name.rsplit("_", 1)[1])
+        code = int(float(run.name.rsplit("_", 1)[1]))
         points.append((code, printed(run / "run.log", ("gain_vv",))["gain_vv"]))
     if len(points) < 3:
         raise PlotError(f"{runs}/gain_codes: {len(points)} gain runs, expected a code sweep")

@@ -181,8 +181,9 @@ extracted core). The benches chop at 10 kHz only; off 10 kHz the curve is the mo
 Input-referred noise density at each corner: the `.noise` estimate of the amplifier with
 the choppers held in one phase (ngspice has no periodic noise analysis). In operation the
 chopper moves the signal to 10 kHz, so the density near 10 kHz (dashed line) is the one
-the chopped amplifier sees; the rise below ~1 kHz is the held amplifier's 1/f noise, which
-chopping moves away from the signal band. Extracted core.
+the chopped amplifier sees. The held amplifier's 1/f noise (mostly the first-stage loads')
+reaches up to ~50 kHz, so 10 kHz still sits on its slope: chopping faster would lower the
+density the signal sees, at the cost of more loss e (the previous plot). Extracted core.
 
 ![Demodulated output and start-up](plots/waveform.png)
 

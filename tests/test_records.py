@@ -325,7 +325,7 @@ def test_the_makefile_makes_the_runs_the_records_read():
     from pathlib import Path
     text = (Path(__file__).resolve().parent.parent / "Makefile").read_text()
     for folder, args in records.RUNS.items():
-        assert f"signoff sim {records.CONFIG} {args} -j 2 --out build/records/{folder}" in text
+        assert f"signoff sim {records.CONFIG} {args} -j $(JOBS) --out build/records/{folder}" in text
 
 
 def test_spread_from_a_trim_run(tmp_path):

@@ -43,12 +43,8 @@ XM6 IBN IBN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58
 * copy of M3) overpowers MS2A-H and x goes high; su falls to 0 and MST turns off.
 * MS2A-H is always on (gate at VDD): x stays high only while MS1 carries more than MS2A-H's
 * 0.28 to 0.65 uA (ff 1.62 V 105 C to ss 1.98 V -40 C), i.e. while the core runs at more
-* than ~10 to 20 % of Iu. With its gate on su
-* (a latch: off once x was high) the beta multiplier kept a DC solution at 12 nA with x
-* high and the start-up off (ff, 1.62 V, -40 C), which the trim-step bench's .op found on
-* most codes (design notes 58); that solution no longer exists. Cost: MS2A-H's current,
-* 0.28 to 0.65 uA flows for good (the cell's supply current rose from 4.5..6.0 to
-* 5.2..6.3 uA over the crossings, `bias` bench).
+* than ~10 to 20 % of Iu, so no DC solution has the start-up off and the core nearly dead
+* (design notes 58). Its 0.28 to 0.65 uA flows for good (`bias` bench at the crossings).
 * MS1: double copy of M3 (4 uA at tt, 3.5 uA at ss, 1.98 V, -40 C), >= 5x MS2A-H.
 XMS1 x IBP VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=2 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 * MS2A-H: the pull-down, eight w=0.5 l=20 in series (l = 160 in all; the kit's bins stop at

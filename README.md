@@ -77,10 +77,11 @@ caught by LVS).
 ## Results
 
 All figures below come from one CI run, `CI=true bash .ci/run` on a fresh clone of commit
-699b21f (2026-12-25; its circuits, benches and configurations are those of this revision),
+4b6ea35 (2026-12-25; later commits change only comments and docs),
 with the core simulated from its extracted layout in every bench and the other blocks as
 schematics, unless the last column says model. The run's own table is
-`build/signoff/anicor/spec/table.md` after a run. Both configurations ended SIGNOFF PASS,
+`build/signoff/anicor/spec/table.md` after a run. Both configurations ended SIGNOFF PASS
+with `--release` (nothing stands open),
 and both planted faults of `signoff/anicor.toml` (no_startup_leg, miller_cap_doubled) and
 the layout fault of `signoff/anicor_core.toml` were caught.
 
@@ -102,13 +103,13 @@ the layout fault of `signoff/anicor_core.toml` were caught.
 | aol | >= 80 dB | 82.36 dB (to 86.85) | ff_hot | met | extracted core |
 | startup | <= 100 us, ramps of 1 us and 1 ms | 19.0 us | ss_cold, 1 us ramp | met | extracted core |
 | model_30k .. model_100k | 6.5-7.1, 11.1-11.7, 17.9-18.5, 22.4-23.0 % | 6.821, 11.368, 18.189, 22.730 % | - | met | model |
-| model_match | +-1.5 points | 0.050 points | tt | met | model against extracted core |
+| model_match | +-1.5 points | 0.045 points | tt | met | model against extracted core |
 | pair_offset (`signoff/anicor_core.toml`) | sigma <= 2 mV, 20 samples, each corner | 1.365 mV | tt (worst corner) | met | extracted core |
 | trim_monotonic (own) | smallest step > 0 | 0.095 % | ss_cold | met | extracted core |
 | recover_from_vdd (own) | <= 100 us | 34.9 us | ss_cold | met | extracted core |
 | recover_from_vdd_mismatch (own) | <= 100 us, 20 samples | 34.1 us | ss_cold sample 17 | met | extracted core |
 | offset_clk_duty30 (own) | +-100 uV, 5 samples, 30 % duty | -0.82 uV | tt sample 2 | met | extracted core |
-| gain_trimmed_mismatch (own, C1) | +-0.3 %, 5 samples, tt | 0.118 % (from 0.007) | tt sample 4 | met | extracted core |
+| gain_trimmed_mismatch (own, C1) | +-0.3 %, 5 samples, tt | 0.093 % (from -0.022) | tt sample 1 | met | extracted core |
 | gain_trimmed_supply_1v62 / _1v98 (own, C3) | +-0.3 % | -0.118 / +0.117 % | tt | met | extracted core |
 | gain_vs_input_cm (own, C2) | <= 0.2 % at +-50 mV | 0.093 % | ss_cold | met | extracted core |
 | aol_ff_lowvdd (own, C5) | >= 80 dB at ff_hot, 1.62 V | 80.94 dB | ff_hot, 1.62 V | met | extracted core |
@@ -116,7 +117,7 @@ the layout fault of `signoff/anicor_core.toml` were caught.
 | clk_no_missed_toggle, _fine (own, C1) | 0 missed at 2 us and 20 ns steps | 0 | every corner | met | schematic clock generator, extracted core as load |
 | clk_no_missed_toggle_mismatch (own, C1) | 0 missed, 20 samples, tt | 0 on every sample | tt | met | as above |
 | clk_gap (own, C1) | >= 10 ns | 14 ns (to 25.7) | ff_hot | met | as above |
-| model_match_corners (own) | +-1.5 points at ss_cold and ff_hot | 0.180 points | ss_cold | met | model against extracted core |
+| model_match_corners (own) | +-1.5 points at ss_cold and ff_hot | 0.184 points | ss_cold | met | model against extracted core |
 | attenuation_trim_range (own) | e at 10 kHz within 2 to 7 % | 6.40 % (from 3.47) | ss_cold | met | model |
 
 The crossings of the specification's ranges are in `docs/sweeps.md` (outside CI), the
@@ -145,8 +146,8 @@ copies of the locked files). Its last line is the verdict; only SIGNOFF PASS is 
 off. SIGNOFF OPEN means that everything that failed stands on the pending list.
 `make test` builds the layout, runs the tests and both configurations with `--release`
 (the release bars: nothing may stand open), and prints `signoff/pending`, which is empty.
-In the CI run on commit 699b21f (fresh clone) both `signoff run
-signoff/anicor.toml` and `signoff run signoff/anicor_core.toml` ended SIGNOFF PASS.
+In the CI run on commit 4b6ea35 (fresh clone) both `signoff run --release
+signoff/anicor.toml` and `signoff run --release signoff/anicor_core.toml` ended SIGNOFF PASS.
 
 `make layout` writes the core's GDS, `make plot` its picture. Outside CI: `make sweeps`
 runs the crossings (`docs/sweeps.md`), `make records` the attenuation model's long records
@@ -157,16 +158,20 @@ the benches of the datasheet's figures that the specification does not bound.
 ## Run times
 
 One whole CI run on a fresh clone (`CI=true bash .ci/run`: pytest, the layout, then
-`signoff run` on `signoff/anicor.toml` and on `signoff/anicor_core.toml`) took 26 min 52 s
-of wall time and 176 CPU-minutes on this 8-core machine, alone on it (commit 07ff446,
-2026-12-25, measured with `/usr/bin/time -v`). In `signoff/anicor.toml` the `spec` check
-took 1553 s and the planted fault 30 s; in `signoff/anicor_core.toml` DRC 6 s, LVS 2 s,
-extraction 2 s, `spec` (the `pairs` bench, 60 runs) 20 s, the layout fault 2 s. Each
-bench's span in an earlier CI run (commit 8a2e6c2, same circuits, its first ~8 minutes
-shared with another run; benches run side by side, so the spans overlap): `trim` 1576 s
-(three corners and five samples, each a chain of two DC readings and a `gain` run),
-`trimstep` 838 s, `dc` 749 s (20 samples and 5 at 30 % duty, 2 ms each at 0.2 us steps),
-`loop` 710 s (60 runs), `trim_supply` 633 s, `gain` 551 s (11 ms transients with the
-extracted core), `clkgen` 253 s (23 runs of two 2 ms transients), `cmgain` 63 s, `startup`
-45 s, `latch` 39 s, `noise` 32 s, `model` 31 s, `power` 13 s, `model_ref` 1 s. The
-critical path is the trim's chain of `gain` runs on the extracted core.
+`signoff run --release` on `signoff/anicor.toml` and on `signoff/anicor_core.toml`) took
+21 min 32 s of wall time and 140 CPU-minutes on this 8-core machine, alone on it (commit
+4b6ea35, 2026-12-25, measured with `/usr/bin/time -v`). In `signoff/anicor.toml` the
+`spec` check took 1239 s and the two planted faults 33 s; in `signoff/anicor_core.toml`
+DRC 4 s, LVS 1 s, extraction 1 s, `spec` (the `pairs` bench, 60 runs) 11 s, the layout
+fault 2 s. Each bench's span in that run, from its first deck to its last log (benches run
+side by side, so the spans overlap): `trim` 918 s (three corners and five samples, each a
+chain of two DC readings and a `gain` run), `dc` 577 s (20 samples and 5 at 30 % duty, 2 ms
+each at 0.2 us steps), `trim_supply` 515 s, `loop` 510 s (60 runs), `trimstep` 452 s,
+`model` 346 s (three corners, each an AC run and a DC reading), `clkgen` 186 s (23 runs of
+two 2 ms transients), `gain` 179 s (11 ms transients with the extracted core), `cmgain`
+57 s, `startup` 43 s, `latch` 22 s, `noise` 20 s, `power` 10 s, `model_ref` under 1 s.
+
+Outside CI, on this machine: `make sweeps` about 2 CPU-hours; `make datasheet-runs` 18 min
+of wall time on 8 cores; `make datasheet` (with `make records`) 23 min of wall time and 81
+CPU-minutes (commit 87d3204).
+

@@ -54,7 +54,7 @@ the closed-loop bandwidth); the production trim removes it with two DC readings 
 
 Conditions: 1 mV differential at 100 Hz (or DC where said) through the bridge's 1 k legs,
 5 pF a side, CLK 20 kHz at 50 % duty, code 32 (the typical code) unless trimmed, VCM =
-VDD/2. Runs: **CI** is `CI=true bash .ci/run` on a fresh clone of commit 699b21f
+VDD/2. Runs: **CI** is `CI=true bash .ci/run` on a fresh clone of commit 4b6ea35
 (`signoff run signoff/anicor.toml`, every row at its corners; figures in its
 `build/signoff/anicor/spec/values.csv`); **records** is `make records` on commit 87d3204
 (docs/records.md);
@@ -66,7 +66,7 @@ typ / max over ss_cold / tt / ff_hot unless the row says otherwise.
 | chopped gain, untrimmed | code 32 | 98.46 (ss_cold) | 100.31 | 101.21 (ff_hot) | V/V | CI, extracted |
 | gain error, untrimmed | code 32 | -1.55 (ss_cold) | +0.31 | +1.21 (ff_hot) | % | CI, extracted |
 | gain error, trimmed | production trim at 27 C, each corner's nominal die | -0.002 (ff_hot) | +0.040 | +0.040 (tt) | % | CI (gain_trimmed), extracted |
-| gain error, trimmed, mismatch | five mismatch samples, tt, 27 C | +0.007 | | +0.118 | % | CI (gain_trimmed_mismatch), extracted |
+| gain error, trimmed, mismatch | five mismatch samples, tt, 27 C | -0.022 | | +0.093 | % | CI (gain_trimmed_mismatch), extracted |
 | gain error, trimmed at 1.8 V, read at 1.62 / 1.98 V | tt die, 27 C | -0.118 (1.62 V) | | +0.117 (1.98 V) | % | CI (trim_supply), extracted |
 | gain at code 32 over -40 to 105 C and 1.62 to 1.98 V | tt process | 99.80 | 100.20 (27 C, 1.8 V) | 100.37 | V/V | records (model; the gain bench at the six ends reads 0.09 to 0.13 % higher) |
 | trim step between adjacent codes | held gain, every code | 0.095 | | 0.209 | % | CI (trim_step, trim_monotonic), extracted |
@@ -198,7 +198,7 @@ few microseconds, which is the loss e. Extracted core.
 ![anicor_core, drawn](anicor_core.png)
 
 `anicor_core` (both choppers, both input pairs and their tails), 38.5 x 94.5 um, 3634.3
-um2 (`signoff run signoff/anicor_core.toml`, CI on commit 699b21f): DRC clean in Magic's
+um2 (`signoff run signoff/anicor_core.toml`, CI on commit 4b6ea35): DRC clean in Magic's
 full rules and the kit's KLayout deck, LVS matched, extracted; the pairs' offset sigma
 1.365 mV over 20 samples at tt on the extracted core (row pair_offset, <= 2 mV). The other
 blocks are schematics in this release; their area is not drawn.

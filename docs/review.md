@@ -62,10 +62,10 @@ passives the common-mode loop does not hold (docs/sweeps.md).
 |---|---|---|
 | the model at every corner | the `model` bench runs at tt, ss_cold and ff_hot; the locked model_match stays at tt, the own row model_match_corners holds ss_cold and ff_hot within 1.5 points | rows model_match, model_match_corners (CI) |
 | the model's long records | `make records` (anicor.records, anicor.twopole, anicor.dies): the loss against the chopping frequency at each corner, the production trim on 10,000 modelled dies, the gain over -40 to 105 C at three supplies with transistor points at the ends | docs/records.md, with each figure's run; `tests/test_records.py` (known answers, a factor of 2, a swapped sign, missing and garbled inputs) |
-| the circuit fault that moves a figure of the model | `miller_cap_doubled`: both Miller capacitors drawn at twice their area (tests/faults/miller_cap_doubled.patch), which halves the closed-loop bandwidth and takes the model's loss e at 10 kHz from 4.62 to 9.14 % at tt (`signoff sim signoff/anicor.toml model --corner tt` on the patched copy) | own row attenuation_trim_range (e within 2 to 7 %, the range the trim can absorb) fails with it; the `faults` check of `signoff run signoff/anicor.toml` (CI on 699b21f: 2 of 2 faults caught) |
+| the circuit fault that moves a figure of the model | `miller_cap_doubled`: both Miller capacitors drawn at twice their area (tests/faults/miller_cap_doubled.patch), which halves the closed-loop bandwidth and takes the model's loss e at 10 kHz from 4.62 to 9.14 % at tt (`signoff sim signoff/anicor.toml model --corner tt` on the patched copy) | own row attenuation_trim_range (e within 2 to 7 %, the range the trim can absorb) fails with it; the `faults` check of `signoff run signoff/anicor.toml` (CI on 4b6ea35: 2 of 2 faults caught) |
 | the datasheet | docs/datasheet.md: pins, operating conditions, electrical characteristics with each figure's run and level, the figures the specification does not bound, the production trim, typical curves and the drawn core | `make datasheet` (plots from build/datasheet and build/records), `make datasheet-runs` (sweeps/datasheet.toml) |
 
-Datasheet figures and their runs: electrical characteristics from the CI run on 699b21f
+Datasheet figures and their runs: electrical characteristics from the CI run on 4b6ea35
 and `make records`; supply rejection (`psrr`), input impedance (`zin`), output ripple
 (`ripple`), settling (`settle`) and swing (`swing`) from `make datasheet-runs` on 87d3204;
 the curves from `make datasheet` on 87d3204 (gain against code, loss against chopping

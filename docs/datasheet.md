@@ -11,8 +11,8 @@ schematics) or **model** (the attenuation model of `anicor.attenuation`, paramet
 the held loop's AC response at the corner). Corners are the specification's: tt (1.8 V,
 27 C), ss_cold (ss, 1.62 V, -40 C, R and C high) and ff_hot (ff, 1.98 V, 105 C, R and C
 low). "Min / typ / max" is the least, the tt and the largest figure over those three
-corners unless a row says otherwise; samples are ngspice's mismatch draws (`signoff sim
-... --samples N`, seed 1 unless named).
+corners unless a row says otherwise; samples are signoff's fixed mismatch draws (sample N
+runs ngspice's mismatch with seed N).
 
 ## 1. What it is
 
@@ -57,8 +57,8 @@ Conditions: 1 mV differential at 100 Hz (or DC where said) through the bridge's 
 VDD/2. Runs: **CI** is `CI=true bash .ci/run` on a fresh clone of commit 4b6ea35
 (`signoff run signoff/anicor.toml`, every row at its corners; figures in its
 `build/signoff/anicor/spec/values.csv`); **records** is `make records` on commit 87d3204
-(docs/records.md);
-**crossings** is `make sweeps` (docs/sweeps.md); other runs are named in the row. Min /
+(docs/records.md); **crossings** is `make sweeps` (docs/sweeps.md); other runs are named in
+the row. Min /
 typ / max over ss_cold / tt / ff_hot unless the row says otherwise.
 
 | parameter | conditions | min | typ | max | unit | run, level |

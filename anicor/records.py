@@ -354,7 +354,8 @@ def record_trim(runs: Path, n=N_DIES, seed=SEED):
 
 # ---- the document -----------------------------------------------------------------------
 def _cmd(folder, runs):
-    return f"`signoff sim {CONFIG} {RUNS[folder]} -j 2 --out {Path(runs) / folder}`"
+    # the cores (make records: -j $(JOBS)) do not move a figure, so the document omits them
+    return f"`signoff sim {CONFIG} {RUNS[folder]} --out {Path(runs) / folder}`"
 
 
 def write_csv(path: Path, header, rows):

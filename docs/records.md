@@ -3,11 +3,11 @@
 Written by `make records` (`python3 -m anicor.records write`) from the runs it makes under `build/records/`; every figure below names the run it comes from. The core is the extracted layout, the other blocks schematics (signoff's default with the GDS built). Model figures come from the model (anicor.attenuation, anicor.twopole, anicor.dies) parameterised by those runs; transistor figures are the runs' own. CSVs for plots: `build/records/`.
 
 Runs:
-- model_temp: `signoff sim signoff/anicor.toml model --corner tt --at temp=-40,27,65,105 --at vdd=1.62,1.8,1.98 -j 2 --out build/records/model_temp`
-- model_checks: `signoff sim signoff/anicor.toml model --corner tt --at temp=-5,85 --at vdd=1.8 -j 2 --out build/records/model_checks`
-- model_corners: `signoff sim signoff/anicor.toml model --corner ss_cold,ff_hot -j 2 --out build/records/model_corners`
-- model_groups: `signoff sim signoff/anicor.toml model --corner ss_cold,ff_hot --at temp=27 --at vdd=1.8 -j 2 --out build/records/model_groups`
-- gain_ends: `signoff sim signoff/anicor.toml gain --corner tt --at temp=-40,105 --at vdd=1.62,1.8,1.98 -j 2 --out build/records/gain_ends`
+- model_temp: `signoff sim signoff/anicor.toml model --corner tt --at temp=-40,27,65,105 --at vdd=1.62,1.8,1.98 --out build/records/model_temp`
+- model_checks: `signoff sim signoff/anicor.toml model --corner tt --at temp=-5,85 --at vdd=1.8 --out build/records/model_checks`
+- model_corners: `signoff sim signoff/anicor.toml model --corner ss_cold,ff_hot --out build/records/model_corners`
+- model_groups: `signoff sim signoff/anicor.toml model --corner ss_cold,ff_hot --at temp=27 --at vdd=1.8 --out build/records/model_groups`
+- gain_ends: `signoff sim signoff/anicor.toml gain --corner tt --at temp=-40,105 --at vdd=1.62,1.8,1.98 --out build/records/gain_ends`
 - ron: `python3 -m anicor.records ron --runs build/records` (benches/ron_tg.sp with each process group's signoff header: models, 27 C, 1.8 V)
 
 ## 1. Loss e against the chopping frequency, code 32

@@ -65,10 +65,10 @@ datasheet: layout records
 	@mkdir -p $(DS)
 	-signoff sim signoff/anicor.toml gain --corner tt -j $(JOBS) --at code=$(DS_CODES) --out $(DS)/gain_codes
 	-signoff sim signoff/anicor.toml trim --corner tt --samples 0 --out $(DS)/trim
-	-signoff sim signoff/anicor.toml model --corner tt,ss_cold,ff_hot --out $(DS)/model
 	-signoff sim signoff/anicor.toml noise --corner tt,ss_cold,ff_hot --out $(DS)/noise
 	-signoff sim sweeps/datasheet.toml wave --corner tt --out $(DS)/wave
-	$(PYTHON) docs/plots/datasheet_plots.py --runs $(DS) --out docs/plots
+	$(PYTHON) docs/plots/datasheet_plots.py --runs $(DS) --records build/records --out docs/plots
+
 # the model bench at tt over -40/27/65/105 C x 1.62/1.8/1.98 V, at -5 and 85 C (the
 # interpolation's check), at ss_cold and ff_hot, and at ss and ff at 27 C and 1.8 V (the
 # trim's groups); the gain bench at -40 and 105 C at each supply; the trim gates' Ron/R;

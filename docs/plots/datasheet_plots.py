@@ -8,9 +8,9 @@ some decks write beside them) and draws, into docs/plots/:
                      points over the trim's law G_ch(c) = a G_dc(c) (1 - e32 G_dc(c)/G_dc(32)),
                      with a and e32 of the same die from the trim bench's two DC readings;
   attenuation.png    the loss e against the chopping frequency at each corner (model, from
-                     the corner's held-loop AC response: build/records/e_vs_fchop.csv of make records,
-                     docs/records.md), with the
-                     transistors' figure at 10 kHz (the model bench's e_tr);
+                     the corner's held-loop AC response: build/records/e_vs_fchop.csv of
+                     make records, docs/records.md), with the transistors' figure at
+                     10 kHz (e_tr of the same runs of the model bench);
   noise.png          input-referred noise density at each corner, the held .noise estimate;
   waveform.png       OUTP - OUTN and MID from power-up with 1 mV at 100 Hz: the start-up and
                      the demodulated output with its chopper spikes (benches/wave.sp).
@@ -25,7 +25,6 @@ from __future__ import annotations
 
 import argparse
 import csv
-import re
 import sys
 from pathlib import Path
 
@@ -38,10 +37,14 @@ import numpy as np  # noqa: E402
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 from anicor import trim  # noqa: E402
+from anicor.bench import BenchError, figures  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
 COLOURS = {"tt": "tab:blue", "ss_cold": "tab:green", "ff_hot": "tab:red"}
-_FIG = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
+# the model bench's run at each corner's conditions within make records (docs/records.md)
+MODEL_RUNS = {"tt": "model_temp/spec/model/tt_temp_27.0_vdd_1.8",
+              "ss_cold": "model_corners/spec/model/ss_cold",
+              "ff_hot": "model_corners/spec/model/ff_hot"}
 
 
 class PlotError(RuntimeError):
@@ -49,25 +52,13 @@ class PlotError(RuntimeError):
 
 
 def printed(log: Path, names) -> dict[str, float]:
-    """The last 'name = number' of each name in a bench's log."""
+    """The last 'name = number' of each name in a bench's log (anicor.bench.figures)."""
     if not log.is_file():
         raise PlotError(f"missing log {log}")
-    found = {}
-    for line in log.read_text(errors="replace").splitlines():
-        m = _FIG.match(line)
-        if m:
-            found[m[1].lower()] = m[2]
-    out = {}
-    for n in names:
-        if n not in found:
-            raise PlotError(f"{log}: no '{n} = number'")
-        try:
-            out[n] = float(found[n])
-        except ValueError:
-            raise PlotError(f"{log}: {n} is not a number: {found[n]!r}") from None
-        if not np.isfinite(out[n]):
-            raise PlotError(f"{log}: {n} is not finite")
-    return out
+    try:
+        return figures(log.read_text(errors="replace"), names)
+    except BenchError as exc:
+        raise PlotError(f"{log}: {exc}") from None
 
 
 def table(path: Path, columns: int) -> np.ndarray:
@@ -142,8 +133,7 @@ def attenuation(runs: Path, records: Path, out: Path) -> None:
         except (KeyError, ValueError) as exc:
             raise PlotError(f"{path}: {exc}") from None
         ax.semilogx(fc / 1e3, e, "-", color=COLOURS[corner], label=f"{corner} (model)")
-        tr = printed(one(runs / "model" / "spec" / "model", f"{corner}*") / "command.log",
-                     ("e_tr_pct",))
+        tr = printed(records / MODEL_RUNS[corner] / "command.log", ("e_tr_pct",))
         ax.plot([10], [tr["e_tr_pct"]], "o", color=COLOURS[corner], ms=5)
     ax.plot([], [], "o", color="0.3", label="transistors at 10 kHz")
     finish(fig, ax, out / "attenuation.png",

@@ -37,7 +37,7 @@ import numpy as np  # noqa: E402
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 from anicor import trim  # noqa: E402
-from anicor.bench import BenchError, figures  # noqa: E402
+from anicor.records import RecordError, log_figures as printed  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
 COLOURS = {"tt": "tab:blue", "ss_cold": "tab:green", "ff_hot": "tab:red"}
@@ -49,16 +49,6 @@ MODEL_RUNS = {"tt": "model_temp/spec/model/tt_temp_27.0_vdd_1.8",
 
 class PlotError(RuntimeError):
     pass
-
-
-def printed(log: Path, names) -> dict[str, float]:
-    """The last 'name = number' of each name in a bench's log (anicor.bench.figures)."""
-    if not log.is_file():
-        raise PlotError(f"missing log {log}")
-    try:
-        return figures(log.read_text(errors="replace"), names)
-    except BenchError as exc:
-        raise PlotError(f"{log}: {exc}") from None
 
 
 def table(path: Path, columns: int) -> np.ndarray:
@@ -200,7 +190,7 @@ def main(argv=None) -> int:
         attenuation(args.runs, args.records, args.out)
         noise(args.runs, args.out)
         waveform(args.runs, args.out)
-    except PlotError as exc:
+    except (PlotError, RecordError) as exc:
         print(f"datasheet_plots: error: {exc}", file=sys.stderr)
         return 1
     print(f"wrote gain_vs_code.png attenuation.png noise.png waveform.png in {args.out}")

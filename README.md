@@ -163,8 +163,9 @@ One whole CI run on a fresh clone (`CI=true bash .ci/run`: pytest, the layout, t
 4b6ea35, 2026-12-25, measured with `/usr/bin/time -v`). In `signoff/anicor.toml` the
 `spec` check took 1239 s and the two planted faults 33 s; in `signoff/anicor_core.toml`
 DRC 4 s, LVS 1 s, extraction 1 s, `spec` (the `pairs` bench, 60 runs) 11 s, the layout
-fault 2 s. The same run on commit cd80d13 (comments and docs changed since 4b6ea35) gave
-the same figures in 22 min 15 s and ended SIGNOFF PASS on both. Each bench's span in the
+fault 2 s. The same run on commits cd80d13 and f5fbd7a (comments, docs, a row's reason
+and the scripts outside CI changed since 4b6ea35) gave the same figures in 22 min 15 s and
+20 min 44 s and ended SIGNOFF PASS on both configurations. Each bench's span in the
 first run, from its first deck to its last log (benches run
 side by side, so the spans overlap): `trim` 918 s (three corners and five samples, each a
 chain of two DC readings and a `gain` run), `dc` 577 s (20 samples and 5 at 30 % duty, 2 ms

@@ -84,7 +84,8 @@ records: layout
 	$(PYTHON) -m anicor.records ron --runs build/records
 	$(PYTHON) -m anicor.records write --runs build/records --out docs/records.md
 # the datasheet's benches at the three corners, swing also at 1.62 V; psrr (10 samples) and
-# ripple (20) one corner at a time, as `signoff sim` draws a row's samples at one corner
+# ripple (20) one corner at a time, as `signoff sim` draws a row's samples at one corner;
+# trim_temp, the trimmed die's drift over temperature (review D5)
 datasheet-runs: layout
 	@mkdir -p build/datasheet
 	@set -e; for b in zin settle swing; do echo "== $$b"; \
@@ -95,6 +96,9 @@ datasheet-runs: layout
 	@set -e; for b in psrr ripple; do for c in tt ss_cold ff_hot; do echo "== $$b at $$c"; \
 	  signoff sim sweeps/datasheet.toml $$b --corner $$c -j $(JOBS) \
 	  --out build/datasheet/$${b}_$$c | tee build/datasheet/$${b}_$$c.log; done; done
+	@echo "== trim_temp (each row at its corners: nominal dies at all three, five samples at tt)"
+	signoff sim sweeps/datasheet.toml trim_temp -j $(JOBS) --out build/datasheet/trim_temp \
+	  | tee build/datasheet/trim_temp.log
 
 clean:
 	rm -rf build

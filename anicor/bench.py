@@ -57,12 +57,14 @@ def figures(log: str, names) -> dict[str, float]:
 
 def deck(bench: str, params: dict, header: str, netlist: str, by: str) -> str:
     """The bench's text with signoff's header and netlist in front and params last, so
-    that they override the bench's defaults and the header's (code, vdd)."""
+    that they override the bench's defaults and the header's (code, vdd). The key temp is
+    the simulator's temperature: it becomes a `.temp` line, which overrides the header's
+    (the last `.temp` of a deck holds); the die's mismatch draw does not depend on it."""
     body = (ROOT / bench).read_text()
     lines = body.splitlines()
     title, rest = lines[0], "\n".join(lines[1:])
     said = ", ".join(f"{k} {v}" for k, v in params.items())
-    last = "".join(f".param {k}={v}\n" for k, v in params.items())
+    last = "".join(f".temp {v}\n" if k == "temp" else f".param {k}={v}\n" for k, v in params.items())
     return f"{title} ({said}, run by {by})\n.include {header}\n.include {netlist}\n{rest}\n{last}.end\n"
 
 

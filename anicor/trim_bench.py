@@ -14,10 +14,16 @@ benches/gain.sp at the found code at each supply Vi (the same die: same corner, 
 temperature), and each reading prints as err_<V>v_pct (err_1v62_pct at 1.62 V): a die
 trimmed once in production test is used across the supply range.
 
+With --read-temp=T1,T2 the trimmed die is read the same way at each temperature Ti (the
+same die: corner, seed and supply), printed as err_<T>c_pct (err_m40c_pct at -40 C,
+err_105c_pct at 105 C): a die trimmed at 27 C in production test drifts over the
+temperature range (the datasheet's trimmed-gain drift, review of the built specification
+D5).
+
 Decks, runs and the reading of figures are anicor.bench's. Any ngspice error, a missing or
 non-finite figure, or a trim error ends the run with a non-zero exit; nothing is defaulted.
 
-    python3 -m anicor.trim_bench [--read-vdd 1.62,1.98]
+    python3 -m anicor.trim_bench [--read-vdd 1.62,1.98] [--read-temp=-40,105]  (the = keeps argparse from taking -40 for an option)
 """
 
 from __future__ import annotations
@@ -59,6 +65,30 @@ def supplies(text: str) -> list[float]:
     return values
 
 
+def temperatures(text: str) -> list[float]:
+    """The temperatures of --read-temp, '-40,105' -> [-40.0, 105.0]; each within the
+    specification's -40 to 105 C, none twice."""
+    try:
+        values = [float(v) for v in text.split(",")]
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"not a list of temperatures: {text!r}") from None
+    if not values or len(set(values)) != len(values):
+        raise argparse.ArgumentTypeError(f"empty or repeated temperatures: {text!r}")
+    for t in values:
+        if not -40 <= t <= 105:
+            raise argparse.ArgumentTypeError(f"{t} C is outside -40 to 105 C")
+    return values
+
+
+def temp_name(temp: float) -> str:
+    """The figure name of a reading at a temperature: -40 -> err_m40c_pct, 105 ->
+    err_105c_pct (whole degrees; a fraction is refused, as the name would lose it)."""
+    if temp != round(temp):
+        raise ValueError(f"{temp} C is not a whole degree")
+    t = round(temp)
+    return f"err_{'m' if t < 0 else ''}{abs(t)}c_pct"
+
+
 def vdd_name(vdd: float) -> str:
     """The figure name of a reading at a supply: 1.62 -> err_1v62_pct."""
     volts, hundredths = divmod(round(vdd * 100), 100)
@@ -75,7 +105,14 @@ def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="anicor.trim_bench", description=__doc__.splitlines()[0])
     ap.add_argument("--read-vdd", type=supplies, default=[],
                     help="read the trimmed die again at these supplies, commas between")
+    ap.add_argument("--read-temp", type=temperatures, default=[],
+                    help="read the trimmed die again at these temperatures (C), commas between")
     args = ap.parse_args(argv)
+    for t in args.read_temp:
+        try:
+            temp_name(t)
+        except ValueError as exc:
+            ap.error(str(exc))
     env = signoff_environment(BY)
     if env is None:
         return 2
@@ -92,6 +129,8 @@ def main(argv=None) -> int:
         f = gain_at(code, {}, f"gain_{code}", header, netlist, folder)
         again = {vdd: gain_at(code, {"vdd": vdd}, f"gain_{code}_{vdd_name(vdd)}", header, netlist, folder)
                  for vdd in args.read_vdd}
+        warm = {t: gain_at(code, {"temp": t}, f"gain_{code}_{temp_name(t)}", header, netlist, folder)
+                for t in args.read_temp}
     except (BenchError, trim.TrimError, OSError) as exc:
         print(f"{BY}: error: {exc}", file=sys.stderr)
         return 1
@@ -100,6 +139,8 @@ def main(argv=None) -> int:
     print(f"err_pct = {f['err_pct']:.6f}")
     for vdd, g in again.items():
         print(f"{vdd_name(vdd)} = {g['err_pct']:.6f}")
+    for t, g in warm.items():
+        print(f"{temp_name(t)} = {g['err_pct']:.6f}")
     return 0
 
 

@@ -6,8 +6,12 @@
 * carries mV of error at ngspice's tolerances).
 * Prints dgain_pos_pct, dgain_neg_pct (the change against the VDD/2 case, in %) and
 * dgain_max_pct (the larger magnitude); g_cm0_vv, and dgain_pos100_pct / dgain_neg100_pct.
+* cases=1 runs the VDD/2 case alone and prints g_cm0_vv only: the held gain of a die, whose
+* spread over mismatch samples is the die-to-die gain scale (row gain_scale_sigma, review
+* of the built specification D1: the two tails' current ratio sets it).
 .include benches/drive.inc
-.param clkrun=0
+.param clkrun=0 cases=5
+.csparam ncases={cases}
 * the small signal depends on the operating point through the open-loop gain: reltol 1e-5
 * as in trimstep, where 1e-3 moved G by up to +-0.1 % at ss_cold
 .option reltol=1e-5
@@ -30,13 +34,18 @@ let dcm[4] = -0.1
 let g = vector(5)
 let cmout = vector(5)
 let k = 0
-while k < 5
+while k < ncases
   let vb0 = vh + dcm[k]
   alter @Vbcm[dc] = $&vb0
   ac lin 1 0.1 0.1
   let g[k] = mag(v(outp) - v(outn))
   destroy
   let k = k + 1
+end
+let g_cm0_vv = g[0]
+echo "g_cm0_vv = $&g_cm0_vv"
+if ncases < 5
+  quit 0
 end
 let dgain_pos_pct = (g[1] / g[0] - 1) * 100
 let dgain_neg_pct = (g[2] / g[0] - 1) * 100
@@ -46,8 +55,6 @@ if abs(dgain_neg_pct) > dgain_max_pct
 end
 let dgain_pos100_pct = (g[3] / g[0] - 1) * 100
 let dgain_neg100_pct = (g[4] / g[0] - 1) * 100
-let g_cm0_vv = g[0]
-echo "g_cm0_vv = $&g_cm0_vv"
 echo "dgain_pos_pct = $&dgain_pos_pct"
 echo "dgain_neg_pct = $&dgain_neg_pct"
 echo "dgain_max_pct = $&dgain_max_pct"

@@ -1,7 +1,10 @@
 * trim_dc: one production-trim reading at code {code}: two known DC inputs (+1 mV, then
 * -1 mV, 0.6 ms each, chopping), and the demodulated outputs, time-weighted means over the
 * last four whole chopper periods of each segment. Run by anicor.trim_bench at codes 0 and
-* 63; plain deck, also usable alone.
+* 63; plain deck, also usable alone. As the `chopdc` bench (code 32 held) it also prints
+* the chopped DC gain (y1 - y2) / 2 mV as gain_dc_vv and err_dc_pct (against 100 V/V):
+* the gain of the `gain` bench at DC, in a ninth of its simulated time (row
+* gain_corners_mismatch, review of the built specification D1).
 .include benches/drive.inc
 Vdd vdd 0 {vdd}
 Vb vb 0 {vdd}
@@ -37,4 +40,8 @@ echo "trim_v1 = 1e-3"
 echo "trim_y1 = $&y1"
 echo "trim_v2 = -1e-3"
 echo "trim_y2 = $&y2"
+let gain_dc_vv = (y1 - y2) / 2m
+let err_dc_pct = (gain_dc_vv / 100 - 1) * 100
+echo "gain_dc_vv = $&gain_dc_vv"
+echo "err_dc_pct = $&err_dc_pct"
 .endc

@@ -21,24 +21,31 @@ XTI3P INP PH2B SN VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=
 XTI4N INN PH2 SP VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XTI4P INN PH2B SP VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* ---- matched tails: 8 IBP units each (pfet w=8 l=2 at 2 uA a unit) = 16 uA a pair.
-* ---- W/L = 4 a unit keeps Vsd,sat ~0.15 V: the tail keeps >= 0.15 V at 1.62 V, -40 C.
-XTA1 TA IBP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XTA2 TA IBP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XTA3 TA IBP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XTA4 TA IBP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XTA5 TA IBP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XTA6 TA IBP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XTA7 TA IBP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XTA8 TA IBP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XTB1 TB IBP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XTB2 TB IBP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XTB3 TB IBP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XTB4 TB IBP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XTB5 TB IBP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XTB6 TB IBP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XTB7 TB IBP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XTB8 TB IBP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* ---- matched tails: 8 units each (pfet_01v8 w=42 l=8 from the IBP line) = 16 uA a pair.
+* ---- The pairs run in weak inversion, so gm follows the tail current and the DDA's gain
+* ---- follows I_TA / I_TB: the tails' match sets the die's gain scale (review D1). The
+* ---- architecture budgets that ratio at sigma <= 0.4 %; at w=8 l=2 (128 um^2 a tail) it
+* ---- read 1.0 % at tt and 1.2 % at ss_cold. Area 2688 um^2 a tail (21x) at about the same
+* ---- W/L (5.25 against 4: l=8 carries a higher |Vth| than the l=2 IBP diode, and w=42
+* ---- brings the current back to ~16 uA): ratio sigma ~0.24 / 0.28 % (tt / ss_cold, 40
+* ---- samples, scratch), the held gain's 0.21 / 0.29 % over the 20 samples of the rows
+* ---- (design notes 80). The same Vsd,sat ~0.15 V: the tail keeps 0.19 V at 1.62 V, -40 C.
+XTA1 TA IBP VDD VDD sky130_fd_pr__pfet_01v8 w=42 l=8 ad=12.18 as=12.18 pd=84.58 ps=84.58
+XTA2 TA IBP VDD VDD sky130_fd_pr__pfet_01v8 w=42 l=8 ad=12.18 as=12.18 pd=84.58 ps=84.58
+XTA3 TA IBP VDD VDD sky130_fd_pr__pfet_01v8 w=42 l=8 ad=12.18 as=12.18 pd=84.58 ps=84.58
+XTA4 TA IBP VDD VDD sky130_fd_pr__pfet_01v8 w=42 l=8 ad=12.18 as=12.18 pd=84.58 ps=84.58
+XTA5 TA IBP VDD VDD sky130_fd_pr__pfet_01v8 w=42 l=8 ad=12.18 as=12.18 pd=84.58 ps=84.58
+XTA6 TA IBP VDD VDD sky130_fd_pr__pfet_01v8 w=42 l=8 ad=12.18 as=12.18 pd=84.58 ps=84.58
+XTA7 TA IBP VDD VDD sky130_fd_pr__pfet_01v8 w=42 l=8 ad=12.18 as=12.18 pd=84.58 ps=84.58
+XTA8 TA IBP VDD VDD sky130_fd_pr__pfet_01v8 w=42 l=8 ad=12.18 as=12.18 pd=84.58 ps=84.58
+XTB1 TB IBP VDD VDD sky130_fd_pr__pfet_01v8 w=42 l=8 ad=12.18 as=12.18 pd=84.58 ps=84.58
+XTB2 TB IBP VDD VDD sky130_fd_pr__pfet_01v8 w=42 l=8 ad=12.18 as=12.18 pd=84.58 ps=84.58
+XTB3 TB IBP VDD VDD sky130_fd_pr__pfet_01v8 w=42 l=8 ad=12.18 as=12.18 pd=84.58 ps=84.58
+XTB4 TB IBP VDD VDD sky130_fd_pr__pfet_01v8 w=42 l=8 ad=12.18 as=12.18 pd=84.58 ps=84.58
+XTB5 TB IBP VDD VDD sky130_fd_pr__pfet_01v8 w=42 l=8 ad=12.18 as=12.18 pd=84.58 ps=84.58
+XTB6 TB IBP VDD VDD sky130_fd_pr__pfet_01v8 w=42 l=8 ad=12.18 as=12.18 pd=84.58 ps=84.58
+XTB7 TB IBP VDD VDD sky130_fd_pr__pfet_01v8 w=42 l=8 ad=12.18 as=12.18 pd=84.58 ps=84.58
+XTB8 TB IBP VDD VDD sky130_fd_pr__pfet_01v8 w=42 l=8 ad=12.18 as=12.18 pd=84.58 ps=84.58
 
 * ---- the two pairs, one common-centroid array: each device is 4 units of
 * ---- pfet_01v8_lvt w=60 l=1 (W = 240, W*L = 240 um^2: Avt 10.9 mV.um / sqrt(240) = 0.70 mV

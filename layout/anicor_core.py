@@ -19,9 +19,12 @@ Floorplan, top to bottom (x = 0 is the axis of symmetry of everything that match
              the outer ones and the feedback pair's the inner ones, so both pairs span the
              same height about the same centre. Each pair sits in its own n-well tied to
              its tail node (TA: r0 and r3, TB: r1 and r2 in one well), the schematic's body.
-  tails      two rows of drain-sharing finger pairs, gate IBP, in one VDD well: pairs
-             a b b a over b a a b (a = TA, b = TB; the second row the complement of the
-             first), dummies at the row ends, so both tails again share one centroid.
+  tails      eight rows of drain-sharing finger pairs, gate IBP, in one VDD well, one TA
+             pair (a) and one TB pair (b) a row: a b / b a / b a / a b, twice, bottom to
+             top, dummies at the row ends, so both tails again share one centroid (the
+             block's centre) in x and in y. An n-tap strip under the lowest row ties the
+             well there (LU.3: the 21 um fingers' lower half is otherwise over 15 um from
+             a tie; each higher row has the strip of the row below within 3 um).
 Routing: every source/drain column is a vertical metal1 strap down to horizontal metal2
 tracks under its row; gates are joined in poly and metal1 bars above the diffusion and
 strapped up to metal2 tracks; vertical metal3 trunks join a net's tracks across rows.
@@ -46,7 +49,8 @@ import gdstk
 PAIR_W, PAIR_L, PAIR_UNITS = 60.0, 1.0, 4      # pfet_01v8_lvt, 4 units a device
 PAIR_NF = 6                                    # fingers a unit: 10 um each, the same
 #                                                model bin as 60 um (w 7..100 um)
-TAIL_W, TAIL_L, TAIL_UNITS, TAIL_NF = 8.0, 2.0, 8, 1   # pfet_01v8 units a tail, fingers a unit
+TAIL_W, TAIL_L, TAIL_UNITS, TAIL_NF = 42.0, 8.0, 8, 2  # pfet_01v8 units a tail, fingers a unit
+TAIL_PAIRS_ROW = 2                             # drain-sharing finger pairs a tail row (a, b)
 TG_WN, TG_LN, TG_WP, TG_LP = 2.0, 0.15, 2.0, 0.35      # LVT transmission gates
 
 # ---- kit layers (GDS layer, datatype) ----
@@ -345,19 +349,27 @@ def build():
     # ---- floorplan heights (diffusion bottoms), bottom to top
     wp, wt = PAIR_W / PAIR_NF, TAIL_W / TAIL_NF
     row_gap = 4.0                        # diff top to next diff bottom: 2 gate + 3 drain tracks
-    y_t0 = 0.0
-    y_t1 = y_t0 + wt + row_gap
-    y_r = [y_t1 + wt + row_gap + i * (wp + row_gap) for i in range(4)]
+    # finger pairs of both tails, TAIL_PAIRS_ROW a row, half of them TA
+    n_rows = 2 * TAIL_UNITS * TAIL_NF // 2 // TAIL_PAIRS_ROW
+    assert TAIL_PAIRS_ROW == 2 and n_rows % 4 == 0, "tail rows come in groups a b / b a / b a / a b"
+    y_t = [i * (wt + row_gap) for i in range(n_rows)]
+    y_r = [y_t[-1] + wt + row_gap + i * (wp + row_gap) for i in range(4)]
     y_nb = y_r[3] + wp + 5.85 + 2.2 + TG_WP + 0.4     # chopper NMOS bottom (its well 1.0 above r3)
 
-    # ---- matched tails: pairs a b b a / b a a b (a = TA, b = TB), one VDD well
-    pairs_a_row = TAIL_UNITS * TAIL_NF // 2
-    assert pairs_a_row % 2 == 0, "each tail row holds as many TA as TB finger pairs"
-    row1 = "".join("a" if i % 4 in (0, 3) else "b" for i in range(pairs_a_row))
-    row2 = row1.translate(str.maketrans("ab", "ba"))
-    t0, tg0, tx = tail_row(d, y_t0, row1, ["TA", "TB", "VDD"])
-    t1, tg1, _ = tail_row(d, y_t1, row2, ["TB", "TA", "VDD"])
-    d.box("nwell", tx[0], y_t0 - 0.4, tx[1], y_t1)
+    # ---- matched tails: a b / b a / b a / a b (a = TA, b = TB), one VDD well; the tail
+    # ---- track of a row's left pair lies nearest the row, so each tail has as many near
+    # ---- tracks as far ones
+    tails = []
+    for i, y0 in enumerate(y_t):
+        pattern = "ab" if i % 4 in (0, 3) else "ba"
+        near = "TA" if pattern[0] == "a" else "TB"
+        far = "TB" if near == "TA" else "TA"
+        tails.append(tail_row(d, y0, pattern, [near, far, "VDD"]))
+    tx = tails[0][2]
+    # n-tap strip under the lowest row, below its tracks (its metal1 clear of the straps)
+    y_ntb = y_t[0] - 0.5 - 2 * PITCH - 0.16 - 0.3 - TAPW
+    ntap_bot = d.tap_strip(tx[0] + WELL, tx[1] - WELL, y_ntb, True)
+    d.box("nwell", tx[0], y_ntb - WELL, tx[1], y_t[-1])
 
     # ---- the pair array (rows r0..r3 bottom to top)
     # drain tracks nearest the diffusion (D1 first in r0 and r2, D2 in r1 and r3), the tail
@@ -380,7 +392,8 @@ def build():
     chopper(d, x_out, y_nb, ["OP", "OUTP", "ON", "OUTN", "OP"],
             ["PH1", "PH2", "PH1", "PH2"], ["PH1B", "PH2B", "PH1B", "PH2B"])
     # clock tracks across both choppers
-    xl, xr = ext[0] - 1.5, ext[1] + 1.5                # the core's x extent: supply trunks there
+    # the core's x extent (the tail rows are the widest): supply trunks there
+    xl, xr = min(ext[0], tx[0]) - 1.5, max(ext[1], tx[1]) + 1.5
     for net, y in gy.items():
         d.track(-half, x_out + half, y)
         d.label("met2", net, x_out + half - 0.2, y)
@@ -392,8 +405,8 @@ def build():
     vdd_top = d.tap_strip(xl + 0.5, xr - 0.5, y_ntap, True)
     d.box("nwell", xl + 0.2, y_ntap - WELL, xr - 0.2, y_pt + WELL)
 
-    # ---- substrate tie under the tails (VSS)
-    y_sub = y_t0 - 0.5 - 2 * PITCH - 1.0 - TAPW
+    # ---- substrate tie under the tails (VSS), 2 um below their well
+    y_sub = y_ntb - WELL - 2.0 - TAPW
     vss_bot = d.tap_strip(xl + 0.5, xr - 0.5, y_sub, False)
 
     # ---- metal3 trunks, mirrored pairs about x = 0
@@ -408,23 +421,26 @@ def build():
         d.label("met3", net, x, (min(ys_) + max(ys_)) / 2)
     for net, xs in (("TA", (-5.805, 5.805)), ("TB", (-7.095, 7.095))):
         for x in xs:
-            ys_ = [t[net] for t in tracks if net in t] + [t0[net], t1[net]]
+            ys_ = [t[net] for t in tracks if net in t] + [t[0][net] for t in tails]
             for y in ys_:
                 d.via2(x, y)
             d.trunk(x, min(ys_) - 0.2, max(ys_) + 0.2)
         d.label("met3", net, xs[0], (min(ys_) + max(ys_)) / 2)
-    # IBP: one trunk on x = 0 joining the two tail rows' gate tracks
-    d.via2(0.0, tg0["IBP"])
-    d.via2(0.0, tg1["IBP"])
-    d.trunk(0.0, tg0["IBP"] - 0.2, tg1["IBP"] + 0.2)
-    d.label("met3", "IBP", 0.0, (tg0["IBP"] + tg1["IBP"]) / 2)
+    # IBP: one trunk on x = 0 joining the tail rows' gate tracks
+    gys = [t[1]["IBP"] for t in tails]
+    for y in gys:
+        d.via2(0.0, y)
+    d.trunk(0.0, gys[0] - 0.2, gys[-1] + 0.2)
+    d.label("met3", "IBP", 0.0, (gys[0] + gys[1]) / 2)
     # supplies: VDD trunk on the left (tail tracks, chopper n-well tie), VSS on the right
     xv, xs = xl + 0.8, xr - 0.8                       # over the tap strips' ends
-    for ty in (t0["VDD"], t1["VDD"]):
+    for ty in [t[0]["VDD"] for t in tails]:
         d.track(xv - 0.3, tx[0], ty)
         d.via2(xv, ty)
     d.stack(xv, vdd_top)
-    d.trunk(xv, t0["VDD"] - 0.2, vdd_top + 0.2)
+    d.stack(xv, ntap_bot)
+    d.box("met1", xv, ntap_bot - 0.145, tx[0] + WELL + 0.5, ntap_bot + 0.145)   # to the strip
+    d.trunk(xv, ntap_bot - 0.2, vdd_top + 0.2)
     d.label("met3", "VDD", xv, vdd_top)
     d.stack(xs, vss_top)
     d.stack(xs, vss_bot)

@@ -68,6 +68,7 @@ def test_main_without_signoff_environment_fails(monkeypatch):
         monkeypatch.delenv(name, raising=False)
     assert trim_bench.main([]) == 2
     assert trim_bench.main(["--read-vdd", "1.62,1.98"]) == 2
+    assert trim_bench.main(["--read-temp=-40,105"]) == 2
 
 
 def test_supplies_known_answer_in_both_orders():
@@ -91,3 +92,38 @@ def test_bad_read_vdd_exits_non_zero():
                                        (1.8, "err_1v80_pct")])
 def test_figure_names_of_the_supplies(vdd, name):
     assert trim_bench.vdd_name(vdd) == name
+
+
+def test_deck_temperature_is_a_temp_line_after_the_header():
+    text = bench.deck("benches/gain.sp", {"code": 40, "temp": -40}, "/h/header.spice",
+                      "/h/cells.spice", "a test")
+    lines = text.strip().splitlines()
+    assert lines[1] == ".include /h/header.spice"
+    # the header's own .temp comes earlier; the last one holds
+    assert lines[-3:] == [".param code=40", ".temp -40", ".end"]
+    assert ".param temp" not in text
+
+
+def test_temperatures_known_answer_in_both_orders():
+    assert trim_bench.temperatures("-40,105") == [-40.0, 105.0]
+    assert trim_bench.temperatures("105,-40") == [105.0, -40.0]
+
+
+@pytest.mark.parametrize("text", ["", "-40,,105", "-41", "106", "27,27", "x", "125"])
+def test_temperatures_outside_the_range_or_garbled_fail(text):
+    with pytest.raises(argparse.ArgumentTypeError):
+        trim_bench.temperatures(text)
+
+
+@pytest.mark.parametrize("temp, name", [(-40, "err_m40c_pct"), (105, "err_105c_pct"),
+                                        (0, "err_0c_pct"), (27.0, "err_27c_pct")])
+def test_figure_names_of_the_temperatures(temp, name):
+    assert trim_bench.temp_name(temp) == name
+
+
+def test_fractional_temperature_is_refused():
+    with pytest.raises(ValueError):
+        trim_bench.temp_name(-40.5)
+    with pytest.raises(SystemExit) as stop:
+        trim_bench.main(["--read-temp=-40.5"])
+    assert stop.value.code != 0

@@ -643,3 +643,36 @@ Benches of `sweeps/datasheet.toml` (`make datasheet-runs`, outside CI), core ext
    transient's loss. Not analysed further (no cell is changed by this task). It means a
    gain trimmed at 1 mV reads up to 0.58 % high at 1.3 to 1.45 V of output, more than the
    +-0.3 % of the trimmed-gain row, which is stated at 1 mV.
+
+## Gain on every die (review of the built specification, D1; notes 80 to 84)
+
+80. **The two tails' current ratio set the die's gain, at 2.5 to 3 times its budget.**
+   Failure (review D1): the held gain spread with sigma 0.98 % over the 20 samples at tt
+   and 1.24 % at ss_cold (extracted core); two ss_cold samples read -3.71 and -3.85 % at
+   code 32. Cause: the pairs run in weak inversion, so each pair's gm follows its tail's
+   current and the DDA's gain follows I_TA / I_TB; each tail was 8 units of pfet_01v8 w=8
+   l=2 (128 um^2), whose ratio read sigma 1.01 % at tt and 1.20 % at ss_cold (40 samples,
+   a scratch deck of the two tails alone on a 2 uA diode, drains at VDD - 0.4 V). A held-
+   gain deck that also reads the tails' currents (schematic, the 20 samples of the rows)
+   put the gain's spread on the ratio: slope 0.92 % of gain per % of ratio, and 0.067 % of
+   residual sigma once the ratio is taken out (R2/R1 mismatch, the pairs' own gm). Fix:
+   the same 8 units a tail at w=42 l=8 (2688 um^2 a tail, 21x). The area needed: the gain's
+   sigma at ss_cold scales as 1.2 % / sqrt(k) x 0.92, so k = 9 (the review's 6 to 9 times)
+   gives 0.37 % expected, inside 0.4 % only by the margin a 20-sample estimate spreads
+   (+-16 % of itself at one sigma); k = 21 gives 0.26 %. l=8 at w=32 (W/L 4, as before)
+   carried 13.7 uA instead of 16 (a higher |Vth| than the l=2 IBP diode it copies), w=42
+   brings it to 15.2 to 16.4 uA over the corners (scratch deck); Vsd,sat stays ~0.15 V
+   (the current at Vsd = 0.19 V is 0.984 of that at 0.4 V, as at w=8 l=2). Results, core
+   extracted, the rows' 20 samples: held-gain sigma/mean 0.213 % at tt and 0.287 % at
+   ss_cold (`signoff sim signoff/anicor.toml cmgain --corner tt` with the row
+   gain_scale_sigma, and a scratch deck of the same measurement at ss_cold); the tails'
+   Vsd at ss_cold 0.192 to 0.200 V; gain_vs_input_cm 0.081 % at ss_cold; start-up 25 us at
+   ss_cold (schematic; 45 pF more of gate on IBP); aol at ff, 1.62 V, 105 C 80.92 dB
+   (schematic). Cost: the core grows from 38.5 x 94.5 um to 54.6 x 272.7 um (the tails
+   are eight rows of 21 um fingers; note 81).
+81. **LU.3 under the lowest tail row.** With 21 um fingers the lower half of the lowest
+   tail row lay over 15 um from any n-tap (its own tap strip is above its gate bars; each
+   higher row has the strip of the row below within 3 um). Fix, before the first DRC run
+   (found by reading the rule against the floorplan, not by a failing run): an n-tap strip
+   under the lowest row's tracks, tied to the VDD trunk. Magic's DRC and the KLayout deck
+   then passed at the first run (`signoff run signoff/anicor_core.toml --only drc,lvs`).

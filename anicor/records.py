@@ -67,25 +67,26 @@ F_MODEL = 10e3
 # ---- record 2: the die-to-die spread ----------------------------------------------------
 # trim bench at tt, 27 C, 1.8 V, extracted core, the production trim's a and e32 on 20
 # mismatch samples: `signoff sim signoff/anicor.toml trim --corner tt --samples 20 --seed 1`
-# (/tmp/rec/trim20). sigma_a includes the divider's unit mismatch, which the dies draw
-# themselves: the rest is sigma_alpha = sqrt(sigma_a^2 - sigma_div^2).
+# (/tmp/rec/trim20_d1, on the tails of design notes 80, commit 6416de2). sigma_a includes
+# the divider's unit mismatch, which the dies draw themselves: the rest is
+# sigma_alpha = sqrt(sigma_a^2 - sigma_div^2).
 MISMATCH_RUN = "trim --corner tt --samples 20 --seed 1"
-MISMATCH_FOLDER = "/tmp/rec/trim20"      # 74 CPU minutes: not part of `make records`
-SIGMA_A = 0.0119206        # 20 samples: a = 0.97393 .. 1.0165, mean 1.00121
-SIGMA_E32 = 0.00219781     # e32 = 0.047556 .. 0.055132
-E32_TT = 0.0512681         # their mean; correlation of a and e32 0.264
+MISMATCH_FOLDER = "/tmp/rec/trim20_d1"   # 98 CPU minutes: not part of `make records`
+SIGMA_A = 0.0029218        # 20 samples: a = 0.99445 .. 1.00648, mean 0.99954
+SIGMA_E32 = 0.00160449     # e32 = 0.046935 .. 0.053353
+E32_TT = 0.0498772         # their mean; correlation of a and e32 -0.056
 # (a, e32) of the nominal die and of each sample of that run; resampled as measured dies,
 # alpha = a / a_nom and s = e32_nom / e32 (e falls as 1/f1), a check on the normal draws
-TRIM20_NOMINAL = (0.99971, 0.049951)
-TRIM20 = ((1.008209, 0.047592), (0.987316, 0.053905), (0.981644, 0.050110),
-          (0.986681, 0.051171), (1.008876, 0.047556), (1.004895, 0.050768),
-          (1.009751, 0.052518), (1.003604, 0.053904), (1.006205, 0.048765),
-          (0.985581, 0.049006), (1.002989, 0.051786), (1.003751, 0.051280),
-          (1.016363, 0.055132), (1.002860, 0.051409), (1.010929, 0.051533),
-          (0.973930, 0.048436), (1.010865, 0.051649), (0.997324, 0.052609),
-          (1.005908, 0.054522), (1.016465, 0.051712))
+TRIM20_NOMINAL = (1.00033, 0.049824)
+TRIM20 = ((1.001043, 0.049290), (1.006480, 0.050636), (0.999053, 0.050915),
+          (1.003248, 0.049153), (0.999979, 0.049641), (0.996383, 0.053353),
+          (0.998447, 0.049106), (0.994447, 0.049962), (0.998509, 0.046935),
+          (0.998647, 0.049939), (1.004508, 0.051942), (0.996707, 0.051240),
+          (0.997123, 0.048316), (1.000181, 0.049712), (1.000775, 0.048987),
+          (0.998479, 0.050028), (0.997458, 0.048853), (0.997332, 0.052877),
+          (0.999629, 0.047716), (1.002334, 0.048943))
 # the same run's trimmed dies on transistors (gain bench, 100 Hz, at the trim's code)
-TRIM20_ERR_PCT = {"mean": 0.0302, "sigma": 0.0461, "min": -0.0392, "max": 0.0994}
+TRIM20_ERR_PCT = {"mean": 0.0243, "sigma": 0.0409, "min": -0.0258, "max": 0.0922}
 SIGMA_READ = 2e-4          # each reading: trim_dc moves ~0.02 % with the step at 0.2 us (note 57)
 N_DIES = 10_000
 SEED = 1
@@ -455,8 +456,9 @@ def document(runs: Path, csv_dir: Path, n=N_DIES, seed=SEED) -> str:
         f"({MISMATCH_FOLDER}, extracted core; not part of `make records`, its figures are typed "
         "into anicor/records.py; `python3 -m anicor.records spread --trim-run FOLDER` reads "
         f"them again): sigma of a {SIGMA_A:.5f}, of e32 {SIGMA_E32:.5f} about e32 = "
-        f"{E32_TT:.5f} (the 5-sample run of the gain_trimmed_mismatch row read a sigma of a of "
-        "0.0029; of these 20, five read a = 0.974 to 0.987 and fifteen 0.997 to 1.016). The dies "
+        f"{E32_TT:.5f} (a = {min(a for a, _ in TRIM20):.4f} to {max(a for a, _ in TRIM20):.4f} over "
+        "the 20; with the tails of design notes 80, against a sigma of 0.0119 and a = 0.974 to "
+        "1.016 with the earlier 128 um^2 tails, design notes 72). The dies "
         f"draw their divider units themselves (sigma of G_div(32) {100 * sigma_div:.3f} %, "
         f"{20_000:,} dividers), so the rest of the gain scale is alpha ~ N(1, "
         f"{100 * full.sigma_alpha:.3f} %) = sqrt(sigma_a^2 - sigma_div^2); the first pole is "

@@ -62,13 +62,17 @@ first-stage cascodes, through a follower in `anicor_amp`.
 `make layout` runs `layout/anicor_core.py` (gdstk, a short script for this core: no
 router, no generator library) and writes `build/gds/anicor_core.gds`, which is not
 committed; `make plot` draws the picture above (`layout/plot_core.py`). The core is
-38.5 x 94.5 um, 3634.3 um2 (`signoff run signoff/anicor_core.toml`, figure
+54.6 x 272.7 um, 14903 um2 (`signoff run signoff/anicor_core.toml --only drc,lvs`, figure
 `anicor_core.area_um2`): the two choppers' transmission gates at the top, then both input
 pairs in one common-centroid array of four rows with dummies (each device's four units
 placed so that its centroid is the array's centre, the pairs interleaved against a
-gradient in either direction), each pair in its own n-well tied to its tail node, and the
-two matched tails below; the script's comments give the arrangement and the symmetric
-routing of SP/SN and FBP/FBN. `signoff/anicor_core.toml` signs it off: Magic's full DRC
+gradient in either direction), each pair in its own n-well tied to its tail node, and
+below them the two matched tails, eight rows of 21 um fingers (l = 8 um) in a b / b a /
+b a / a b order twice, so that both tails share the block's centroid. The tails take
+three quarters of the area: their current ratio sets the die's gain (the pairs run in
+weak inversion), and the held gain's spread over mismatch falls with their area (design
+notes 80). The script's comments give the arrangement and the symmetric routing of SP/SN
+and FBP/FBN. `signoff/anicor_core.toml` signs it off: Magic's full DRC
 and the kit's KLayout deck, LVS against `cells/anicor_core.sp`, capacitance extraction,
 the locked `pair_offset` row on the extracted core (bench `pairs`), and the planted layout
 fault `chopper_phase_slip` (a patch to the script that exchanges one chopper gate's phases,

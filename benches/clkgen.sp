@@ -2,7 +2,7 @@
 * Load: an anicor_core instance on PH1/PH1B/PH2/PH2B (its 16 TG gates, at the channel
 * levels of a running chopper) plus the top level's 40 fF of routing a line. The core, not
 * the whole amplifier: the gates and their channel levels are what loads the clock, and
-* the core alone runs the two 2 ms transients (one of them at 20 ns steps) several times
+* the core alone runs the three 2 ms transients (one of them at 20 ns steps) several times
 * faster than the whole amplifier would. Its other ports get sane DC: IBP from an
 * anicor_bias instance; INP/INN at VDD/2 through the bridge's 1 k; FBP/FBN at VDD/2
 * through 5 k (the divider's tap resistance); OP/ON at VDD/2 through 10 k (stage 2's
@@ -19,14 +19,40 @@
 *     the crossings of PH1 and PH2 in the window (a missed toggle and an extra one both
 *     count)
 *   gap_ns   = the smallest non-overlap gap (PH1 and PH2 both below VDD/2) of the 20 ns
-*     run, from interpolated crossings; ngspice's step control takes steps of well under
-*     1 ns through the edges there (checked against a 0.1 ns maximum step)
+*     run, from interpolated crossings; ngspice's steps of 1 to 1.5 ns through the edges
+*     there and the rounding of `when` times past 1 ms make it good to about 1.5 ns
+*     (design notes 78 and 79)
 *   delay_ns = PH1's crossing of VDD/2 after CLK rising edge 2, 2 us run (an analog figure
 *     that mismatch moves, printed beside the count)
 *   duty1_pct, duty2_pct = share of time PH1 (PH2) is above VDD/2, 20 ns run, over the
 *     last 38 CLK periods (19 whole chopper periods)
-* fine = 0 leaves the 20 ns run out (20 mismatch samples in minutes); the gap and duty
-* figures then are not printed.
+* A third transient of the same 40 periods, at a 2 us maximum step and reltol 1e-4 (the
+* edge run), measures the phase lines' edges at each of the 39 phase changes. In window k
+* each of PH1, PH1B, PH2 and PH2B must cross VDD/2 exactly once (counted as above) and each
+* phase must move against its complement, or neither figure is printed.
+*   edge_ns  = the slowest 10-90 % transition of PH1, PH1B, PH2 and PH2B over the 156
+*     edges, rise or fall: the line's level at the window's start gives the direction, and
+*     the edge runs from the first crossing of 10 % (rising; 90 % falling) after the
+*     window's start to the first crossing of 90 % (10 %)
+*   skew_ns  = the largest |t(PH at VDD/2) - t(PHB at VDD/2)| of PH1 against PH1B and PH2
+*     against PH2B over the 78 pairs (PH1 rising against PH1B falling, and so on)
+*   Both come from `meas tran ... trig ... targ`, each end a crossing interpolated
+*     linearly between the two data points around it, the difference taken before the
+*     result is rounded: a meas result keeps 7 significant digits, so a `when` time past
+*     1 ms is rounded to 1 ns (design notes 79).
+*   Why a run of its own: the edges take 0.1 to 0.2 ns, and at ngspice's default
+*     tolerances (reltol 1e-3, trtol 7) one step of 1 to 1.5 ns spans a whole edge of both
+*     lines, whatever the maximum step: measured in the 20 ns run, ss_cold read skew_ns
+*     1.23 and edge_ns 3.03 (0.090 and 0.196 here), and a 1 ns maximum step still 0.84 ns
+*     of skew (design notes 78). The two counting runs keep ngspice's defaults, since
+*     their large steps across the CLK edges are what their rows test.
+*   Step check, edge_ns / skew_ns of this run against the same run at a 20 ns maximum
+*     step: tt 0.1489 / 0.05701 against 0.1492 / 0.05700; ss_cold 0.1960 / 0.08983
+*     against 0.1960 / 0.09005 (0.1959 / 0.09000 at 200 ns); ff_hot 0.1409 / 0.04514
+*     against 0.1409 / 0.04514. Tolerance check: at reltol 1e-5, ss_cold 0.1941 / 0.08983.
+*     The edge run costs ~50 CPU-s, ~240 at a 20 ns maximum step.
+* fine = 0 leaves the 20 ns run and the edge run out (20 mismatch samples in minutes); the
+* gap, duty, edge and skew figures then are not printed.
 * Each transient starts from the .op of benches/drive.inc's recipe (Newton, then source
 * stepping, then a 200 us transient), CLK low. It must be a rail state: if at t = 0 one
 * phase is not above 0.9 VDD and the other below 0.1 VDD (the divider's metastable point
@@ -160,5 +186,76 @@ let duty1_pct = h1 * 100
 let duty2_pct = h2 * 100
 echo "duty1_pct = $&duty1_pct"
 echo "duty2_pct = $&duty2_pct"
+* ---- the edge run: edges and skew at each of the 39 phase changes ----
+option reltol=1e-4
+save v(ph1) v(ph1b) v(ph2) v(ph2b) v(nh) v(nt)
+tran 2u 2.001m 0 2u
+let vh = v(nh)[0]
+let tclk = v(nt)[0]
+let v10 = 0.2 * vh
+let v90 = 1.8 * vh
+let np = length(time)
+let tc = time[1,np-1]
+let edgemax = 0
+let skewmax = 0
+let nedge = 0
+let nskew = 0
+let k = 1
+repeat 39
+  let lo = 1u + (k - 0.2) * tclk
+  let hi = lo + tclk
+  let inw = (tc gt lo) * (tc le hi)
+  foreach ln ph1 ph1b ph2 ph2b
+    * n: the line's crossings of VDD/2 in the window; dir: +1 rising, -1 falling
+    let b = v($ln) gt vh
+    let c = abs(b[1,np-1] - b[0,np-2])
+    let n = floor(mean(c * inw) * length(inw) + 0.5)
+    let tr = -1
+    let dir = 0
+    if n = 1
+      meas tran vs find v($ln) at=$&lo
+      if vs < vh
+        meas tran tr trig v($ln) val=$&v10 rise=1 td=$&lo targ v($ln) val=$&v90 rise=1 td=$&lo
+        let dir = 1
+      else
+        meas tran tr trig v($ln) val=$&v90 fall=1 td=$&lo targ v($ln) val=$&v10 fall=1 td=$&lo
+        let dir = -1
+      end
+      if tr > 0
+        if tr > edgemax
+          let edgemax = tr
+        end
+        let nedge = nedge + 1
+      end
+    end
+    let dir_$ln = dir
+  end
+  * each phase against its own complement; 1 s (no skew) stands for a measure not taken
+  let sk1 = 1
+  let sk2 = 1
+  if dir_ph1 * dir_ph1b < 0
+    meas tran sk1 trig v(ph1) val=$&vh cross=1 td=$&lo targ v(ph1b) val=$&vh cross=1 td=$&lo
+  end
+  if dir_ph2 * dir_ph2b < 0
+    meas tran sk2 trig v(ph2) val=$&vh cross=1 td=$&lo targ v(ph2b) val=$&vh cross=1 td=$&lo
+  end
+  foreach sk sk1 sk2
+    if abs($sk) < tclk
+      if abs($sk) > skewmax
+        let skewmax = abs($sk)
+      end
+      let nskew = nskew + 1
+    end
+  end
+  let k = k + 1
+end
+if nedge = 156
+  let edge_ns = edgemax * 1e9
+  echo "edge_ns = $&edge_ns"
+end
+if nskew = 78
+  let skew_ns = skewmax * 1e9
+  echo "skew_ns = $&skew_ns"
+end
 end
 .endc

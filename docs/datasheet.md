@@ -89,6 +89,8 @@ typ / max over ss_cold / tt / ff_hot unless the row says otherwise.
 | start-up | supply ramp of 1 us (from a 1 ms ramp: settled by the ramp's end), to bias and output CM settled | 11.1 (ff_hot) | 13.8 | 19.0 (ss_cold) | us | CI (startup), extracted |
 | recovery from both core outputs at VDD | nominal; 20 samples at ss_cold up to 34.1 | 15.0 (ff_hot) | 22.1 | 34.9 (ss_cold) | us | CI (recover_from_vdd, _mismatch), extracted |
 | chopper clock non-overlap gap | every corner | 14 (ff_hot) | 18 | 25.7 (ss_cold) | ns | CI (clk_gap), schematic clock generator |
+| chopper clock edges | 10-90 %, slowest of PH1, PH1B, PH2, PH2B over 39 phase changes; the core's gates and 40 fF of routing a line | 0.141 (ff_hot) | 0.149 | 0.196 (ss_cold) | ns | `signoff sim signoff/anicor.toml clkgen --corner C` on commit 8b03338 (clk_edge), schematic clock generator |
+| chopper clock skew, each phase against its complement | largest \|t(PH) - t(PHB)\| at VDD/2 over 39 phase changes | 0.045 (ff_hot) | 0.057 | 0.090 (ss_cold) | ns | as above (clk_skew) |
 | output common mode against the input's | MID - input CM (OUTP/OUTN's common mode is MID's) | -2.70 (ff_hot) | -2.05 | -1.71 (ss_cold) | mV | CI (loop, cm_err_mv), extracted; -2.83 at ff, 1.62 V, 105 C (crossings) |
 
 ## 5. Figures the specification does not bound

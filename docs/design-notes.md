@@ -643,3 +643,47 @@ Benches of `sweeps/datasheet.toml` (`make datasheet-runs`, outside CI), core ext
    transient's loss. Not analysed further (no cell is changed by this task). It means a
    gain trimmed at 1 mV reads up to 0.58 % high at 1.3 to 1.45 V of output, more than the
    +-0.3 % of the trimmed-gain row, which is stated at 1 mV.
+
+## Clock edges and skew (review D4)
+
+Figures from `signoff sim signoff/anicor.toml clkgen` (schematic clock generator, extracted
+core as load) and from scratch decks made of those runs' decks (same kit files and
+ngspice set-up), named by corner, maximum step and folder.
+
+78. **clk_skew missed at ss_cold, 1.23 ns: the 20 ns run does not resolve the phase
+   edges.** First cut of the D4 figures, taken from the 20 ns counting run: edge_ns 2.17 /
+   3.03, skew_ns 0.28 / 1.23 at tt / ss_cold (`--corner tt --samples 0`, /tmp/clkd4/new_tt0;
+   `--corner ss_cold --samples 0`, /tmp/clkd4/new_ss0). At ss_cold PH1 against PH1B read
+   1.23 ns at most PH1 falling edges but 0.003 ns at edges 5, 7, 23, 29 and 31 (those of
+   note 45), PH2 against PH2B 0.03 ns: mirror circuits that differ from edge to edge with
+   the step taken. Cause: at ngspice's default tolerances (reltol 1e-3, trtol 7) one step of
+   1.0 to 1.5 ns spans the whole edge of both lines (scratch, ss_cold, window 1: PH1 1.61 ->
+   0.06 V and PH1B 0.00 -> 1.53 V within two steps, 10.1 to 12.6 ns after the CLK edge's
+   start, then a trapezoidal ringing of +-40 mV), and the straight line drawn across those
+   steps is what was measured. A smaller maximum step alone does not mend it: 1 ns still read
+   0.66 and 0.84 ns of skew (windows 1 to 5, /tmp/clkd4/ssB). With reltol 1e-4, with trtol 1,
+   or with reltol 1e-5 or 1e-6 and trtol 1, every window reads edges of 0.11 to 0.20 ns and
+   skews of 0.08 to 0.09 ns, all within 4 ps of one another (/tmp/clkd4/ssC to ssG). Fix, in
+   the bench: edge_ns and skew_ns come from a third transient of the same 40 CLK periods at
+   reltol 1e-4 and a 2 us maximum step (the edge run, 48 CPU-s at ss_cold; at a 20 ns
+   maximum step about 240 CPU-s and the same figures within 0.3 ps). The two counting runs keep
+   ngspice's defaults, since their large steps across the CLK edges are what their rows
+   test. Result (`--corner tt`, `--corner ss_cold`, `--corner ff_hot`, each `-j 2`, folders
+   build/clk_tt, build/clk_ss_cold, build/clk_ff_hot): edge_ns 0.149 / 0.196 / 0.141,
+   skew_ns 0.057 / 0.090 / 0.045, gap_ns 18 / 25.7 / 14, missed 0 at 2 us and 20 ns and on
+   the 20 samples at each corner. No cell changed: the drivers meet the 5 ns edge budget
+   25 times over and the 1 ns skew budget 11 times over.
+79. **A `meas` result keeps 7 significant digits, so a `when` time past 1 ms is rounded to
+   1 ns.** Found on a scratch deck of pulse sources with known edges before the first run:
+   edges and skews taken as the difference of two `meas when` times came out 0 or 1 ns past
+   1 ms (skews of 0.2 ns read 1 ns; a crossing at 1.0001239567 ms reads 1.000124 ms; `set
+   numdgt=15` changes nothing). Fix:
+   each edge and each skew is one `meas trig ... targ`, whose difference is taken before the
+   result is rounded (the same deck then gave its 1.6 ns edge and 0.55 ns skew exactly).
+   Open: gap_ns of the `clkgen` bench is still the difference of two `when` times, so it is
+   rounded to 1 ns past 1 ms (it reads 18 and 14 ns at tt and ff_hot, whole numbers), and
+   it is read in the 20 ns run, whose steps do not resolve the edges (note 78): at ss_cold
+   its windows 1 to 5 read 28.1, 26.0, 28.1, 26.0 and 25.7 ns where reltol 1e-4 gives
+   27.3 ns in each (scratch, /tmp/clkd4/gap_ssA2 and gap_ssD). Left as it was, since D4
+   does not cover it: the figure moves by about 1.5 ns, and clk_gap keeps 4 ns to its 10 ns
+   limit at ff_hot. Reading it in the edge run with one trig/targ meas would mend both.

@@ -666,9 +666,9 @@ ngspice set-up), named by corner, maximum step and folder.
    skews of 0.08 to 0.09 ns, all within 4 ps of one another (/tmp/clkd4/ssC to ssG). Fix, in
    the bench: edge_ns and skew_ns come from a third transient of the same 40 CLK periods at
    reltol 1e-4 and a 2 us maximum step (the edge run, 48 CPU-s at ss_cold; at a 20 ns
-   maximum step about 240 CPU-s and the same figures within 0.3 ps). The two counting runs keep
-   ngspice's defaults, since their large steps across the CLK edges are what their rows
-   test. Result (`--corner tt`, `--corner ss_cold`, `--corner ff_hot`, each `-j 2`, folders
+   maximum step about 240 CPU-s and the same figures within 0.3 ps). The two counting
+   runs keep ngspice's defaults, since their large steps across the CLK edges are what
+   their rows test. Result (`--corner tt`, `--corner ss_cold`, `--corner ff_hot`, each `-j 2`, folders
    build/clk_tt, build/clk_ss_cold, build/clk_ff_hot): edge_ns 0.149 / 0.196 / 0.141,
    skew_ns 0.057 / 0.090 / 0.045, gap_ns 18 / 25.7 / 14, missed 0 at 2 us and 20 ns and on
    the 20 samples at each corner. No cell changed: the drivers meet the 5 ns edge budget
@@ -677,9 +677,9 @@ ngspice set-up), named by corner, maximum step and folder.
    1 ns.** Found on a scratch deck of pulse sources with known edges before the first run:
    edges and skews taken as the difference of two `meas when` times came out 0 or 1 ns past
    1 ms (skews of 0.2 ns read 1 ns; a crossing at 1.0001239567 ms reads 1.000124 ms; `set
-   numdgt=15` changes nothing). Fix:
-   each edge and each skew is one `meas trig ... targ`, whose difference is taken before the
-   result is rounded (the same deck then gave its 1.6 ns edge and 0.55 ns skew exactly).
+   numdgt=15` changes nothing). Fix: each edge and each skew is one `meas trig ... targ`,
+   whose difference is taken before the result is rounded (the same deck then gave its
+   1.6 ns edge and 0.55 ns skew exactly).
    Open: gap_ns of the `clkgen` bench is still the difference of two `when` times, so it is
    rounded to 1 ns past 1 ms (it reads 18 and 14 ns at tt and ff_hot, whole numbers), and
    it is read in the 20 ns run, whose steps do not resolve the edges (note 78): at ss_cold

@@ -26,8 +26,11 @@
 *                                  1.1 Vs; the output at 0.5 Vs if that level is already
 *                                  below)
 *      cgain_peak_pct             the chopped gain's largest rise above Gc at the levels
-*                                 up to +-Vs, in %: it rises with the level before it
-*                                 falls (design notes 77)
+*                                 up to +-Vs, in % (negative where it never rises): it
+*                                 rose by up to 0.58 % before it fell until stage 2
+*                                 became push-pull at the chopper edges (design notes 77,
+*                                 78); the row gain_level (bench `level`) now holds the
+*                                 chopped gain within 0.1 % up to 1.2 V of output
 .include benches/drive.inc
 .param clkrun=0 chop=0 vsw=10m
 Vdd vdd 0 {vdd}
@@ -107,8 +110,9 @@ alterparam clkrun = 1
 reset
 optran 1 0 1 100n 200u 0
 save v(outp) v(outn)
-* max step 0.2 us, as the dc bench (design notes 57). Checked at tt: cswing_pos_v 1.6473,
-* cgain_peak_pct 0.557; 1.6474 and 0.560 at 0.1 us, 1.6475 and 0.556 at reltol 1e-4
+* max step 0.2 us, as the dc bench (design notes 57). Checked at tt, before design notes
+* 78: cswing_pos_v 1.6473, cgain_peak_pct 0.557; 1.6474 and 0.560 at 0.1 us, 1.6475 and
+* 0.556 at reltol 1e-4
 tran 0.2u 5.11m 0 0.2u
 let vd = v(outp) - v(outn)
 let cvd = integ(vd)

@@ -6,7 +6,9 @@
 * Load devices are long (l = 16 fixed, l = 6 CMFB; strong inversion, gm/ID ~ 5..8) so that
 * their gm, and with it their referred offset, 1/f and thermal noise, stay below the pairs'
 * (review R12).
-* Stage 2: CS NMOS with a PMOS source per side, Miller Cc with a nulling resistor.
+* Stage 2: CS NMOS with a PMOS source per side, Miller Cc with a nulling resistor; each
+* PMOS source's gate is coupled to its driver's gate (push-pull above ~20..50 kHz, design
+* notes 78) and held at IBP for DC by a MOS resistor, so its DC current stays a mirror copy.
 * The fixed load is re-mirrored in strong inversion from IBP, since a copy of the
 * weak-inversion IBN unit would carry gm/ID ~ 25 and 4x the pairs' offset; IBN only sinks
 * the cascode-gate follower's 0.25 uA. VCM (VDD/2 from the chip) sets the cascode gate.
@@ -66,23 +68,46 @@ XLC2F G2 VCMFB VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=6 ad=0.435 as=0.435 pd=3.
 * ---- (design notes 52, 59)
 XM6A OP G1 VSS VSS sky130_fd_pr__nfet_01v8 w=64 l=1 ad=18.56 as=18.56 pd=129.16 ps=129.16
 XM6B ON G2 VSS VSS sky130_fd_pr__nfet_01v8 w=64 l=1 ad=18.56 as=18.56 pd=129.16 ps=129.16
-* ---- stage 2 sources, 8 IBP units a side = 16 uA (the divider draws < 1 uA of it)
-XM7A1 OP IBP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XM7A2 OP IBP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XM7A3 OP IBP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XM7A4 OP IBP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XM7A5 OP IBP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XM7A6 OP IBP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XM7A7 OP IBP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XM7A8 OP IBP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XM7B1 ON IBP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XM7B2 ON IBP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XM7B3 ON IBP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XM7B4 ON IBP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XM7B5 ON IBP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XM7B6 ON IBP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XM7B7 ON IBP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XM7B8 ON IBP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* ---- stage 2 sources, 8 IBP units a side = 16 uA at DC (the divider draws < 1 uA of it),
+* ---- gates PGA/PGB: IBP at DC, pushed with G1/G2 at the chopper edges (below)
+XM7A1 OP PGA VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XM7A2 OP PGA VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XM7A3 OP PGA VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XM7A4 OP PGA VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XM7A5 OP PGA VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XM7A6 OP PGA VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XM7A7 OP PGA VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XM7A8 OP PGA VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XM7B1 ON PGB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XM7B2 ON PGB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XM7B3 ON PGB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XM7B4 ON PGB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XM7B5 ON PGB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XM7B6 ON PGB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XM7B7 ON PGB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XM7B8 ON PGB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* ---- push-pull at the chopper edges (review D3): at each phase change the output chopper
+* ---- puts the other side's 5 pF, charged up to ~1.2 V away, on each core output; through Cc
+* ---- the side pulled down kicks its G below the driver's threshold, and a class-A 16 uA
+* ---- source alone cannot pull it back in time (design notes 78). A 2 pF MIM (31.6 x 31.6
+* ---- um) couples each G onto its source's gates (~0.8 pF): a G kicked down turns its
+* ---- source on hard while the other side's driver sinks. 2 pF for ff_hot, where the push
+* ---- counts most (0.05 % left at 12 mV in; 1 pF left 0.08 %, design notes 78, 79)
+XCBA G1 PGA sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+XCBB G2 PGB sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+* ---- DC path PGA/PGB -> IBP: four nfet_01v8 w=0.5 l=20 in series, gate at VDD (triode,
+* ---- no current at DC): 1.1 / 1.7 / 2.7 Mohm at ss_cold / tt / ff_hot, so with the ~2.8 pF
+* ---- on PG the coupling reaches down to ~20..50 kHz and PG returns to IBP with 3 to 8 us
+* ---- after a start or an overload; the push does not hang on R from 1 to 10 Mohm. l=20 at
+* ---- w=0.5, since w=0.42 l=20 has no valid model bin at ss (design notes 81)
+XRBA1 PGA VDD RBA1 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XRBA2 RBA1 VDD RBA2 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XRBA3 RBA2 VDD RBA3 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XRBA4 RBA3 VDD IBP VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XRBB1 PGB VDD RBB1 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XRBB2 RBB1 VDD RBB2 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XRBB3 RBB2 VDD RBB3 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XRBB4 RBB3 VDD IBP VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * ---- Miller compensation: f_cl = beta gm_fb / (2 pi Cc) ~ 127 kHz with beta = 1/105 and
 * ---- gm_fb ~ 120 uS -> Cc ~ 1.45 pF (MIM 27 x 27 um, 2 fF/um^2). Nulling resistor ~ 1/gm6
@@ -101,4 +126,6 @@ Cw_OP OP VSS 30f
 Cw_ON ON VSS 30f
 Cw_ZA ZA VSS 5f
 Cw_ZB ZB VSS 5f
+Cw_PGA PGA VSS 10f
+Cw_PGB PGB VSS 10f
 .ends anicor_amp

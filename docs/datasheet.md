@@ -68,6 +68,7 @@ typ / max over ss_cold / tt / ff_hot unless the row says otherwise.
 | gain error, trimmed | production trim at 27 C, each corner's nominal die | -0.002 (ff_hot) | +0.040 | +0.040 (tt) | % | CI (gain_trimmed), extracted |
 | gain error, trimmed, mismatch | five mismatch samples, tt, 27 C | -0.022 | | +0.093 | % | CI (gain_trimmed_mismatch), extracted |
 | gain error, trimmed at 1.8 V, read at 1.62 / 1.98 V | tt die, 27 C | -0.118 (1.62 V) | | +0.117 (1.98 V) | % | CI (trim_supply), extracted |
+| chopped gain against level | code 32, gain(L) / gain(1 mV) - 1 at L = 12 mV in (1.2 V out; 3 to 9 mV lie between) | -0.074 (ss_cold) | -0.026 | +0.052 (ff_hot) | % | `signoff sim signoff/anicor.toml level` (row gain_level) on the commit of design notes 78, extracted |
 | gain at code 32 over -40 to 105 C and 1.62 to 1.98 V | tt process | 99.80 | 100.20 (27 C, 1.8 V) | 100.37 | V/V | records (model; the gain bench at the six ends reads 0.09 to 0.13 % higher) |
 | trim step between adjacent codes | held gain, every code | 0.095 | | 0.209 | % | CI (trim_step, trim_monotonic), extracted |
 | trim range | held gain, codes 0 to 63, tt | 99.5 (code 0) | 105.0 (code 32) | 108.9 (code 63) | V/V | crossings (trimstep), extracted |
@@ -107,9 +108,9 @@ revision), extracted core; a column a corner.
 | common-mode input current | chopping, mean | 34.0 | 38.0 | 89.9 | pA | zin |
 | output ripple at 10 kHz (offset times gain), peak to peak | zero input, 20 samples: median / largest | 198 / 810 (20 samples) | 195 / 779 (20 samples) | 184 / 733 (20 samples) | mV | ripple |
 | settling to 0.1 % after a 0 to 1 mV step | mean over a sliding chopper period (the window itself takes ~100 us of it) | 105.5 | 103.0 | 102.0 | us | settle |
-| differential output swing at 1 % compression, held clock | nominal die | 1.545 | 1.700 | 1.789 | V | swing |
-| same, chopped | nominal die | 1.478 | 1.655 | 1.762 | V | swing |
-| same at 1.62 V, held / chopped | nominal die | (1.62 V is ss_cold's) | 1.514 / 1.474 | 1.409 / 1.396 | V | swing |
+| differential output swing at 1 % compression, held clock | nominal die | 1.545 | 1.699 | 1.788 | V | swing |
+| same, chopped | nominal die | 1.435 | 1.613 | 1.737 | V | swing |
+| same at 1.62 V, held / chopped | nominal die | (1.62 V is ss_cold's) | 1.513 / 1.434 | 1.408 / 1.365 | V | swing |
 
 Notes to the table.
 
@@ -121,10 +122,15 @@ Notes to the table.
   next stage must filter or sample it synchronously. Its size follows the pairs' offset
   (sigma 1.365 mV on the extracted core, row pair_offset), not the residual offset, which
   stays below 1 uV.
-- Gain against level: the chopped gain rises by up to +0.58 % (ss_cold; +0.57 % at
-  tt, +0.42 % at ff_hot; `swing`, cgain_peak_pct) at 1.3 to 1.45 V of differential
-  output before it compresses, while the held gain does not (design notes 77, open): the
-  trimmed +-0.3 % holds at the 1 mV of the trim and the gain rows, not at full scale.
+- Gain against level: the chopped gain stays within 0.074 % of its 1 mV value up to 1.2 V
+  of differential output at every corner (row gain_level), so the trimmed +-0.3 % holds
+  over that range. Up to the held 1 % compression input it rises by at most +0.060 %
+  (ff_hot; -0.011 % at tt, -0.024 % at ss_cold; `swing`, cgain_peak_pct). It rose by up
+  to +0.58 % before stage 2 was made push-pull at the chopper edges (design notes 77,
+  78); the chopped 1 % compression point now reads 1.435 to 1.737 V, below the held one,
+  where the rise used to hide part of the fall. The swing rows of the table above are
+  from `signoff sim sweeps/datasheet.toml swing` on the commit of design notes 78 (at
+  1.62 V with `--at vdd=1.62`); the rest of this section from the runs named above.
 - Input common-mode range: VDD/2 +- 50 mV, where the held gain moves by at most 0.093 % at
   the locked corners and 0.158 % at the crossings (docs/sweeps.md). At VDD/2 + 0.1 V and
   ss, 1.62 V, -40 C with low passives the common-mode loop does not hold (docs/sweeps.md).

@@ -595,7 +595,7 @@ figures come from the target's runs in build/records.
    `make records` again on commit 87d3204 (stage-2 drivers of note 59, trim readings of
    note 57): 81 of 10,000 refused (0.81 %), 75 of them in the ss group.
 
-## Datasheet benches (notes 75 to 79)
+## Datasheet benches (notes 75 to 77)
 
 Benches of `sweeps/datasheet.toml` (`make datasheet-runs`, outside CI), core extracted.
 
@@ -627,7 +627,7 @@ Benches of `sweeps/datasheet.toml` (`make datasheet-runs`, outside CI), core ext
    4 %, 39.50 -> 37.96 pA at tt). Checked on the least sample, ss_cold sample 4: 114.57 dB,
    114.62 at 0.1 us, 114.69 at 1e-5. The `dc` bench's residual offset carries the same
    ~0.5 uV (not changed here; far inside its +-100 uV row).
-77. **The chopped gain rises 0.3 to 0.6 % with the level before it compresses (open).**
+77. **Closed by note 78: the chopped gain rises 0.3 to 0.6 % with the level before it compresses.**
    `swing`: against the chopped small-signal gain (+-1 mV), the chopped gain at DC inputs
    of 0.5 to 1.0 times the held 1 %-compression input peaks at +0.557 / +0.583 / +0.425 %
    at tt / ss_cold / ff_hot (near 1.3 to 1.45 V out), +0.444 / +0.326 % at tt / ff_hot
@@ -643,3 +643,108 @@ Benches of `sweeps/datasheet.toml` (`make datasheet-runs`, outside CI), core ext
    transient's loss. Not analysed further (no cell is changed by this task). It means a
    gain trimmed at 1 mV reads up to 0.58 % high at 1.3 to 1.45 V of output, more than the
    +-0.3 % of the trimmed-gain row, which is stated at 1 mV.
+
+## Gain against the level (review D3)
+
+The review of the built specification (finding D3) asked for the cause of note 77 and its
+removal, with an own row: the chopped gain within +-0.1 % of its 1 mV value up to 1.2 V of
+output at every corner (row gain_level, bench `level`: a staircase of DC inputs, chopping,
+code 32, gain(L) = (m(+L) - m(-L)) / 2L at L = 3, 6, 9, 12 mV against L = 1 mV; one run
+takes 132 / 113 / 143 CPU seconds at tt / ss_cold / ff_hot). Scratch decks and their
+waveforms are in /tmp/lvl (not kept).
+
+78. **The chopped gain rose with the level because stage 2's class-A source could not pull
+   the swapped load back (closes note 77).** `signoff sim signoff/anicor.toml level
+   --corner tt -j 2 --out build/lvl_tt`, then `--corner ss_cold,ff_hot` (build/lvl_b2):
+   dev_12mv_pct +0.526 / +0.545 / +0.423 % at tt / ss_cold / ff_hot (dev_6mv_pct +0.072 /
+   +0.028 / +0.174, dev_3mv_pct +0.008 / -0.008 / +0.036). Waveforms (scratch decks on the
+   tt deck of `swing`, extracted core, DC inputs from the .op, 50 ns step, one phase change
+   at 101 us): at each phase change the output chopper puts each 5 pF load, charged to the
+   new phase's value, on the core output that still holds the old one; through Cc that
+   kicks G1 up on the side pulled up and G2 down on the side pulled down. With 1 mV in the
+   kick is linear (M6B's current dips from 15.8 to 7.5 uA, G2 to 0.545 V) and the stage
+   pulls the core output, and the load, back to the old value within ~50 ns, from where the
+   loop reverses it (the chopped loss). With 12 mV in G2 fell from 0.571 to 0.068 V, M6B
+   stayed below 1 uA for 0.5 us, and ON went back up at the 16 uA of its PMOS source alone,
+   while M6A sank 64.6 uA on the other side: OUTP - OUTN 200 ns after the change read
+   -0.537 V against -0.985 V from the 1 mV run scaled by 12, i.e. the outputs lingered at
+   the new phase's value, the transient's loss shrank and the gain rose; MID dipped 0.20 V
+   (0.005 V at 1 mV) from the two sides' unequal strength. Checks of the other suspects
+   (scratch, 12 mV against 1 mV, offset from a 0 mV run): stage 2's sources and drivers
+   four times wider (64 uA a side) took dev_12mv from +0.523 to +0.021 %; the output
+   chopper's TGs replaced by ideal 2 k switches (schematic core) +0.51 % against +0.53 %
+   with the TGs, so not their Ron; the DDA's input error (SP - SN less FBP - FBN) peaked at
+   19.6 mV against 22.1 mV scaled from 1 mV, so the pairs did not limit; the CMFB's dip is
+   a consequence, and the fix below removes the rise without touching it. An ideal
+   push-pull (scratch: the sources' gates on a capacitor from G1/G2 and a resistor to IBP)
+   read +0.047 / -0.007 / -0.028 % at tt for 0.5 / 1 / 2 pF (10 Mohm), -0.003 / +0.006 %
+   for 1 pF at 3 / 1 Mohm and -0.026 % for 2 pF at 1 Mohm. Fix (cells/anicor_amp.sp, the
+   core untouched): the gates of each side's eight M7 units are their own node PGA/PGB,
+   coupled to G1/G2 by a MIM and held at IBP for DC by four nfet_01v8 w=0.5 l=20 in series
+   with their gates at VDD (1.1 / 1.7 / 2.7 Mohm at ss_cold / tt / ff_hot); no DC current
+   flows, so every operating point, the supply current and the open-loop gain at 1 Hz stay
+   as they were. A G kicked down now turns its source on hard (with 1 pF, ff_hot, 12 mV:
+   M7B 65.8 uA, M6B off) while the other side's driver sinks. First cut with 1 pF
+   (w=l=22.4): 0.009 / 0.067 / 0.081 % (build/lvl_tt_f1, build/lvl_f1b), ff_hot thin; hand
+   runs on those decks with 2 pF and 3 pF read 0.074 / 0.052 and 0.075 / 0.031 % at ss_cold
+   / ff_hot (/tmp/lvl/chk). Result with 2 pF (w=l=31.6): gain_level 0.026 / 0.074 / 0.052 %
+   at tt / ss_cold / ff_hot (`signoff sim signoff/anicor.toml level -j 3 --out
+   build/lvl_f2`; dev_12mv_pct -0.026 / -0.074 / +0.052). The other rows after it (`signoff
+   sim signoff/anicor.toml BENCH`, build/f2_*): pm_diff 87.35 deg at least (ff_hot, code
+   0), pm_cm 53.14 deg at least (ff_hot, code 63; 49.68 before, `loop --samples 0` on a
+   copy of the parent commit, /tmp/lvl/orig: the push-pull raises stage 2's
+   transconductance at the CM crossover), pm_cm_mismatch 53.26 to 54.21 deg on its ten
+   ff_hot samples (49.46 to 50.14 in the README's CI run; `loop --corner ff_hot -j 3`,
+   build/f2_loop_ff), aol 82.36 dB at ff_hot, aol_ff_lowvdd 80.94 dB, noise 62.59 / 67.39 /
+   58.26 nV/rtHz, power 160.30 uW, gain at code 32 100.263 V/V at tt (gain_corners -1.617 %
+   at ss_cold, +1.233 % at ff_hot; -1.55 / +1.21 before), model: dev_pts 0.046 at tt, e at
+   10 kHz 4.69 / 6.47 / 3.46 % (6.40 at ss_cold before: the coupler's share of G1's
+   capacitance slows the loop ~1 %). `swing` (sweeps/datasheet.toml): cgain_peak_pct
+   -0.011 / -0.024 / +0.060 % at tt / ss_cold / ff_hot (+0.566 at tt before); the chopped 1
+   % compression now reads 1.613 / 1.435 / 1.737 V (was 1.655 / 1.478 / 1.762 V, where the
+   rise hid part of the fall), the held one 1.699 / 1.545 / 1.788 V as before. Cost:
+   start-up after a 1 us ramp 15.4 / 26.9 / 10.3 us at tt / ss_cold / ff_hot (13.8 / 19.0 /
+   11.1 before) and recovery from both outputs at VDD 19.7 / 39.6 / 12.8 us (22.1 / 34.9 /
+   15.0), 40.0 us at most on the 20 ss_cold samples (34.1) (`startup`, `latch`,
+   build/f2_startup, build/f2_latch; before: the same on a copy of the parent commit,
+   /tmp/lvl/orig), against the 100 us of both rows; the likely share is PG settling through
+   its MOS resistor (time constant ~3 us at ss_cold), not separated. Two MIMs of 1000 um2
+   more; no current. On the 20 tt samples of `dc` the residual offset reads -0.16 to +0.65
+   uV and the CMRR 110.3 dB at least (-0.73 to +0.83 uV and 110.4 dB in the README's CI
+   run; build/f2_dc). Not run after the fix: `trim`, `trim_supply`, `trimstep`, `cmgain`,
+   `clkgen` and the crossings.
+79. **What stays at ss_cold (-0.074 % at 12 mV) does not come from the load.** With the
+   coupler at 1 / 2 / 3 pF ss_cold read -0.067 / -0.074 / -0.075 % at 12 mV, the one corner
+   that the coupler does not move. Hand runs on the ss_cold deck of build/lvl_f1b with the
+   2 pF coupler (/tmp/lvl/chk): the output chopper's TGs as ideal 2 k switches (schematic
+   core) -0.067 %, the next stage's 5 pF cut to 0.1 pF -0.085 %; with the clock held
+   (clkrun = 0, the held gain on the same staircase) -0.037 % (ff_hot -0.041 %). About half
+   is therefore the held gain's own compression at 1.18 V of output on a 1.62 V supply (the
+   open-loop gain falls as OP and ON near the rails), and the rest a chopped loss that
+   grows at large inputs with the load or without it (presumably the pairs' gm, which falls
+   with their input and slows the loop; not separated); neither comes from the output
+   chopper's load. Left as it is: the row holds with 0.026 points to spare; more would take
+   more open-loop gain at the swing's ends or more linear pairs, beyond the ~3 uA that this
+   task may spend.
+80. **A hand run of a signoff deck did not reproduce signoff's figures.** The `level` deck
+   of build/lvl_tt_f1, run again by hand with its own cells.spice, read gain_1mv_vv 100.227
+   and dev_3mv_pct 0.0000 against signoff's 100.220 and 0.0050; its first window's integral
+   differed in the fifth digit. Cause: signoff runs ngspice with its start-up file
+   (build/.../spice/.spiceinit: ngbehavior=hsa, numdgt=10), and a plain `ngspice -b` reads
+   the kit's models without the HSPICE compatibility mode. Fix: hand runs set
+   SPICE_USERINIT_DIR to the run's spice folder; the scratch decks of note 78 before this
+   (the waveforms, the suspects, the ideal push-pull) ran without it, which moves their
+   figures by about 0.005 points and none of their conclusions. Found on the way: a `meas`
+   result keeps 7 significant digits (a test deck read 6.000025e-05 for 6.0000247e-05),
+   about 0.5 uV on a window's mean in `level`, 0.0005 % at 1 mV.
+81. **The first MOS resistor had no valid model at ss.** nfet_01v8 w=0.42 l=20 (a scratch
+   .op at ss, 1.62 V, -40 C with the source at IBP, 0.40 V there) stopped with "Fatal: Pclm
+   = -0.00432 is not positive" in its BSIM4 bin; w=0.42 at l=4, 8 and 15 and w=0.5 at l=20
+   run. Fix: four w=0.5 l=20 in series (277.8 k each at ss_cold, 425 k at tt, 665 k at
+   ff_hot).
+82. **The level bench's test read a window 50 uV low.** tests/test_level.py on a synthetic
+   staircase with a 10 kHz square ripple (5 ns edges, max step 2 us) read gain_1mv_vv
+   99.975 for 100: ngspice's first point after the edge at 2.301 ms fell 0.2 us late, and
+   the integral spread the edge over it. Fix: the test's ripple is a sine (its mean over
+   whole periods is zero whatever the points), and the test deck runs at the bench's 0.2 us
+   step; the known answers then hold within 0.002 points.

@@ -6,7 +6,7 @@
 * difference of the running integral read at the window's exact ends (meas avg snaps its
 * ends to data points, design notes 75). The staircase climbs in steps of at most 3 mV, so
 * each segment settles from a small step: at tt the means over its third and its fourth
-* chopper period agree within 3e-5 of each other. The fix behind the row: design notes 78.
+* chopper period agree within 3e-5 of each other. The fix behind the row: design notes 84.
 *   gain(L)          = (m(+L) - m(-L)) / 2L, so that a die's offset cancels
 *   gain_1mv_vv      gain(1 mV), the small-signal chopped gain
 *   dev_Lmv_pct      gain(L) / gain(1 mV) - 1, in %, L = 3, 6, 9, 12 mV (12 mV gives about

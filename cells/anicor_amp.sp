@@ -8,7 +8,7 @@
 * (review R12).
 * Stage 2: CS NMOS with a PMOS source per side, Miller Cc with a nulling resistor; each
 * PMOS source's gate is coupled to its driver's gate (push-pull above ~20..50 kHz, design
-* notes 78) and held at IBP for DC by a MOS resistor, so its DC current stays a mirror copy.
+* notes 84) and held at IBP for DC by a MOS resistor, so its DC current stays a mirror copy.
 * The fixed load is re-mirrored in strong inversion from IBP, since a copy of the
 * weak-inversion IBN unit would carry gm/ID ~ 25 and 4x the pairs' offset; IBN only sinks
 * the cascode-gate follower's 0.25 uA. VCM (VDD/2 from the chip) sets the cascode gate.
@@ -89,17 +89,17 @@ XM7B8 ON PGB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps
 * ---- push-pull at the chopper edges (review D3): at each phase change the output chopper
 * ---- puts the other side's 5 pF, charged up to ~1.2 V away, on each core output; through Cc
 * ---- the side pulled down kicks its G below the driver's threshold, and a class-A 16 uA
-* ---- source alone cannot pull it back in time (design notes 78). A 2 pF MIM (31.6 x 31.6
+* ---- source alone cannot pull it back in time (design notes 84). A 2 pF MIM (31.6 x 31.6
 * ---- um) couples each G onto its source's gates (~0.8 pF): a G kicked down turns its
 * ---- source on hard while the other side's driver sinks. 2 pF for ff_hot, where the push
-* ---- counts most (0.05 % left at 12 mV in; 1 pF left 0.08 %, design notes 78, 79)
+* ---- counts most (0.05 % left at 12 mV in; 1 pF left 0.08 %, design notes 84, 85)
 XCBA G1 PGA sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 XCBB G2 PGB sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 * ---- DC path PGA/PGB -> IBP: four nfet_01v8 w=0.5 l=20 in series, gate at VDD (triode,
 * ---- no current at DC): 1.1 / 1.7 / 2.7 Mohm at ss_cold / tt / ff_hot, so with the ~2.8 pF
 * ---- on PG the coupling reaches down to ~20..50 kHz and PG returns to IBP with 3 to 8 us
 * ---- after a start or an overload; the push does not hang on R from 1 to 10 Mohm. l=20 at
-* ---- w=0.5, since w=0.42 l=20 has no valid model bin at ss (design notes 81)
+* ---- w=0.5, since w=0.42 l=20 has no valid model bin at ss (design notes 87)
 XRBA1 PGA VDD RBA1 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XRBA2 RBA1 VDD RBA2 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XRBA3 RBA2 VDD RBA3 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58

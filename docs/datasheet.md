@@ -68,7 +68,7 @@ typ / max over ss_cold / tt / ff_hot unless the row says otherwise.
 | gain error, trimmed | production trim at 27 C, each corner's nominal die | -0.002 (ff_hot) | +0.040 | +0.040 (tt) | % | CI (gain_trimmed), extracted |
 | gain error, trimmed, mismatch | five mismatch samples, tt, 27 C | -0.022 | | +0.093 | % | CI (gain_trimmed_mismatch), extracted |
 | gain error, trimmed at 1.8 V, read at 1.62 / 1.98 V | tt die, 27 C | -0.118 (1.62 V) | | +0.117 (1.98 V) | % | CI (trim_supply), extracted |
-| chopped gain against level | code 32, gain(L) / gain(1 mV) - 1 at L = 12 mV in (1.2 V out; 3 to 9 mV lie between) | -0.074 (ss_cold) | -0.026 | +0.052 (ff_hot) | % | `signoff sim signoff/anicor.toml level` (row gain_level) on the commit of design notes 78, extracted |
+| chopped gain against level | code 32, gain(L) / gain(1 mV) - 1 at L = 12 mV in (1.2 V out; 3 to 9 mV lie between) | -0.074 (ss_cold) | -0.026 | +0.052 (ff_hot) | % | `signoff sim signoff/anicor.toml level` (row gain_level) on the commit of design notes 84, extracted |
 | gain at code 32 over -40 to 105 C and 1.62 to 1.98 V | tt process | 99.80 | 100.20 (27 C, 1.8 V) | 100.37 | V/V | records (model; the gain bench at the six ends reads 0.09 to 0.13 % higher) |
 | trim step between adjacent codes | held gain, every code | 0.095 | | 0.209 | % | CI (trim_step, trim_monotonic), extracted |
 | trim range | held gain, codes 0 to 63, tt | 99.5 (code 0) | 105.0 (code 32) | 108.9 (code 63) | V/V | crossings (trimstep), extracted |
@@ -129,7 +129,7 @@ Notes to the table.
   to +0.58 % before stage 2 was made push-pull at the chopper edges (design notes 77,
   78); the chopped 1 % compression point now reads 1.435 to 1.737 V, below the held one,
   where the rise used to hide part of the fall. The swing rows of the table above are
-  from `signoff sim sweeps/datasheet.toml swing` on the commit of design notes 78 (at
+  from `signoff sim sweeps/datasheet.toml swing` on the commit of design notes 84 (at
   1.62 V with `--at vdd=1.62`); the rest of this section from the runs named above.
 - Input common-mode range: VDD/2 +- 50 mV, where the held gain moves by at most 0.093 % at
   the locked corners and 0.158 % at the crossings (docs/sweeps.md). At VDD/2 + 0.1 V and

@@ -627,7 +627,7 @@ Benches of `sweeps/datasheet.toml` (`make datasheet-runs`, outside CI), core ext
    4 %, 39.50 -> 37.96 pA at tt). Checked on the least sample, ss_cold sample 4: 114.57 dB,
    114.62 at 0.1 us, 114.69 at 1e-5. The `dc` bench's residual offset carries the same
    ~0.5 uV (not changed here; far inside its +-100 uV row).
-77. **Closed by note 78: the chopped gain rises 0.3 to 0.6 % with the level before it compresses.**
+77. **Closed by note 84: the chopped gain rises 0.3 to 0.6 % with the level before it compresses.**
    `swing`: against the chopped small-signal gain (+-1 mV), the chopped gain at DC inputs
    of 0.5 to 1.0 times the held 1 %-compression input peaks at +0.557 / +0.583 / +0.425 %
    at tt / ss_cold / ff_hot (near 1.3 to 1.45 V out), +0.444 / +0.326 % at tt / ff_hot
@@ -644,7 +644,7 @@ Benches of `sweeps/datasheet.toml` (`make datasheet-runs`, outside CI), core ext
    gain trimmed at 1 mV reads up to 0.58 % high at 1.3 to 1.45 V of output, more than the
    +-0.3 % of the trimmed-gain row, which is stated at 1 mV.
 
-## Gain against the level (review D3)
+## Gain against the level (review of the built specification, D3; notes 84 to 88)
 
 The review of the built specification (finding D3) asked for the cause of note 77 and its
 removal, with an own row: the chopped gain within +-0.1 % of its 1 mV value up to 1.2 V of
@@ -653,7 +653,7 @@ code 32, gain(L) = (m(+L) - m(-L)) / 2L at L = 3, 6, 9, 12 mV against L = 1 mV; 
 takes 132 / 113 / 143 CPU seconds at tt / ss_cold / ff_hot). Scratch decks and their
 waveforms are in /tmp/lvl (not kept).
 
-78. **The chopped gain rose with the level because stage 2's class-A source could not pull
+84. **The chopped gain rose with the level because stage 2's class-A source could not pull
    the swapped load back (closes note 77).** `signoff sim signoff/anicor.toml level
    --corner tt -j 2 --out build/lvl_tt`, then `--corner ss_cold,ff_hot` (build/lvl_b2):
    dev_12mv_pct +0.526 / +0.545 / +0.423 % at tt / ss_cold / ff_hot (dev_6mv_pct +0.072 /
@@ -713,7 +713,7 @@ waveforms are in /tmp/lvl (not kept).
    uV and the CMRR 110.3 dB at least (-0.73 to +0.83 uV and 110.4 dB in the README's CI
    run; build/f2_dc). Not run after the fix: `trim`, `trim_supply`, `trimstep`, `cmgain`,
    `clkgen` and the crossings.
-79. **What stays at ss_cold (-0.074 % at 12 mV) does not come from the load.** With the
+85. **What stays at ss_cold (-0.074 % at 12 mV) does not come from the load.** With the
    coupler at 1 / 2 / 3 pF ss_cold read -0.067 / -0.074 / -0.075 % at 12 mV, the one corner
    that the coupler does not move. Hand runs on the ss_cold deck of build/lvl_f1b with the
    2 pF coupler (/tmp/lvl/chk): the output chopper's TGs as ideal 2 k switches (schematic
@@ -726,23 +726,23 @@ waveforms are in /tmp/lvl (not kept).
    chopper's load. Left as it is: the row holds with 0.026 points to spare; more would take
    more open-loop gain at the swing's ends or more linear pairs, beyond the ~3 uA that this
    task may spend.
-80. **A hand run of a signoff deck did not reproduce signoff's figures.** The `level` deck
+86. **A hand run of a signoff deck did not reproduce signoff's figures.** The `level` deck
    of build/lvl_tt_f1, run again by hand with its own cells.spice, read gain_1mv_vv 100.227
    and dev_3mv_pct 0.0000 against signoff's 100.220 and 0.0050; its first window's integral
    differed in the fifth digit. Cause: signoff runs ngspice with its start-up file
    (build/.../spice/.spiceinit: ngbehavior=hsa, numdgt=10), and a plain `ngspice -b` reads
    the kit's models without the HSPICE compatibility mode. Fix: hand runs set
-   SPICE_USERINIT_DIR to the run's spice folder; the scratch decks of note 78 before this
+   SPICE_USERINIT_DIR to the run's spice folder; the scratch decks of note 84 before this
    (the waveforms, the suspects, the ideal push-pull) ran without it, which moves their
    figures by about 0.005 points and none of their conclusions. Found on the way: a `meas`
    result keeps 7 significant digits (a test deck read 6.000025e-05 for 6.0000247e-05),
    about 0.5 uV on a window's mean in `level`, 0.0005 % at 1 mV.
-81. **The first MOS resistor had no valid model at ss.** nfet_01v8 w=0.42 l=20 (a scratch
+87. **The first MOS resistor had no valid model at ss.** nfet_01v8 w=0.42 l=20 (a scratch
    .op at ss, 1.62 V, -40 C with the source at IBP, 0.40 V there) stopped with "Fatal: Pclm
    = -0.00432 is not positive" in its BSIM4 bin; w=0.42 at l=4, 8 and 15 and w=0.5 at l=20
    run. Fix: four w=0.5 l=20 in series (277.8 k each at ss_cold, 425 k at tt, 665 k at
    ff_hot).
-82. **The level bench's test read a window 50 uV low.** tests/test_level.py on a synthetic
+88. **The level bench's test read a window 50 uV low.** tests/test_level.py on a synthetic
    staircase with a 10 kHz square ripple (5 ns edges, max step 2 us) read gain_1mv_vv
    99.975 for 100: ngspice's first point after the edge at 2.301 ms fell 0.2 us late, and
    the integral spread the edge over it. Fix: the test's ripple is a sine (its mean over

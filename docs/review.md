@@ -71,7 +71,7 @@ and `make records`; supply rejection (`psrr`), input impedance (`zin`), output r
 the curves from `make datasheet` on 87d3204 (gain against code, loss against chopping
 frequency, noise density, waveform and start-up) and the drawn core from `make plot`.
 Found while building them: the chopped gain rose up to 0.58 % at large outputs (design
-notes 77, closed by note 78 under D3 below) and 0.81 % of modelled dies lie beyond the
+notes 77, closed by note 84 under D3 below) and 0.81 % of modelled dies lie beyond the
 trim's range (design notes 72, open).
 
 ## Review of the built specification: D3, the gain against the level
@@ -81,4 +81,4 @@ project's shared documents), finding D3; the other findings are not handled here
 
 | id | finding | what was done | shown by |
 |---|---|---|---|
-| D3 | the chopped gain rises with the level (+0.58 % at 1.3 to 1.45 V of output, ss_cold), gone with 0.1 pF on OUTP/OUTN | cause: at each phase change the output chopper puts the charged 5 pF loads on the core outputs; through Cc the side pulled down kicks its stage-2 driver off, and its class-A 16 uA source alone pulls the output back, which at large levels shortens the transient's loss (design notes 78). Fix: stage 2 push-pull at the chopper edges, each source's gates coupled to its driver's gate by a 2 pF MIM and held at IBP for DC by a MOS resistor (cells/anicor_amp.sp; no current, the core untouched). What remains at ss_cold (-0.074 % at 12 mV) is there with 0.1 pF too (note 79) | own row gain_level (bench `level`, every corner, <= 0.1 %): 0.026 / 0.074 / 0.052 % at tt / ss_cold / ff_hot, against 0.526 / 0.545 / 0.423 % before; `swing` (sweeps/datasheet.toml) cgain_peak_pct -0.011 % at tt (+0.566 before); tests/test_level.py for the bench's measurement |
+| D3 | the chopped gain rises with the level (+0.58 % at 1.3 to 1.45 V of output, ss_cold), gone with 0.1 pF on OUTP/OUTN | cause: at each phase change the output chopper puts the charged 5 pF loads on the core outputs; through Cc the side pulled down kicks its stage-2 driver off, and its class-A 16 uA source alone pulls the output back, which at large levels shortens the transient's loss (design notes 84). Fix: stage 2 push-pull at the chopper edges, each source's gates coupled to its driver's gate by a 2 pF MIM and held at IBP for DC by a MOS resistor (cells/anicor_amp.sp; no current, the core untouched). What remains at ss_cold (-0.074 % at 12 mV) is there with 0.1 pF too (note 85) | own row gain_level (bench `level`, every corner, <= 0.1 %): 0.026 / 0.074 / 0.052 % at tt / ss_cold / ff_hot, against 0.526 / 0.545 / 0.423 % before; `swing` (sweeps/datasheet.toml) cgain_peak_pct -0.011 % at tt (+0.566 before); tests/test_level.py for the bench's measurement |

@@ -25,13 +25,16 @@ netlist; the other blocks are simulated as schematics.
          +->| chop_in -> signal pair   M1 |  |INP/ +---------+     |
  INN -1k-+  |            feedback pair M2 |<-+ INN->| cmfb    |     |
             |  (LVT, common centroid)     |         +----+----+     |
-            |           anicor_core       |              | VCMFB    |
+            |  tails 2 x 2688 um2 (D1)    |              | VCMFB    |
+            |           anicor_core       |              |          |
             +-------------+---------------+              |          |
                           | D1/D2 (summed pair drains)   |          |
             +-------------v------------------------------v-----+    |
             | amp: cascodes (gate from VCM), shared NMOS load  |    |
-            |      (fixed + CMFB),                             |    |
-            |      stage 2 (CS NMOS, PMOS source), Miller Cc   |    |
+            |      (fixed + CMFB), stage 2 (CS NMOS, PMOS      |    |
+            |      source whose gate the driver's gate         |    |
+            |      pushes through 2 pF at the chopper          |    |
+            |      edges), Miller Cc                           |    |
             +-------------+------------------------------------+    |
                           | OP/ON (core output, chopped domain) ----+
             chop_out (in anicor_core) -> OUTP/OUTN -> next stage (5 pF a side)

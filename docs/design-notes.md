@@ -578,7 +578,7 @@ figures come from the target's runs in build/records.
    /tmp/rec/m_chk, /tmp/rec/m_temp). Fix: 65 C added to the grid at each supply, and the
    cubic through the four temperatures; runs at -5 and 85 C, 1.8 V, check it: chopped gain
    +0.0074 and -0.0002 % off the runs. Cost: five model runs more (about 4 CPU minutes).
-72. **Open: modelled dies whose 100 V/V lies outside the trim's range (record 2).** With
+72. **Closed by note 80: modelled dies whose 100 V/V lay outside the trim's range (record 2).** With
    the spread of 20 mismatch samples, 76 of 10,000 modelled dies (0.76 %) are refused by
    the trim (target above the range at code 63), 70 of them in the ss group (2.1 % of it);
    with the 20 measured dies resampled in place of normal draws, 27 (0.27 %). Every die the
@@ -593,7 +593,11 @@ figures come from the target's runs in build/records.
    task): the trim's range (its step may grow from ~0.17 to 0.25 %) or the gain-scale
    spread, whose cause (the pairs' tail ratio? two operating states?) is not found yet.
    `make records` again on commit 87d3204 (stage-2 drivers of note 59, trim readings of
-   note 57): 81 of 10,000 refused (0.81 %), 75 of them in the ss group.
+   note 57): 81 of 10,000 refused (0.81 %), 75 of them in the ss group. The cause was the
+   pairs' tail ratio (review D1): with the tails of note 80 the same 20-sample trim run
+   reads a = 0.994 to 1.0065, sigma 0.29 % (/tmp/rec/trim20_d1, commit 6416de2), and
+   `make records` on commit e61f27a refuses none of 10,000 modelled dies (all within
+   -0.110 to +0.110 %, docs/records.md).
 
 ## Datasheet benches (notes 75 to 77)
 

@@ -129,7 +129,7 @@ Notes to the table.
   over that range. Up to the held 1 % compression input it rises by at most +0.060 %
   (ff_hot; -0.011 % at tt, -0.024 % at ss_cold; `swing`, cgain_peak_pct). It rose by up
   to +0.58 % before stage 2 was made push-pull at the chopper edges (design notes 77,
-  78); the chopped 1 % compression point now reads 1.435 to 1.737 V, below the held one,
+  84); the chopped 1 % compression point now reads 1.435 to 1.737 V, below the held one,
   where the rise used to hide part of the fall. The swing rows of the table above are
   from `signoff sim sweeps/datasheet.toml swing` on the commit of design notes 84 (at
   1.62 V with `--at vdd=1.62`); the rest of this section from the runs named above.

@@ -120,7 +120,8 @@ the layout fault of `signoff/anicor_core.toml` were caught.
 | pm_cm_mismatch (own, C4) | >= 45 deg, 10 samples, ff_hot | 49.46 deg (to 50.14) | ff_hot sample 2 | met | extracted core |
 | clk_no_missed_toggle, _fine (own, C1) | 0 missed at 2 us and 20 ns steps | 0 | every corner | met | schematic clock generator, extracted core as load |
 | clk_no_missed_toggle_mismatch (own, C1) | 0 missed, 20 samples, tt | 0 on every sample | tt | met | as above |
-| clk_gap (own, C1) | >= 10 ns | 14 ns (to 25.7) | ff_hot | met | as above |
+| clk_gap (own, C1) | >= 10 ns | 15.29 ns (to 27.32) | ff_hot | met | as above |
+| clk_skew_mismatch, clk_gap_mismatch (own, D4) | skew <= 1 ns, gap >= 10 ns, 5 samples, tt | 0.063 ns; 18.15 ns | tt sample 2; tt sample 4 | met | as above |
 | model_match_corners (own) | +-1.5 points at ss_cold and ff_hot | 0.184 points | ss_cold | met | model against extracted core |
 | attenuation_trim_range (own) | e at 10 kHz within 2 to 7 % | 6.40 % (from 3.47) | ss_cold | met | model |
 

@@ -88,9 +88,9 @@ typ / max over ss_cold / tt / ff_hot unless the row says otherwise.
 | power at the crossings | 1.62 to 1.98 V, -40 to 105 C | 139.2 | | 184.5 (ss, 1.98 V, 105 C) | uW | crossings, extracted |
 | start-up | supply ramp of 1 us (from a 1 ms ramp: settled by the ramp's end), to bias and output CM settled | 11.1 (ff_hot) | 13.8 | 19.0 (ss_cold) | us | CI (startup), extracted |
 | recovery from both core outputs at VDD | nominal; 20 samples at ss_cold up to 34.1 | 15.0 (ff_hot) | 22.1 | 34.9 (ss_cold) | us | CI (recover_from_vdd, _mismatch), extracted |
-| chopper clock non-overlap gap | every corner | 14 (ff_hot) | 18 | 25.7 (ss_cold) | ns | CI (clk_gap), schematic clock generator |
+| chopper clock non-overlap gap | smallest, both phases below VDD/2, over 39 phase changes; five samples at tt 18.15 to 19.37 | 15.29 (ff_hot) | 19.30 | 27.32 (ss_cold) | ns | CI (clk_gap, clk_gap_mismatch), edge run, schematic clock generator |
 | chopper clock edges | 10-90 %, slowest of PH1, PH1B, PH2, PH2B over 39 phase changes; the core's gates and 40 fF of routing a line | 0.141 (ff_hot) | 0.149 | 0.196 (ss_cold) | ns | `signoff sim signoff/anicor.toml clkgen --corner C` on commit 8b03338 (clk_edge), schematic clock generator |
-| chopper clock skew, each phase against its complement | largest \|t(PH) - t(PHB)\| at VDD/2 over 39 phase changes | 0.045 (ff_hot) | 0.057 | 0.090 (ss_cold) | ns | as above (clk_skew) |
+| chopper clock skew, each phase against its complement | largest \|t(PH) - t(PHB)\| at VDD/2 over 39 phase changes; five samples at tt 0.056 to 0.063 | 0.045 (ff_hot) | 0.057 | 0.090 (ss_cold) | ns | as above (clk_skew); the samples CI (clk_skew_mismatch) |
 | output common mode against the input's | MID - input CM (OUTP/OUTN's common mode is MID's) | -2.70 (ff_hot) | -2.05 | -1.71 (ss_cold) | mV | CI (loop, cm_err_mv), extracted; -2.83 at ff, 1.62 V, 105 C (crossings) |
 
 ## 5. Figures the specification does not bound

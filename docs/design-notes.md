@@ -677,7 +677,7 @@ Benches of `sweeps/datasheet.toml` (`make datasheet-runs`, outside CI), core ext
    under the lowest row's tracks, tied to the VDD trunk. Magic's DRC and the KLayout deck
    then passed at the first run (`signoff run signoff/anicor_core.toml --only drc,lvs`).
 
-## Clock edges and skew (review of the built specification, D4; notes 82 and 83)
+## Clock edges and skew (review of the built specification, D4; notes 82, 83 and 93)
 
 Figures from `signoff sim signoff/anicor.toml clkgen` (schematic clock generator, extracted
 core as load) and from scratch decks made of those runs' decks (same kit files and
@@ -713,10 +713,46 @@ ngspice set-up), named by corner, maximum step and folder.
    numdgt=15` changes nothing). Fix: each edge and each skew is one `meas trig ... targ`,
    whose difference is taken before the result is rounded (the same deck then gave its
    1.6 ns edge and 0.55 ns skew exactly).
-   Open: gap_ns of the `clkgen` bench is still the difference of two `when` times, so it is
-   rounded to 1 ns past 1 ms (it reads 18 and 14 ns at tt and ff_hot, whole numbers), and
-   it is read in the 20 ns run, whose steps do not resolve the edges (note 82): at ss_cold
-   its windows 1 to 5 read 28.1, 26.0, 28.1, 26.0 and 25.7 ns where reltol 1e-4 gives
-   27.3 ns in each (scratch, /tmp/clkd4/gap_ssA2 and gap_ssD). Left as it was, since D4
-   does not cover it: the figure moves by about 1.5 ns, and clk_gap keeps 4 ns to its 10 ns
-   limit at ff_hot. Reading it in the edge run with one trig/targ meas would mend both.
+   The gap (closed): gap_ns was still the difference of two `when` times, read in the 20 ns
+   run, so it was rounded to 1 ns past 1 ms and read across steps that do not resolve the
+   edges (note 82): at ss_cold its windows 1 to 5 read 28.1, 26.0, 28.1, 26.0 and 25.7 ns
+   where reltol 1e-4 gives 27.3 ns in each (scratch, /tmp/clkd4/gap_ssA2 and gap_ssD).
+   Fix, in the bench: gap_ns is read in the edge run, one `meas trig ... targ` at each of
+   the 39 phase changes, from the falling phase's crossing of VDD/2 to the rising one's
+   (PH1 falling to PH2 rising, or PH2 falling to PH1 rising; an overlap would read
+   negative). gap_ns before / after: tt 18 / 19.30, ss_cold 25.7 / 27.32, ff_hot 14 /
+   15.29 ns. Before: the 20 ns run, `signoff sim signoff/anicor.toml clkgen --corner
+   tt,ss_cold,ff_hot --samples 0 -j 2 --out build/clk_before` on commit ec0f983 with
+   today's layout. After: the edge run, `--corner tt -j 2` (build/clk_tt), `--corner
+   ss_cold --samples 0` (build/clk_ss_cold) and `--corner ff_hot --samples 0`
+   (build/clk_ff_hot). The 39 gaps of a run agree within 17 ps; the same run at a 20 ns
+   maximum step reads 19.300 / 27.325 / 15.296 ns, at reltol 1e-5 ss_cold 27.352 (scratch
+   decks of those runs with count = 0, /tmp/clkw/s_tt20, s_ss20, s_ff20, s_ssrt5).
+   clk_gap keeps 5.3 ns to its 10 ns limit at ff_hot. Mismatch moves the gap and the skew,
+   so each has its own row on 5 samples at tt (clk_gap_mismatch, clk_skew_mismatch), on
+   the edge run alone (count = 0, 56 CPU-s a sample): gap_ns 18.15 to 19.37 ns, skew_ns
+   0.056 to 0.063 ns (build/clk_tt); the 18.15 ns of sample 4 is a wrong solution at one
+   CLK edge (note 93).
+93. **The edge run steps across some CLK edges in one go on mismatch samples (open).** On 3
+   of the 5 count = 0 samples at tt (build/clk_tt, samples 2 to 4) edge_ns read 1.66, 1.60
+   and 2.50 ns against 0.149 on the nominal die, each at the falling edges of PH1 and PH1B
+   in windows 29 (sample 2); 5, 7, 23, 29 and 31 (sample 3); 31 (sample 4): the CLK edges
+   of note 45. Cause: there ngspice takes one step of 3.3 ns, from 0.2 ns before the CLK
+   edge's start to 3.1 ns after it, and its one Newton solve switches the whole chain from
+   the Schmitt to the driver: PH1 goes from 1.80 to 0.01 V within it (sample 4, window 31,
+   its data points printed by a scratch copy of the deck, /tmp/clkw/m4F), where in the
+   other windows PH1 falls about 9 ns after the edge's start. Such a window holds a wrong
+   solution, not an unresolved edge: its edge reads the step's length, its PH1 / PH1B skew
+   3 to 7 ps (21 to 28 ps elsewhere), and its gap 18.15 ns on sample 4 (18.94 and 19.43 ns
+   in its other windows). No verdict changes: the largest skew of each sample (56 to 63 ps)
+   is at windows without such a step, the wrong gap is low, not high, and edge_ns has no
+   row on samples. The nominal dies at tt, ss_cold and ff_hot show no such window. Each of
+   these resolves every window of the samples tried (edges at most 0.149 ns; the 39 gaps of
+   a sample within 1 ps of one another in each direction, 5 ps at the 20 ns step): reltol
+   1e-5 (sample 4: gap 18.962 ns, 104 CPU-s; samples 2 and 3 also), reltol 1e-4 with trtol
+   1 (18.961 ns, 91 CPU-s; samples 2 and 3 also), a 20 ns maximum step (18.942 ns, 289
+   CPU-s; sample 4 only), against 63 CPU-s as run (scratch copies of the sample decks:
+   /tmp/clkw/m4A, m4B, m4C; m2R, m3R, m2T, m3T). Left open: the edge run's settings are
+   shared by clk_edge and clk_skew at every corner and by the two mismatch rows, so
+   changing them reruns all four and their step checks; trtol 1 is the cheaper of the two
+   tolerance fixes. Until then the bench does not detect such a window.

@@ -4,7 +4,10 @@
 * master-slave toggle flip-flop clocked on the rising CLK edge only (each chopper phase
 * lasts exactly one CLK period, so the phases are 50 % whatever CLK's duty) ->
 * cross-coupled NOR non-overlap generator with long-L delay chains -> drivers for
-* PH1/PH1B/PH2/PH2B (about 0.3 pF of transmission-gate gates on each line).
+* PH1/PH1B/PH2/PH2B. Each line carries about 75 fF: four LVT TG gates of w=2 in the core
+* (nfet 2/0.15 on PH1/PH2, pfet 2/0.35 on PH1B/PH2B), 12 to 14 fF of switching charge over
+* VDD with the drawn core's own wiring at tt, plus ~60 fF of wiring (the 20 fF estimate
+* below and the top level's 40 fF; design notes 94).
 *
 * Ports: CLK in; PH1 PH2 non-overlapping phases (TG NMOS gates); PH1B PH2B their
 * complements (TG PMOS gates); VDD VSS.
@@ -121,8 +124,9 @@ XMT1N  Y1  VDD Y1T VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 nf=1 ad=0.3654 as=0
 XMT1P  Y1  VSS Y1T VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.18 nf=1 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
 XMB1P  Y1B Y1  VDD VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.18 nf=1 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
 XMB1N  Y1B Y1  VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-* output drivers: 0.3 pF in 0.65 ns at ss_cold (limit 5 ns; could shrink); PMOS 3x the NMOS,
-* l=0.18 on every PMOS: an l=0.15 PMOS leaks ~116 nA/um at ff_hot, l=0.18 ~4 nA/um
+* output drivers: a line's ~75 fF in 0.14 to 0.20 ns, 10-90 % (ff_hot to ss_cold, the edge
+* run of benches/clkgen.sp, row clk_edge; limit 5 ns, so they could shrink); PMOS 3x the
+* NMOS, l=0.18 on every PMOS: an l=0.15 PMOS leaks ~116 nA/um at ff_hot, l=0.18 ~4 nA/um
 XMD1P  PH1  Y1T VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=0.18 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 XMD1N  PH1  Y1T VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMD1BP PH1B Y1B VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=0.18 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58

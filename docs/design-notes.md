@@ -677,7 +677,7 @@ Benches of `sweeps/datasheet.toml` (`make datasheet-runs`, outside CI), core ext
    under the lowest row's tracks, tied to the VDD trunk. Magic's DRC and the KLayout deck
    then passed at the first run (`signoff run signoff/anicor_core.toml --only drc,lvs`).
 
-## Clock edges and skew (review of the built specification, D4; notes 82, 83 and 93)
+## Clock edges and skew (review of the built specification, D4; notes 82, 83, 93 and 94)
 
 Figures from `signoff sim signoff/anicor.toml clkgen` (schematic clock generator, extracted
 core as load) and from scratch decks made of those runs' decks (same kit files and
@@ -756,3 +756,15 @@ ngspice set-up), named by corner, maximum step and folder.
    shared by clk_edge and clk_skew at every corner and by the two mismatch rows, so
    changing them reruns all four and their step checks; trtol 1 is the cheaper of the two
    tolerance fixes. Until then the bench does not detect such a window.
+94. **The clock drivers' comments stated a load four times too large.** The cell said each
+   phase line carried "about 0.3 pF" and that the drivers moved it in 0.65 ns at ss_cold,
+   figures that no bench had checked (none measured the lines' edges before D4, note 82).
+   Each line carries four LVT TG gates of w=2 in the core (nfet 2/0.15 on PH1 and PH2, pfet
+   2/0.35 on PH1B and PH2B): 12.3, 13.7, 12.7 and 14.1 fF of switching charge over VDD on
+   PH1, PH1B, PH2 and PH2B with the drawn core's own 4 fF of wiring (scratch, tt: the core
+   alone, its lines driven by 0.2 ns ramps, /tmp/clkw/s_cap), plus the cell's 20 fF
+   estimate and the top level's 40 fF: about 75 fF. The edge run measures 0.141 / 0.149 /
+   0.196 ns, 10-90 %, at ff_hot / tt / ss_cold (build/clk_ff_hot, clk_tt, clk_ss_cold).
+   Fix: the comments say so; no device was resized (the drivers meet the 5 ns budget 25
+   times over, and a smaller driver would move the skew and the gap that the rows now
+   judge).

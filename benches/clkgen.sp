@@ -52,10 +52,13 @@
 *     times, came out 18 / 25.7 / 14 ns at tt / ss_cold / ff_hot, where this run reads
 *     19.30 / 27.32 / 15.29 (design notes 83). The two counting runs keep ngspice's
 *     defaults, since their large steps across the CLK edges are what their rows test.
-*   Step check, edge_ns / skew_ns of this run against the same run at a 20 ns maximum
-*     step: tt 0.1489 / 0.05701 against 0.1492 / 0.05700; ss_cold 0.1960 / 0.08983
-*     against 0.1960 / 0.09005 (0.1959 / 0.09000 at 200 ns); ff_hot 0.1409 / 0.04514
-*     against 0.1409 / 0.04514. Tolerance check: at reltol 1e-5, ss_cold 0.1941 / 0.08983.
+*   Step check, edge_ns / skew_ns of this run (at trtol 7, before note 89) against the same
+*     run at a 20 ns maximum step: tt 0.1489 / 0.05701 against 0.1492 / 0.05700; ss_cold
+*     0.1960 / 0.08983 against 0.1960 / 0.09005 (0.1959 / 0.09000 at 200 ns); ff_hot
+*     0.1409 / 0.04514 against 0.1409 / 0.04514. Tolerance check: at reltol 1e-5, ss_cold
+*     0.1941 / 0.08983. At trtol 1: tt 0.1478 / 0.05686, ss_cold 0.1942 / 0.08984, ff_hot
+*     0.1398 / 0.04521 (`signoff sim signoff/anicor.toml clkgen --corner tt`, and
+*     `--corner ss_cold,ff_hot --samples 0`).
 *     gap_ns, count = 0: tt 19.300 against 19.300; ss_cold 27.321 against 27.325; ff_hot
 *     15.292 against 15.296; at reltol 1e-5, ss_cold 27.352. Its 39 gaps in a run agree
 *     within 17 ps.

@@ -22,8 +22,11 @@ Vsp bp bcm DC 0 AC 1
 Vsn bcm bn DC 0
 .control
 set num_threads=1
-* the .op recipe of every bench (benches/drive.inc says why)
-optran 1 0 1 100n 200u 0
+* the .op recipe of the held-clock benches (benches/drive.inc says why): dynamic gmin
+* stepping first, then source stepping, then the 200 us transient; if the .op so found does
+* not leave exactly one chopper phase on (gmin stepping can stop on the divider's
+* metastable point, design notes 25), the .op is found again by the recipe of every bench
+* (source stepping, then the transient), and checked again; at each common mode, before its ac
 * the clock is held low throughout (clkrun=0 above)
 let vh = @vdd[dc] / 2
 let dcm = vector(5)
@@ -37,6 +40,18 @@ let k = 0
 while k < ncases
   let vb0 = vh + dcm[k]
   alter @Vbcm[dc] = $&vb0
+  optran 1 1 1 100n 200u 0
+  op
+  let phases_on = (v(xdut.ph1) gt v(vdd) / 2) + (v(xdut.ph2) gt v(vdd) / 2)
+  if phases_on <> 1
+    optran 1 0 1 100n 200u 0
+    op
+    let phases_on = (v(xdut.ph1) gt v(vdd) / 2) + (v(xdut.ph2) gt v(vdd) / 2)
+  end
+  if phases_on <> 1
+    echo "cmgain bench: held clock with $&phases_on phases on"
+    quit 1
+  end
   ac lin 1 0.1 0.1
   let g[k] = mag(v(outp) - v(outn))
   destroy

@@ -14,7 +14,13 @@
 * Gmin stepping is skipped: it can stop on the clock divider's metastable point (both
 * phases low, both choppers open; design notes 25). The transient fallback is long enough
 * for the CMFB's integrator to settle (a start-up takes up to ~40 us). The start-up bench
-* alone keeps gmin stepping, for the reason it gives.
+* keeps gmin stepping, for the reason it gives. The held-clock AC benches (loop, noise,
+* cmgain, trimstep), which find an .op for every analysis, try dynamic gmin stepping first
+* (`optran 1 1 1 100n 200u 0`): at ss_cold it converges in ~2 s where source stepping fails
+* and the transient takes ~12 s, so a loop run fell from ~59 to ~6 s. Each checks that its
+* .op leaves exactly one chopper phase on and else finds it again by the recipe above; on
+* the CI run's loop decks the two recipes agree within 0.002 dB of open-loop gain, 0.02 deg
+* of phase margin and 5 uV of MID (design notes 91).
 .include cells/anicor.sp
 .param code=32 duty=0.5 fclk=20k clkrun=1
 * A 1 Tohm shunt from every node to ground (1.6 pA at VDD, far below the junctions'

@@ -91,12 +91,22 @@ Vcb vcmfbl vcmfbc DC 0 AC 0
 Icb 0 vcmfbc DC 0 AC 0
 .control
 set num_threads=1
-* the .op recipe of every bench (benches/drive.inc says why)
-optran 1 0 1 100n 200u 0
+* the .op recipe of the held-clock benches (benches/drive.inc says why): dynamic gmin
+* stepping first, then source stepping, then the 200 us transient; if the .op so found does
+* not leave exactly one chopper phase on (gmin stepping can stop on the divider's
+* metastable point, design notes 25), the .op is found again by the recipe of every bench
+* (source stepping, then the transient), and checked again
+optran 1 1 1 100n 200u 0
 op
-* the held clock must leave exactly one chopper phase on (the divider's rail state); any
-* other .op is false and the bench then prints no figure
 let phases_on = (v(ph1) gt v(vdd) / 2) + (v(ph2) gt v(vdd) / 2)
+if phases_on <> 1
+  optran 1 0 1 100n 200u 0
+  op
+  let phases_on = (v(ph1) gt v(vdd) / 2) + (v(ph2) gt v(vdd) / 2)
+end
+* the held clock must leave exactly one chopper phase on (the divider's rail state); any
+* other .op is false and the bench then prints no figure. Each ac below finds its .op again
+* by the recipe now set, which gives the .op checked here
 if phases_on = 1
   let cm_err_mv = (v(mid) - v(vcm)) * 1e3
   echo "cm_err_mv = $&cm_err_mv"

@@ -17,11 +17,20 @@ Vsp bp bcm DC 0 AC 1
 Vsn bcm bn DC 0
 .control
 set num_threads=1
-* the .op recipe of every bench (benches/drive.inc says why)
-optran 1 0 1 100n 200u 0
+* the .op recipe of the held-clock benches (benches/drive.inc says why): dynamic gmin
+* stepping first, then source stepping, then the 200 us transient; if the .op so found does
+* not leave exactly one chopper phase on (gmin stepping can stop on the divider's
+* metastable point, design notes 25), the .op is found again by the recipe of every bench
+* (source stepping, then the transient), and checked again
+optran 1 1 1 100n 200u 0
 op
-* the held clock must leave exactly one chopper phase on; any other .op is false
 let phases_on = (v(xdut.ph1) gt v(vdd) / 2) + (v(xdut.ph2) gt v(vdd) / 2)
+if phases_on <> 1
+  optran 1 0 1 100n 200u 0
+  op
+  let phases_on = (v(xdut.ph1) gt v(vdd) / 2) + (v(xdut.ph2) gt v(vdd) / 2)
+end
+* the held clock must leave exactly one chopper phase on; any other .op is false
 if phases_on <> 1
   echo "noise bench: held clock with $&phases_on phases on"
   quit 1

@@ -68,6 +68,8 @@ typ / max over ss_cold / tt / ff_hot unless the row says otherwise.
 | gain error, trimmed | production trim at 27 C, each corner's nominal die | -0.002 (ff_hot) | +0.040 | +0.040 (tt) | % | CI (gain_trimmed), extracted |
 | gain error, trimmed, mismatch | five mismatch samples, tt, 27 C | -0.022 | | +0.093 | % | CI (gain_trimmed_mismatch), extracted |
 | gain error, trimmed at 1.8 V, read at 1.62 / 1.98 V | tt die, 27 C | -0.118 (1.62 V) | | +0.117 (1.98 V) | % | CI (trim_supply), extracted |
+| gain error, trimmed at 27 C and 1.8 V, read at -40 C | five tt mismatch samples; the nominal dies of the tt, ss (R, C high) and ff (R, C low) processes | -0.364 (ss nominal) | -0.076 (tt nominal); samples -0.314 to -0.172 | -0.119 (ff nominal) | % | `make datasheet-runs` (bench `trim_temp` of sweeps/datasheet.toml) on commit 7bae9af, extracted |
+| same, read at 105 C | as above | -0.239 (ff nominal) | +0.104 (tt nominal); samples -0.074 to +0.087 | +0.183 (ss nominal) | % | as above |
 | chopped gain against level | code 32, gain(L) / gain(1 mV) - 1 at L = 12 mV in (1.2 V out; 3 to 9 mV lie between) | -0.074 (ss_cold) | -0.026 | +0.052 (ff_hot) | % | `signoff sim signoff/anicor.toml level` (row gain_level) on the commit of design notes 84, extracted |
 | gain at code 32 over -40 to 105 C and 1.62 to 1.98 V | tt process | 99.80 | 100.20 (27 C, 1.8 V) | 100.37 | V/V | records (model; the gain bench at the six ends reads 0.09 to 0.13 % higher) |
 | trim step between adjacent codes | held gain, every code | 0.095 | | 0.209 | % | CI (trim_step, trim_monotonic), extracted |
@@ -99,20 +101,23 @@ typ / max over ss_cold / tt / ff_hot unless the row says otherwise.
 Measured for the chip's integrator by the benches of `sweeps/datasheet.toml` (`make
 datasheet-runs`, outside CI; each run's folder is `build/datasheet/BENCH` or
 `build/datasheet/BENCH_CORNER`), on mismatch samples where a symmetric nominal die would
-hide the figure. `make datasheet-runs` on commit 87d3204 (the circuits of this
-revision), extracted core; a column a corner.
+hide the figure, extracted core; a column a corner. The runs: `zin`, `settle`, `swing`
+(also at 1.62 V) at the three corners and `psrr` at tt, as `make datasheet-runs` runs
+them, on commit 7bae9af (the tails of design notes 80 and the stage 2 of note 84);
+`psrr` at ss_cold and ff_hot and `ripple` are from `make datasheet-runs` on commit
+87d3204, the circuit before those two changes, and were not run again (marked "87d3204").
 
 | parameter | conditions | ss_cold | tt | ff_hot | unit | bench |
 |---|---|---|---|---|---|---|
-| supply rejection, chopped, at DC | VDD and the bench's VB +-50 mV, change of the chopped output mean / gain; 10 samples, least value | 114.6 (median 116.4, 10 samples) | 129.7 (median 134.5, 10 samples) | >= 140 on all 10 samples (the bench's floor) | dB | psrr |
-| supply rejection, DC to 10 kHz | held clock .ac estimate (choppers in one phase), least value over 1 Hz to 10 kHz; 10 samples, least value | 66.4 (median 83.6, 10 samples) | 89.0 (median 94.3, 10 samples) | 72.6 (median 81.4, 10 samples) | dB | psrr |
-| differential input impedance | DC +-1 mV, chopping; mean input current | 87.2 | 80.7 | 72.9 | MOhm | zin |
+| supply rejection, chopped, at DC | VDD and the bench's VB +-50 mV, change of the chopped output mean / gain; 10 samples, least value | 114.6 (median 116.4; 87d3204) | 122.3 (median 137.5, 10 samples) | >= 140 on all 10 samples (the bench's floor; 87d3204) | dB | psrr |
+| supply rejection, DC to 10 kHz | held clock .ac estimate (choppers in one phase), least value over 1 Hz to 10 kHz; 10 samples, least value | 66.4 (median 83.6; 87d3204) | 81.4 (median 86.4, 10 samples) | 72.6 (median 81.4; 87d3204) | dB | psrr |
+| differential input impedance | DC +-1 mV, chopping; mean input current | 87.1 | 80.6 | 72.8 | MOhm | zin |
 | common-mode input current | chopping, mean | 34.0 | 38.0 | 89.9 | pA | zin |
-| output ripple at 10 kHz (offset times gain), peak to peak | zero input, 20 samples: median / largest | 198 / 810 (20 samples) | 195 / 779 (20 samples) | 184 / 733 (20 samples) | mV | ripple |
-| settling to 0.1 % after a 0 to 1 mV step | mean over a sliding chopper period (the window itself takes ~100 us of it) | 105.5 | 103.0 | 102.0 | us | settle |
-| differential output swing at 1 % compression, held clock | nominal die | 1.545 | 1.699 | 1.788 | V | swing |
-| same, chopped | nominal die | 1.435 | 1.613 | 1.737 | V | swing |
-| same at 1.62 V, held / chopped | nominal die | (1.62 V is ss_cold's) | 1.513 / 1.434 | 1.408 / 1.365 | V | swing |
+| output ripple at 10 kHz (offset times gain), peak to peak | zero input, 20 samples: median / largest | 198 / 810 (87d3204) | 195 / 779 (87d3204) | 184 / 733 (87d3204) | mV | ripple |
+| settling to 0.1 % after a 0 to 1 mV step | mean over a sliding chopper period (the window itself takes ~100 us of it) | 105 | 103 | 102 | us | settle |
+| differential output swing at 1 % compression, held clock | nominal die | 1.546 | 1.700 | 1.787 | V | swing |
+| same, chopped | nominal die | 1.439 | 1.616 | 1.736 | V | swing |
+| same at 1.62 V, held / chopped | nominal die | (1.62 V is ss_cold's) | 1.513 / 1.436 | 1.406 / 1.365 | V | swing |
 
 Notes to the table.
 
@@ -124,22 +129,20 @@ Notes to the table.
   next stage must filter or sample it synchronously. Its size follows the pairs' offset
   (sigma 1.365 mV on the extracted core, row pair_offset), not the residual offset, which
   stays below 1 uV.
-- Gain against level: the chopped gain stays within 0.074 % of its 1 mV value up to 1.2 V
-  of differential output at every corner (row gain_level), so the trimmed +-0.3 % holds
-  over that range. Up to the held 1 % compression input it rises by at most +0.060 %
-  (ff_hot; -0.011 % at tt, -0.024 % at ss_cold; `swing`, cgain_peak_pct). It rose by up
-  to +0.58 % before stage 2 was made push-pull at the chopper edges (design notes 77,
-  84); the chopped 1 % compression point now reads 1.435 to 1.737 V, below the held one,
-  where the rise used to hide part of the fall. The swing rows of the table above are
-  from `signoff sim sweeps/datasheet.toml swing` on the commit of design notes 84 (at
-  1.62 V with `--at vdd=1.62`); the rest of this section from the runs named above.
+- Gain against level: the chopped gain stays within 0.1 % of its 1 mV value up to 1.2 V
+  of differential output at every corner (row gain_level, section 4), so the trimmed
+  +-0.3 % holds over that range. Up to the held 1 % compression input it moves by at most
+  +0.050 % (ff_hot; -0.018 % at tt, -0.029 % at ss_cold; `swing`, cgain_peak_pct, the
+  run named above). It rose by up to +0.58 % before stage 2 was made push-pull at the
+  chopper edges (design notes 77, 84); the chopped 1 % compression point now reads 1.439
+  to 1.736 V, below the held one, where the rise used to hide part of the fall.
 - Input common-mode range: VDD/2 +- 50 mV, where the held gain moves by at most 0.093 % at
   the locked corners and 0.158 % at the crossings (docs/sweeps.md). At VDD/2 + 0.1 V and
   ss, 1.62 V, -40 C with low passives the common-mode loop does not hold (docs/sweeps.md).
-- The production trim on modelled dies: 99.19 % of 10,000 modelled dies land within
-  +-0.3 % (docs/records.md, record 2, with ss and ff as a third of the dies each); the
-  other 81 are dies whose 100 V/V lies beyond the trim's range, 75 of them in the ss group
-  with a low gain scale (design notes 72, open).
+- The production trim on modelled dies: all of 10,000 modelled dies land within +-0.3 %
+  (-0.110 to +0.110 %; docs/records.md, record 2, `make records` on commit e61f27a, with
+  ss and ff as a third of the dies each), none beyond the trim's range. With the earlier
+  128 um2 tails 81 dies were (design notes 72, closed by note 80).
 
 ## 6. Trimming in production
 
@@ -164,6 +167,14 @@ sits at the output as a 10 kHz square wave (section 5), and a part period would 
 to its amplitude in the mean. `anicor.trim` refuses a missing or garbled reading, equal
 inputs, two readings at one code, a solution with e32 outside 0 to 0.5 or a <= 0, and a
 target outside the trim's range.
+
+Over temperature the trimmed gain drifts (section 4, rows read at -40 and 105 C; bench
+`trim_temp`): against its own reading at 27 C a tt die reads 0.19 % lower at -40 C and
+0.01 % lower at 105 C on the nominal die, 0.15 to 0.32 % lower at -40 C and 0.04 % lower
+to 0.08 % higher at 105 C on the five samples. The common part is the chopping loss
+e, which grows at cold (record 3 of docs/records.md); the spread between the samples is
+what the tails' mismatch leaves (design notes 80). The specification states the trimmed
+gain at 27 C only.
 
 ## 7. Typical curves
 

@@ -883,3 +883,30 @@ waveforms are in /tmp/lvl (not kept).
    Fix: the comments say so; no device was resized (the drivers meet the 5 ns budget 25
    times over, and a smaller driver would move the skew and the gap that the rows now
    judge).
+
+## CI time (issue 11, section 4; note 91)
+
+91. **The whole CI took 212 CPU-minutes against the 170 that a 2-core machine allows.**
+   `CI=true bash .ci/run` on a fresh clone of commit 980526e (`/usr/bin/time -v`: 12722 s
+   of user time, 31 min 55 s of wall time on 8 cores, with a 2-core datasheet run beside it
+   for its first ~25 min): SIGNOFF PASS on both configurations, but over budget. The runs'
+   spans (first file to last of each run folder, summed over a bench): loop 59 min (60
+   runs), dc 39, trim 37, clkgen 28, trimstep 25 (three runs), gain 14, trim_supply 10,
+   level 6, cmgain 6, chopdc 5. Cause: the held-clock AC benches find an .op for every
+   analysis (loop six a run, trimstep 64, cmgain one a common mode), and the recipe of every
+   bench skips gmin stepping, so each .op went through a failing source stepping and the
+   200 us transient (12 to 14 s at ss_cold; a scratch copy of a cmgain deck at ss_cold,
+   /tmp/opx). Plain Newton fails too, on the schematic core as on the extracted one; dynamic
+   gmin stepping converges in ~2 s to the same operating point (IBP and OUTP equal to 7
+   digits). It was skipped because it can stop on the clock divider's metastable point
+   (note 25). Fix: loop, noise, cmgain and trimstep try gmin stepping first and check that
+   the .op leaves exactly one chopper phase on, else they find it again by the recipe of
+   every bench (benches/drive.inc). Checked against the CI run's figures: six of its loop
+   decks run by hand with the new recipe (tt, ss_cold, ff_hot, ff_hot at 1.62 V, ss_cold
+   code 63 sample 7, ff_hot sample 3; /tmp/gt) read aol within 0.002 dB, pm_diff and
+   pm_cm within 0.015 deg, cm_err_mv within 5 uV, in 5 to 8 s each against ~59 s;
+   `signoff sim signoff/anicor.toml loop --corner ff_hot` (54 runs, every figure within
+   0.0125 of the CI run's), `cmgain --corner tt,ss_cold` (42 runs: gain_scale_sigma 0.00215
+   / 0.00277, within 0.0045 of the CI run's figures), `noise --corner tt,ss_cold,ff_hot`
+   (66.81 against 66.82 nV/rtHz at ss_cold) and `trimstep --corner ss_cold` (0.2026 %
+   largest step, 0.0967 % smallest): no run needed the second recipe.

@@ -50,34 +50,31 @@ def trim_reading(code: int, header: str, netlist: str, folder: Path, by: str = B
     return trim.reading(code, f["trim_v1"], f["trim_y1"], f["trim_v2"], f["trim_y2"])
 
 
-def supplies(text: str) -> list[float]:
-    """The supplies of --read-vdd, '1.62,1.98' -> [1.62, 1.98]; each within the
-    specification's 1.62 to 1.98 V, none twice."""
+def _values(text: str, what: str, lo: float, hi: float, unit: str) -> list[float]:
+    """A comma-separated list of values, each within lo..hi, none twice; anything else
+    raises argparse.ArgumentTypeError naming `what`."""
     try:
         values = [float(v) for v in text.split(",")]
     except ValueError:
-        raise argparse.ArgumentTypeError(f"not a list of supplies: {text!r}") from None
+        raise argparse.ArgumentTypeError(f"not a list of {what}: {text!r}") from None
     if not values or len(set(values)) != len(values):
-        raise argparse.ArgumentTypeError(f"empty or repeated supplies: {text!r}")
+        raise argparse.ArgumentTypeError(f"empty or repeated {what}: {text!r}")
     for v in values:
-        if not 1.62 <= v <= 1.98:
-            raise argparse.ArgumentTypeError(f"{v} V is outside 1.62 to 1.98 V")
+        if not lo <= v <= hi:
+            raise argparse.ArgumentTypeError(f"{v} {unit} is outside {lo:g} to {hi:g} {unit}")
     return values
+
+
+def supplies(text: str) -> list[float]:
+    """The supplies of --read-vdd, '1.62,1.98' -> [1.62, 1.98]; each within the
+    specification's 1.62 to 1.98 V, none twice."""
+    return _values(text, "supplies", 1.62, 1.98, "V")
 
 
 def temperatures(text: str) -> list[float]:
     """The temperatures of --read-temp, '-40,105' -> [-40.0, 105.0]; each within the
     specification's -40 to 105 C, none twice."""
-    try:
-        values = [float(v) for v in text.split(",")]
-    except ValueError:
-        raise argparse.ArgumentTypeError(f"not a list of temperatures: {text!r}") from None
-    if not values or len(set(values)) != len(values):
-        raise argparse.ArgumentTypeError(f"empty or repeated temperatures: {text!r}")
-    for t in values:
-        if not -40 <= t <= 105:
-            raise argparse.ArgumentTypeError(f"{t} C is outside -40 to 105 C")
-    return values
+    return _values(text, "temperatures", -40, 105, "C")
 
 
 def temp_name(temp: float) -> str:

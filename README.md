@@ -84,13 +84,13 @@ caught by LVS).
 ## Results
 
 All figures below come from one CI run, `CI=true bash .ci/run` on a fresh clone of commit
-4b6ea35 (2026-12-25; later commits change only comments and docs),
-with the core simulated from its extracted layout in every bench and the other blocks as
-schematics, unless the last column says model. The run's own table is
-`build/signoff/anicor/spec/table.md` after a run. Both configurations ended SIGNOFF PASS
-with `--release` (nothing stands open),
-and both planted faults of `signoff/anicor.toml` (no_startup_leg, miller_cap_doubled) and
-the layout fault of `signoff/anicor_core.toml` were caught.
+COMMIT (2026-12-25; later commits change only docs), with the core simulated from its
+extracted layout in every bench and the other blocks as schematics, unless the last column
+says model or schematic. The run's own table is `build/signoff/anicor/spec/table.md` after
+a run. Both configurations ended SIGNOFF PASS with `--release` (nothing stands open), and
+both planted faults of `signoff/anicor.toml` (no_startup_leg, miller_cap_doubled) and the
+layout fault of `signoff/anicor_core.toml` were caught. The rows marked D1, D3 and D4 are
+this round's (the review of the built specification; docs/review.md).
 
 | row | limit | figure (worst) | where | state | from |
 |---|---|---|---|---|---|

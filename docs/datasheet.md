@@ -22,7 +22,10 @@ signal pair behind a transmission-gate input chopper, the feedback pair on an R2
 their offsets and 1/f noise are moved to the chopping frequency by the output chopper. A
 two-stage Miller core, a common-mode loop that holds the core output's common mode at the
 input's, a divide-by-two non-overlap clock generator (10 kHz chopping from a 20 kHz CLK),
-a 6-bit trim of R1 on static pins, and a constant-gm bias with start-up. The macro has no
+a 6-bit trim of R1 on static pins, and a constant-gm bias with start-up. The two pairs'
+tails are large (2688 um2 each), since the pairs run in weak inversion and the DDA's gain
+follows the tails' current ratio; stage 2's PMOS sources are pushed with their drivers at
+the chopper edges, so that the chopped gain does not move with the level. The macro has no
 logic that synthesises: the divide-by-two, the non-overlap generator and the trim switch
 drivers are transistor circuits.
 
@@ -71,7 +74,7 @@ typ / max over ss_cold / tt / ff_hot unless the row says otherwise.
 | gain error, trimmed at 27 C and 1.8 V, read at -40 C | five tt mismatch samples; the nominal dies of the tt, ss (R, C high) and ff (R, C low) processes | -0.364 (ss nominal) | -0.076 (tt nominal); samples -0.314 to -0.172 | -0.119 (ff nominal) | % | `make datasheet-runs` (bench `trim_temp` of sweeps/datasheet.toml) on commit 7bae9af, extracted |
 | same, read at 105 C | as above | -0.239 (ff nominal) | +0.104 (tt nominal); samples -0.074 to +0.087 | +0.183 (ss nominal) | % | as above |
 | chopped gain against level | code 32, gain(L) / gain(1 mV) - 1 at L = 12 mV in (1.2 V out; 3 to 9 mV lie between) | -0.074 (ss_cold) | -0.026 | +0.052 (ff_hot) | % | `signoff sim signoff/anicor.toml level` (row gain_level) on the commit of design notes 84, extracted |
-| gain at code 32 over -40 to 105 C and 1.62 to 1.98 V | tt process | 99.80 | 100.20 (27 C, 1.8 V) | 100.37 | V/V | records (model; the gain bench at the six ends reads 0.09 to 0.13 % higher) |
+| gain at code 32 over -40 to 105 C and 1.62 to 1.98 V | tt process | 99.84 | 100.28 (27 C, 1.8 V) | 100.47 | V/V | records (model; the gain bench at the six ends reads 0.09 to 0.13 % higher) |
 | trim step between adjacent codes | held gain, every code | 0.095 | | 0.209 | % | CI (trim_step, trim_monotonic), extracted |
 | trim range | held gain, codes 0 to 63, tt | 99.5 (code 0) | 105.0 (code 32) | 108.9 (code 63) | V/V | crossings (trimstep), extracted |
 | chopped residual offset, input-referred | 20 mismatch samples, tt, untrimmed | -0.73 | | +0.83 | uV | CI (offset), extracted |
@@ -84,8 +87,8 @@ typ / max over ss_cold / tt / ff_hot unless the row says otherwise.
 | differential phase margin | codes 0 and 63 | 87.2 | | | deg | CI (pm_diff), extracted |
 | common-mode phase margin | codes 0 and 63; ten samples at ff_hot | 49.5 | | | deg | CI (pm_cm, pm_cm_mismatch), extracted |
 | chopping loss e at 10 kHz | code 32 | 3.47 (ff_hot) | 4.65 | 6.40 (ss_cold) | % | CI (attenuation_trim_range), model |
-| same, transistors | 1 - chopped / held gain, DC readings | 3.42 (ff_hot) | 4.60 | 6.21 (ss_cold) | % | records, extracted |
-| closed-loop first pole (two-pole fit of the held loop) | code 32 | 99.6 (ss_cold) | 137.0 | 183.3 (ff_hot) | kHz | records, model fit to the extracted core's AC response |
+| same, transistors | 1 - chopped / held gain, DC readings | 3.35 (ff_hot) | 4.52 | 6.03 (ss_cold) | % | records, extracted |
+| closed-loop first pole (two-pole fit of the held loop) | code 32 | 102.6 (ss_cold) | 140.0 | 187.0 (ff_hot) | kHz | records, model fit to the extracted core's AC response |
 | supply current | | 64.8 (ss_cold) | 89.0 | 123.1 (ff_hot) | uA | `signoff sim signoff/anicor.toml power --corner tt,ss_cold,ff_hot` on commit 23e1f00, extracted |
 | power | 1.8 V, 27 C | | 160.3 | | uW | CI (power), extracted |
 | power at the crossings | 1.62 to 1.98 V, -40 to 105 C | 139.2 | | 184.5 (ss, 1.98 V, 105 C) | uW | crossings, extracted |
@@ -127,8 +130,8 @@ Notes to the table.
   pF (design notes of the datasheet benches, 75 to 77).
 - The output ripple is the core's own offset times the held gain, chopped to 10 kHz: the
   next stage must filter or sample it synchronously. Its size follows the pairs' offset
-  (sigma 1.365 mV on the extracted core, row pair_offset), not the residual offset, which
-  stays below 1 uV.
+  (sigma PAIROFS mV on the extracted core, row pair_offset, CI on commit COMMIT), not the
+  residual offset, which stays below 2 uV.
 - Gain against level: the chopped gain stays within 0.1 % of its 1 mV value up to 1.2 V
   of differential output at every corner (row gain_level, section 4), so the trimmed
   +-0.3 % holds over that range. Up to the held 1 % compression input it moves by at most
@@ -216,8 +219,9 @@ few microseconds, which is the loss e. Extracted core.
 
 ![anicor_core, drawn](anicor_core.png)
 
-`anicor_core` (both choppers, both input pairs and their tails), 38.5 x 94.5 um, 3634.3
-um2 (`signoff run signoff/anicor_core.toml`, CI on commit 4b6ea35): DRC clean in Magic's
+`anicor_core` (both choppers, both input pairs and their tails), 54.6 x 272.7 um, 14903
+um2 (`signoff run signoff/anicor_core.toml`, CI on commit COMMIT): DRC clean in Magic's
 full rules and the kit's KLayout deck, LVS matched, extracted; the pairs' offset sigma
-1.365 mV over 20 samples at tt on the extracted core (row pair_offset, <= 2 mV). The other
-blocks are schematics in this release; their area is not drawn.
+PAIROFS mV over 20 samples at tt on the extracted core (row pair_offset, <= 2 mV). The two
+tails, eight rows of 21 um fingers at l = 8 um, take three quarters of it (design notes
+80). The other blocks are schematics in this release; their area is not drawn.

@@ -84,7 +84,8 @@ caught by LVS).
 ## Results
 
 All figures below come from one CI run, `CI=true bash .ci/run` on a fresh clone of commit
-COMMIT (2026-12-25; later commits change only docs), with the core simulated from its
+59bcfba (2026-12-25; later commits change only docs and, with the tests passing, the
+parsing of the trim bench's arguments), with the core simulated from its
 extracted layout in every bench and the other blocks as schematics, unless the last column
 says model or schematic. The run's own table is `build/signoff/anicor/spec/table.md` after
 a run. Both configurations ended SIGNOFF PASS with `--release` (nothing stands open), and
@@ -94,39 +95,45 @@ this round's (the review of the built specification; docs/review.md).
 
 | row | limit | figure (worst) | where | state | from |
 |---|---|---|---|---|---|
-| amplify_tt | 90 to 110 V/V | 100.31 V/V | tt | met | extracted core |
-| amplify | 90 to 110 V/V | 98.46 V/V (to 101.21) | ss_cold | met | extracted core |
-| gain_trimmed | +-0.3 % at 27 C | 0.040 % (from -0.002) | tt | met | extracted core |
-| gain_corners | +-3 % | -1.55 % (to +1.21) | ss_cold | met | extracted core |
-| gain_corners_tight (stretch) | +-1.5 % | -1.55 % | ss_cold | missed (stretch, gates nothing) | extracted core |
-| trim_step | <= 0.25 % | 0.209 % | tt | met | extracted core |
-| offset | +-100 uV, 20 samples | 0.83 uV (from -0.73) | tt sample 18 | met | extracted core |
-| cmrr (stretch) | >= 90 dB, 20 samples | 110.4 dB | tt sample 20 | met | extracted core |
-| headroom | Aol >= 80 dB, 20 samples, ss_cold, codes 32 and 63 | 85.99 dB | ss_cold code 63 sample 18 | met | extracted core |
-| noise | <= 80 nV/rtHz | 67.4 nV/rtHz (an estimate from .noise, choppers held) | ss_cold | met | extracted core |
-| power | <= 180 uW | 160.3 uW | tt | met | extracted core |
-| pm_diff | >= 55 deg, codes 0 and 63 | 87.2 deg | ff_hot code 0 | met | extracted core |
-| pm_cm | >= 45 deg, codes 0 and 63 | 49.7 deg (to 56.7) | ff_hot code 63 | met | extracted core |
-| aol | >= 80 dB | 82.36 dB (to 86.85) | ff_hot | met | extracted core |
-| startup | <= 100 us, ramps of 1 us and 1 ms | 19.0 us | ss_cold, 1 us ramp | met | extracted core |
+| amplify_tt | 90 to 110 V/V | 100.39 V/V | tt | met | extracted core |
+| amplify | 90 to 110 V/V | 98.63 V/V (to 101.28) | ss_cold | met | extracted core |
+| gain_trimmed | +-0.3 % at 27 C | +0.118 % (others +0.042, +0.032) | tt | met | extracted core |
+| gain_corners | +-3 % | -1.37 % (to +1.28) | ss_cold | met | extracted core |
+| gain_corners_tight (stretch) | +-1.5 % | -1.37 % | ss_cold | met (stretch, gates nothing) | extracted core |
+| trim_step | <= 0.25 % | 0.208 % | tt | met | extracted core |
+| offset | +-100 uV, 20 samples | +1.30 uV (from -0.23) | tt sample 3 | met | extracted core |
+| cmrr (stretch) | >= 90 dB, 20 samples | 107.5 dB | tt sample 4 | met | extracted core |
+| headroom | Aol >= 80 dB, 20 samples, ss_cold, codes 32 and 63 | 85.97 dB | ss_cold code=63 sample 19 | met | extracted core |
+| noise | <= 80 nV/rtHz | 66.8 nV/rtHz (an estimate from .noise, choppers held) | ss_cold | met | extracted core |
+| power | <= 180 uW | 162.2 uW | tt | met | extracted core |
+| pm_diff | >= 55 deg, codes 0 and 63 | 87.3 deg | ff_hot code=0 | met | extracted core |
+| pm_cm | >= 45 deg, codes 0 and 63 | 50.7 deg (to 56.0) | ff_hot code=63 | met | extracted core |
+| aol | >= 80 dB | 82.16 dB (to 86.85) | ff_hot | met | extracted core |
+| startup | <= 100 us, ramps of 1 us and 1 ms | 38.1 us | ss_cold, 1 us ramp | met | extracted core |
 | model_30k .. model_100k | 6.5-7.1, 11.1-11.7, 17.9-18.5, 22.4-23.0 % | 6.821, 11.368, 18.189, 22.730 % | - | met | model |
-| model_match | +-1.5 points | 0.045 points | tt | met | model against extracted core |
-| pair_offset (`signoff/anicor_core.toml`) | sigma <= 2 mV, 20 samples, each corner | 1.365 mV | tt (worst corner) | met | extracted core |
-| trim_monotonic (own) | smallest step > 0 | 0.095 % | ss_cold | met | extracted core |
-| recover_from_vdd (own) | <= 100 us | 34.9 us | ss_cold | met | extracted core |
-| recover_from_vdd_mismatch (own) | <= 100 us, 20 samples | 34.1 us | ss_cold sample 17 | met | extracted core |
-| offset_clk_duty30 (own) | +-100 uV, 5 samples, 30 % duty | -0.82 uV | tt sample 2 | met | extracted core |
-| gain_trimmed_mismatch (own, C1) | +-0.3 %, 5 samples, tt | 0.093 % (from -0.022) | tt sample 1 | met | extracted core |
-| gain_trimmed_supply_1v62 / _1v98 (own, C3) | +-0.3 % | -0.118 / +0.117 % | tt | met | extracted core |
-| gain_vs_input_cm (own, C2) | <= 0.2 % at +-50 mV | 0.093 % | ss_cold | met | extracted core |
-| aol_ff_lowvdd (own, C5) | >= 80 dB at ff_hot, 1.62 V | 80.94 dB | ff_hot, 1.62 V | met | extracted core |
-| pm_cm_mismatch (own, C4) | >= 45 deg, 10 samples, ff_hot | 49.46 deg (to 50.14) | ff_hot sample 2 | met | extracted core |
+| model_match | +-1.5 points | 0.048 points | tt | met | model against extracted core |
+| pair_offset (`signoff/anicor_core.toml`) | sigma <= 2 mV, 20 samples | 1.511 mV | tt | met | extracted core |
+| trim_monotonic (own) | smallest step > 0 | 0.097 % | ss_cold | met | extracted core |
+| recover_from_vdd (own) | <= 100 us | 42.0 us | ss_cold | met | extracted core |
+| recover_from_vdd_mismatch (own) | <= 100 us, 20 samples | 45.9 us | ss_cold sample 9 | met | extracted core |
+| offset_clk_duty30 (own) | +-100 uV, 5 samples, 30 % duty | +1.23 uV | tt sample 3 | met | extracted core |
+| gain_trimmed_mismatch (own, C1) | +-0.3 %, 5 samples, tt | -0.038 % (to +0.009) | tt sample 5 | met | extracted core |
+| gain_trimmed_supply_1v62 / _1v98 (own, C3) | +-0.3 % | -0.047 / +0.207 % | tt | met | extracted core |
+| gain_vs_input_cm (own, C2) | <= 0.2 % at +-50 mV | 0.085 % | ss_cold | met | extracted core |
+| aol_ff_lowvdd (own, C5) | >= 80 dB at ff_hot, 1.62 V | 80.80 dB | ff_hot, 1.62 V | met | extracted core |
+| pm_cm_mismatch (own, C4) | >= 45 deg, 10 samples, ff_hot | 51.08 deg (to 51.62) | ff_hot sample 1 | met | extracted core |
 | clk_no_missed_toggle, _fine (own, C1) | 0 missed at 2 us and 20 ns steps | 0 | every corner | met | schematic clock generator, extracted core as load |
 | clk_no_missed_toggle_mismatch (own, C1) | 0 missed, 20 samples, tt | 0 on every sample | tt | met | as above |
-| clk_gap (own, C1) | >= 10 ns | 15.29 ns (to 27.32) | ff_hot | met | as above |
-| clk_skew_mismatch, clk_gap_mismatch (own, D4) | skew <= 1 ns, gap >= 10 ns, 5 samples, tt | 0.063 ns; 18.15 ns | tt sample 2; tt sample 4 | met | as above |
-| model_match_corners (own) | +-1.5 points at ss_cold and ff_hot | 0.184 points | ss_cold | met | model against extracted core |
-| attenuation_trim_range (own) | e at 10 kHz within 2 to 7 % | 6.40 % (from 3.47) | ss_cold | met | model |
+| clk_gap (own, C1) | >= 10 ns | 15.30 ns (to 27.35) | ff_hot | met | as above |
+| clk_edge (own, D4) | < 5 ns, every corner | 0.194 ns | ss_cold | met | as above |
+| clk_skew (own, D4) | < 1 ns, every corner | 0.090 ns | ss_cold | met | as above |
+| clk_skew_mismatch (own, D4) | < 1 ns, 5 samples, tt | 0.063 ns | tt sample 2 | met | as above |
+| clk_gap_mismatch (own, D4) | >= 10 ns, 5 samples, tt | 18.96 ns | tt sample 4 | met | as above |
+| model_match_corners (own) | +-1.5 points at ss_cold and ff_hot | 0.199 points | ss_cold | met | model against extracted core |
+| attenuation_trim_range (own) | e at 10 kHz within 2 to 7 % | 6.23 % (from 3.39) | ss_cold | met | model |
+| gain_scale_sigma (own, D1) | sigma/mean of the held gain <= 0.004, 20 samples, tt and ss_cold | 0.00215 / 0.00277 | tt / ss_cold | met | extracted core |
+| gain_corners_mismatch (own, D1) | +-3 %, code 32, 5 samples, ss_cold and ff_hot | -2.08 % (to +1.34) | ss_cold sample 1 | met | extracted core |
+| gain_level (own, D3) | within +-0.1 % of the 1 mV gain up to 1.2 V out, every corner | 0.079 % (from 0.029) | ss_cold | met | extracted core |
 
 The crossings of the specification's ranges are in `docs/sweeps.md` (outside CI), the
 model's long records (the loss against the chopping frequency, the trim on 10,000
@@ -154,7 +161,7 @@ copies of the locked files). Its last line is the verdict; only SIGNOFF PASS is 
 off. SIGNOFF OPEN means that everything that failed stands on the pending list.
 `make test` builds the layout, runs the tests and both configurations with `--release`
 (the release bars: nothing may stand open), and prints `signoff/pending`, which is empty.
-In the CI run on commit 4b6ea35 (fresh clone) both `signoff run --release
+In the CI run on commit 59bcfba (fresh clone) both `signoff run --release
 signoff/anicor.toml` and `signoff run --release signoff/anicor_core.toml` ended SIGNOFF PASS.
 
 `make layout` writes the core's GDS, `make plot` its picture. Outside CI: `make sweeps`
@@ -165,24 +172,32 @@ the benches of the datasheet's figures that the specification does not bound.
 
 ## Run times
 
-One whole CI run on a fresh clone (`CI=true bash .ci/run`: pytest, the layout, then
-`signoff run --release` on `signoff/anicor.toml` and on `signoff/anicor_core.toml`) took
-21 min 32 s of wall time and 140 CPU-minutes on this 8-core machine, alone on it (commit
-4b6ea35, 2026-12-25, measured with `/usr/bin/time -v`). In `signoff/anicor.toml` the
-`spec` check took 1239 s and the two planted faults 33 s; in `signoff/anicor_core.toml`
-DRC 4 s, LVS 1 s, extraction 1 s, `spec` (the `pairs` bench, 60 runs) 11 s, the layout
-fault 2 s. The same run on commits cd80d13 and f5fbd7a (comments, docs, a row's reason
-and the scripts outside CI changed since 4b6ea35) gave the same figures in 22 min 15 s and
-20 min 44 s and ended SIGNOFF PASS on both configurations. Each bench's span in the
-first run, from its first deck to its last log (benches run
-side by side, so the spans overlap): `trim` 918 s (three corners and five samples, each a
-chain of two DC readings and a `gain` run), `dc` 577 s (20 samples and 5 at 30 % duty, 2 ms
-each at 0.2 us steps), `trim_supply` 515 s, `loop` 510 s (60 runs), `trimstep` 452 s,
-`model` 346 s (three corners, each an AC run and a DC reading), `clkgen` 186 s (23 runs of
-two 2 ms transients), `gain` 179 s (11 ms transients with the extracted core), `cmgain`
-57 s, `startup` 43 s, `latch` 22 s, `noise` 20 s, `power` 10 s, `model_ref` under 1 s.
+One whole CI run on a fresh clone (`CI=true bash .ci/run` with an empty HOME: pytest, the
+layout, then `signoff run --release` on `signoff/anicor.toml` and on
+`signoff/anicor_core.toml`) took 21 min 20 s of wall time and 150 CPU-minutes (9007 s of
+user time, 86 s of system time) on this 8-core machine, alone on it (commit 59bcfba,
+2026-12-25, measured with `/usr/bin/time -v`): within the 170 CPU-minutes that a 2-core
+machine needs to finish inside CI's 120 minutes. In `signoff/anicor.toml` the `spec` check
+took 1173 s and the two planted faults 77 s; in `signoff/anicor_core.toml` DRC 6 s, LVS
+2 s, extraction 2 s, `spec` (the `pairs` bench) 17 s, the layout fault 3 s. The run before
+it, on commit 980526e, took 212 CPU-minutes (12722 s of user time; 31 min 55 s of wall
+time with a 2-core run beside it for most of it) and also ended SIGNOFF PASS on both: the
+held-clock AC benches then found every .op through the 200 us transient fallback, and now
+try gmin stepping first (design notes 91). Each bench's time in the run on 59bcfba, the
+sum over its runs of each run's span from its deck to its last log (runs go side by side):
+`trim` 2023 s (three corners and five samples, each a chain of two DC readings and a
+`gain` run), `dc` 1785 s (20 samples and 5 at 30 % duty, 2 ms each at 0.2 us steps),
+`clkgen` 1701 s (28 runs: the nominal dies' three 2 ms transients, 20 samples of the 2 us
+count, 5 of the edge run alone), `trim_supply` 637 s, `gain` 601 s (11 ms transients),
+`level` 416 s, `loop` 386 s (60 runs), `chopdc` 356 s (10 runs), `trimstep` 309 s (three
+corners, 64 codes each), `latch` 139 s, `cmgain` 127 s (43 runs), `model` 114 s,
+`startup` 102 s, `power` 20 s, `noise` 9 s, `model_ref` under 1 s.
 
-Outside CI, on this machine: `make sweeps` about 2 CPU-hours; `make datasheet-runs` 18 min
-of wall time on 8 cores; `make datasheet` (with `make records`) 23 min of wall time and 81
-CPU-minutes (commit 87d3204).
+Outside CI, on this machine: `make records` 43 CPU-minutes (2600 s of user time; 15 min
+of wall time with JOBS=4, commit e61f27a); the datasheet's `trim_temp` runs (eight
+production trims, each read again at -40 and 105 C) 111 CPU-minutes (6669 s; 61 min of
+wall time on 2 cores, commit 7bae9af); the trim bench's 20-sample run behind records' die
+spread 98 CPU-minutes (5887 s, commit 6416de2). Measured before this round: `make sweeps`
+about 2 CPU-hours; `make datasheet-runs` 18 min of wall time on 8 cores; `make datasheet`
+(with `make records`) 23 min of wall time and 81 CPU-minutes (commit 87d3204).
 

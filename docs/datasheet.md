@@ -57,47 +57,49 @@ the closed-loop bandwidth); the production trim removes it with two DC readings 
 
 Conditions: 1 mV differential at 100 Hz (or DC where said) through the bridge's 1 k legs,
 5 pF a side, CLK 20 kHz at 50 % duty, code 32 (the typical code) unless trimmed, VCM =
-VDD/2. Runs: **CI** is `CI=true bash .ci/run` on a fresh clone of commit 4b6ea35
+VDD/2. Runs: **CI** is `CI=true bash .ci/run` on a fresh clone of commit 59bcfba
 (`signoff run signoff/anicor.toml`, every row at its corners; figures in its
-`build/signoff/anicor/spec/values.csv`); **records** is `make records` on commit 87d3204
+`build/signoff/anicor/spec/values.csv`); **records** is `make records` on commit e61f27a
 (docs/records.md); **crossings** is `make sweeps` (docs/sweeps.md); other runs are named in
 the row. Min /
 typ / max over ss_cold / tt / ff_hot unless the row says otherwise.
 
 | parameter | conditions | min | typ | max | unit | run, level |
 |---|---|---|---|---|---|---|
-| chopped gain, untrimmed | code 32 | 98.46 (ss_cold) | 100.31 | 101.21 (ff_hot) | V/V | CI, extracted |
-| gain error, untrimmed | code 32 | -1.55 (ss_cold) | +0.31 | +1.21 (ff_hot) | % | CI, extracted |
-| gain error, trimmed | production trim at 27 C, each corner's nominal die | -0.002 (ff_hot) | +0.040 | +0.040 (tt) | % | CI (gain_trimmed), extracted |
-| gain error, trimmed, mismatch | five mismatch samples, tt, 27 C | -0.022 | | +0.093 | % | CI (gain_trimmed_mismatch), extracted |
-| gain error, trimmed at 1.8 V, read at 1.62 / 1.98 V | tt die, 27 C | -0.118 (1.62 V) | | +0.117 (1.98 V) | % | CI (trim_supply), extracted |
+| chopped gain, untrimmed | code 32 | 98.63 (ss_cold) | 100.39 | 101.28 (ff_hot) | V/V | CI, extracted |
+| gain error, untrimmed | code 32 | -1.37 (ss_cold) | +0.38 | +1.28 (ff_hot) | % | CI, extracted |
+| gain error, untrimmed, mismatch | code 32, chopped DC gain, five samples at ss_cold and at ff_hot | -2.08 (ss_cold) | | +1.34 (ff_hot) | % | CI (gain_corners_mismatch), extracted |
+| held-gain spread over mismatch (the die's gain scale) | sigma / mean of the held gain, 20 samples, code 32 | | 0.215 (tt) | 0.277 (ss_cold) | % | CI (gain_scale_sigma), extracted |
+| gain error, trimmed | production trim at 27 C, each corner's nominal die | +0.042 (ss_cold) | +0.118 | +0.032 (ff_hot) | % | CI (gain_trimmed), extracted |
+| gain error, trimmed, mismatch | five mismatch samples, tt, 27 C | -0.038 | | +0.009 | % | CI (gain_trimmed_mismatch), extracted |
+| gain error, trimmed at 1.8 V, read at 1.62 / 1.98 V | tt die, 27 C | -0.047 (1.62 V) | | +0.207 (1.98 V) | % | CI (trim_supply), extracted |
 | gain error, trimmed at 27 C and 1.8 V, read at -40 C | five tt mismatch samples; the nominal dies of the tt, ss (R, C high) and ff (R, C low) processes | -0.364 (ss nominal) | -0.076 (tt nominal); samples -0.314 to -0.172 | -0.119 (ff nominal) | % | `make datasheet-runs` (bench `trim_temp` of sweeps/datasheet.toml) on commit 7bae9af, extracted |
 | same, read at 105 C | as above | -0.239 (ff nominal) | +0.104 (tt nominal); samples -0.074 to +0.087 | +0.183 (ss nominal) | % | as above |
-| chopped gain against level | code 32, gain(L) / gain(1 mV) - 1 at L = 12 mV in (1.2 V out; 3 to 9 mV lie between) | -0.074 (ss_cold) | -0.026 | +0.052 (ff_hot) | % | `signoff sim signoff/anicor.toml level` (row gain_level) on the commit of design notes 84, extracted |
+| chopped gain against level | code 32, gain(L) / gain(1 mV) - 1 at L = 12 mV in (1.2 V out); the largest over 3 to 12 mV in brackets | -0.079 (0.079) (ss_cold) | -0.029 (0.029) | +0.046 (0.046) (ff_hot) | % | CI (gain_level), extracted |
 | gain at code 32 over -40 to 105 C and 1.62 to 1.98 V | tt process | 99.84 | 100.28 (27 C, 1.8 V) | 100.47 | V/V | records (model; the gain bench at the six ends reads 0.09 to 0.13 % higher) |
-| trim step between adjacent codes | held gain, every code | 0.095 | | 0.209 | % | CI (trim_step, trim_monotonic), extracted |
+| trim step between adjacent codes | held gain, every code | 0.097 | | 0.208 | % | CI (trim_step, trim_monotonic), extracted |
 | trim range | held gain, codes 0 to 63, tt | 99.5 (code 0) | 105.0 (code 32) | 108.9 (code 63) | V/V | crossings (trimstep), extracted |
-| chopped residual offset, input-referred | 20 mismatch samples, tt, untrimmed | -0.73 | | +0.83 | uV | CI (offset), extracted |
-| same, CLK at 30 % duty | five samples, tt | -0.82 | | +0.52 | uV | CI (offset_clk_duty30), extracted |
-| DC CMRR | +0.1 V step of the bridge's common mode, 20 samples, tt | 110.4 | | | dB | CI (cmrr), extracted |
-| held-gain change with the input common mode | bridge CM at VDD/2 +- 50 mV | | 0.007 (tt) | 0.093 (ss_cold) | % | CI (gain_vs_input_cm), extracted |
-| input-referred noise density at 10 kHz | held .noise estimate (section 7) | 58.3 (ff_hot) | 62.6 | 67.4 (ss_cold) | nV/rtHz | CI (noise), extracted |
-| open-loop DC gain | held | 82.4 (ff_hot) | 86.9 | 86.9 (tt; ss_cold 86.6) | dB | CI (aol), extracted |
-| open-loop DC gain at ff, 1.62 V, 105 C | held | 80.9 | | | dB | CI (aol_ff_lowvdd), extracted |
-| differential phase margin | codes 0 and 63 | 87.2 | | | deg | CI (pm_diff), extracted |
-| common-mode phase margin | codes 0 and 63; ten samples at ff_hot | 49.5 | | | deg | CI (pm_cm, pm_cm_mismatch), extracted |
-| chopping loss e at 10 kHz | code 32 | 3.47 (ff_hot) | 4.65 | 6.40 (ss_cold) | % | CI (attenuation_trim_range), model |
+| chopped residual offset, input-referred | 20 mismatch samples, tt, untrimmed | -0.23 | | +1.30 | uV | CI (offset), extracted |
+| same, CLK at 30 % duty | five samples, tt | +0.12 | | +1.23 | uV | CI (offset_clk_duty30), extracted |
+| DC CMRR | +0.1 V step of the bridge's common mode, 20 samples, tt | 107.5 | | | dB | CI (cmrr), extracted |
+| held-gain change with the input common mode | bridge CM at VDD/2 +- 50 mV | | 0.006 (tt) | 0.085 (ss_cold) | % | CI (gain_vs_input_cm), extracted |
+| input-referred noise density at 10 kHz | held .noise estimate (section 7) | 57.9 (ff_hot) | 62.2 | 66.8 (ss_cold) | nV/rtHz | CI (noise), extracted |
+| open-loop DC gain | held | 82.2 (ff_hot) | 86.9 | 86.9 (tt; ss_cold 86.7) | dB | CI (aol), extracted |
+| open-loop DC gain at ff, 1.62 V, 105 C | held | 80.8 | | | dB | CI (aol_ff_lowvdd), extracted |
+| differential phase margin | codes 0 and 63 | 87.3 | | | deg | CI (pm_diff), extracted |
+| common-mode phase margin | codes 0 and 63; ten samples at ff_hot | 50.7 | | | deg | CI (pm_cm, pm_cm_mismatch), extracted |
+| chopping loss e at 10 kHz | code 32 | 3.39 (ff_hot) | 4.57 | 6.23 (ss_cold) | % | CI (attenuation_trim_range), model |
 | same, transistors | 1 - chopped / held gain, DC readings | 3.35 (ff_hot) | 4.52 | 6.03 (ss_cold) | % | records, extracted |
 | closed-loop first pole (two-pole fit of the held loop) | code 32 | 102.6 (ss_cold) | 140.0 | 187.0 (ff_hot) | kHz | records, model fit to the extracted core's AC response |
-| supply current | | 64.8 (ss_cold) | 89.0 | 123.1 (ff_hot) | uA | `signoff sim signoff/anicor.toml power --corner tt,ss_cold,ff_hot` on commit 23e1f00, extracted |
-| power | 1.8 V, 27 C | | 160.3 | | uW | CI (power), extracted |
+| supply current | | 65.9 (ss_cold) | 90.1 | 124.4 (ff_hot) | uA | `signoff sim signoff/anicor.toml power --corner tt,ss_cold,ff_hot` on commit c0c8219, extracted |
+| power | 1.8 V, 27 C | | 162.2 | | uW | CI (power), extracted |
 | power at the crossings | 1.62 to 1.98 V, -40 to 105 C | 139.2 | | 184.5 (ss, 1.98 V, 105 C) | uW | crossings, extracted |
-| start-up | supply ramp of 1 us (from a 1 ms ramp: settled by the ramp's end), to bias and output CM settled | 11.1 (ff_hot) | 13.8 | 19.0 (ss_cold) | us | CI (startup), extracted |
-| recovery from both core outputs at VDD | nominal; 20 samples at ss_cold up to 34.1 | 15.0 (ff_hot) | 22.1 | 34.9 (ss_cold) | us | CI (recover_from_vdd, _mismatch), extracted |
-| chopper clock non-overlap gap | smallest, both phases below VDD/2, over 39 phase changes; five samples at tt 18.15 to 19.37 | 15.29 (ff_hot) | 19.30 | 27.32 (ss_cold) | ns | CI (clk_gap, clk_gap_mismatch), edge run, schematic clock generator |
-| chopper clock edges | 10-90 %, slowest of PH1, PH1B, PH2, PH2B over 39 phase changes; the core's gates and 40 fF of routing a line | 0.141 (ff_hot) | 0.149 | 0.196 (ss_cold) | ns | `signoff sim signoff/anicor.toml clkgen --corner C` on commit 8b03338 (clk_edge), schematic clock generator |
-| chopper clock skew, each phase against its complement | largest \|t(PH) - t(PHB)\| at VDD/2 over 39 phase changes; five samples at tt 0.056 to 0.063 | 0.045 (ff_hot) | 0.057 | 0.090 (ss_cold) | ns | as above (clk_skew); the samples CI (clk_skew_mismatch) |
-| output common mode against the input's | MID - input CM (OUTP/OUTN's common mode is MID's) | -2.70 (ff_hot) | -2.05 | -1.71 (ss_cold) | mV | CI (loop, cm_err_mv), extracted; -2.83 at ff, 1.62 V, 105 C (crossings) |
+| start-up | supply ramp of 1 us (from a 1 ms ramp: settled by the ramp's end), to bias and output CM settled | 14.7 (ff_hot) | 24.6 | 38.1 (ss_cold) | us | CI (startup), extracted |
+| recovery from both core outputs at VDD | nominal; 20 samples at ss_cold up to 45.9 | 17.2 (ff_hot) | 26.1 | 42.0 (ss_cold) | us | CI (recover_from_vdd, _mismatch), extracted |
+| chopper clock non-overlap gap | smallest, both phases below VDD/2, over 39 phase changes; five samples at tt 18.96 to 19.38 | 15.30 (ff_hot) | 19.32 | 27.35 (ss_cold) | ns | CI (clk_gap, clk_gap_mismatch), edge run, schematic clock generator |
+| chopper clock edges | 10-90 %, slowest of PH1, PH1B, PH2, PH2B over 39 phase changes; the core's gates and 40 fF of routing a line | 0.140 (ff_hot) | 0.148 | 0.194 (ss_cold) | ns | CI (clk_edge), schematic clock generator |
+| chopper clock skew, each phase against its complement | largest \|t(PH) - t(PHB)\| at VDD/2 over 39 phase changes; five samples at tt 0.056 to 0.063 | 0.045 (ff_hot) | 0.057 | 0.090 (ss_cold) | ns | CI (clk_skew, clk_skew_mismatch), schematic clock generator |
+| output common mode against the input's | MID - input CM (OUTP/OUTN's common mode is MID's) | -2.90 (ff_hot) | -2.24 | -1.96 (ss_cold) | mV | CI (loop, cm_err_mv), extracted |
 
 ## 5. Figures the specification does not bound
 
@@ -130,7 +132,7 @@ Notes to the table.
   pF (design notes of the datasheet benches, 75 to 77).
 - The output ripple is the core's own offset times the held gain, chopped to 10 kHz: the
   next stage must filter or sample it synchronously. Its size follows the pairs' offset
-  (sigma PAIROFS mV on the extracted core, row pair_offset, CI on commit COMMIT), not the
+  (sigma 1.511 mV on the extracted core, row pair_offset, CI on commit 59bcfba), not the
   residual offset, which stays below 2 uV.
 - Gain against level: the chopped gain stays within 0.1 % of its 1 mV value up to 1.2 V
   of differential output at every corner (row gain_level, section 4), so the trimmed
@@ -220,8 +222,8 @@ few microseconds, which is the loss e. Extracted core.
 ![anicor_core, drawn](anicor_core.png)
 
 `anicor_core` (both choppers, both input pairs and their tails), 54.6 x 272.7 um, 14903
-um2 (`signoff run signoff/anicor_core.toml`, CI on commit COMMIT): DRC clean in Magic's
+um2 (`signoff run signoff/anicor_core.toml`, CI on commit 59bcfba): DRC clean in Magic's
 full rules and the kit's KLayout deck, LVS matched, extracted; the pairs' offset sigma
-PAIROFS mV over 20 samples at tt on the extracted core (row pair_offset, <= 2 mV). The two
+1.511 mV over 20 samples at tt on the extracted core (row pair_offset, <= 2 mV). The two
 tails, eight rows of 21 um fingers at l = 8 um, take three quarters of it (design notes
 80). The other blocks are schematics in this release; their area is not drawn.

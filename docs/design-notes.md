@@ -673,7 +673,11 @@ Benches of `sweeps/datasheet.toml` (`make datasheet-runs`, outside CI), core ext
    Vsd at ss_cold 0.192 to 0.200 V; gain_vs_input_cm 0.081 % at ss_cold; start-up 25 us at
    ss_cold (schematic; 45 pF more of gate on IBP); aol at ff, 1.62 V, 105 C 80.92 dB
    (schematic). Cost: the core grows from 38.5 x 94.5 um to 54.6 x 272.7 um (the tails
-   are eight rows of 21 um fingers; note 81).
+   are eight rows of 21 um fingers; note 81), and the bias charges ~45 pF more of tail
+   gate on IBP: with the stage 2 of note 84 as well, the CI run on 59bcfba reads start-up
+   38.1 us at ss_cold after a 1 us ramp (19.0 us before this round) and recovery from both
+   outputs at VDD 42.0 us (34.9), 45.9 us on the 20 ss_cold samples (34.1), against the
+   100 us of both rows; the two causes were not separated.
 81. **LU.3 under the lowest tail row.** With 21 um fingers the lower half of the lowest
    tail row lay over 15 um from any n-tap (its own tap strip is above its gate bars; each
    higher row has the strip of the row below within 3 um). Fix, before the first DRC run

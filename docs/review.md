@@ -71,8 +71,8 @@ and `make records`; supply rejection (`psrr`), input impedance (`zin`), output r
 the curves from `make datasheet` on 87d3204 (gain against code, loss against chopping
 frequency, noise density, waveform and start-up) and the drawn core from `make plot`.
 Found while building them: the chopped gain rose up to 0.58 % at large outputs (design
-notes 77, closed by note 84 under D3 below) and 0.81 % of modelled dies lie beyond the
-trim's range (design notes 72, open).
+notes 77, closed by note 84 under D3 below) and 0.81 % of modelled dies lay beyond the
+trim's range (design notes 72, closed by note 80 under D1 below).
 
 ## Review of the built specification (issue 11)
 
@@ -84,8 +84,8 @@ in the design notes.
 
 | id | finding | what was done | shown by |
 |---|---|---|---|
-| D1 | the two tails' current ratio sets the gain: held-gain sigma 0.98 % at tt, 1.24 % at ss_cold over 20 samples; two ss_cold samples at -3.71 and -3.85 % with code 32 held; the cause of design notes 72 | each tail 8 units of pfet_01v8 w=42 l=8 (2688 um^2, 21x the former 128 um^2) at about the same W/L, redrawn in eight common-centroid rows with dummies (DRC, LVS, extraction, picture again); the tails' ratio sigma ~0.24 / 0.28 % at tt / ss_cold, Vsd at ss_cold unchanged at 0.19 V (design notes 80, 81) | own rows gain_scale_sigma (bench `cmgain` with cases = 1, sigma/mean of the held gain over 20 samples at tt and ss_cold, <= 0.004) and gain_corners_mismatch (bench `chopdc`, the chopped gain at code 32 from DC readings, 5 samples at ss_cold and ff_hot, +-3 %); gain_vs_input_cm, aol_ff_lowvdd and pair_offset stay met; `make records` (docs/records.md, record 2: the trim on 10,000 modelled dies with the new 20-sample spread) |
-| D3 | the chopped gain rises with the level (+0.58 % at 1.3 to 1.45 V of output, ss_cold), gone with 0.1 pF on OUTP/OUTN | cause: at each phase change the output chopper puts the charged 5 pF loads on the core outputs; through Cc the side pulled down kicks its stage-2 driver off, and its class-A 16 uA source alone pulls the output back, which at large levels shortens the transient's loss (design notes 84). Fix: stage 2 push-pull at the chopper edges, each source's gates coupled to its driver's gate by a 2 pF MIM and held at IBP for DC by a MOS resistor (cells/anicor_amp.sp; no current, the core untouched). What remains at ss_cold (-0.074 % at 12 mV) is there with 0.1 pF too (note 85) | own row gain_level (bench `level`, every corner, <= 0.1 %): 0.026 / 0.074 / 0.052 % at tt / ss_cold / ff_hot, against 0.526 / 0.545 / 0.423 % before; `swing` (sweeps/datasheet.toml) cgain_peak_pct -0.011 % at tt (+0.566 before); tests/test_level.py for the bench's measurement |
-| D4 | the clock's edge and skew budgets are unmeasured | the `clkgen` bench's edge run (its own 2 ms transient at reltol 1e-4, since the counting runs' steps do not resolve 0.1 to 0.2 ns edges, design notes 82, 83) prints the slowest 10-90 % edge of PH1, PH1B, PH2, PH2B and the largest PH-to-PHB skew over all 39 phase changes; no cell changed | own rows clk_edge (< 5 ns) and clk_skew (< 1 ns) at every corner |
-| D5 | a trimmed die's drift with temperature is unmeasured on mismatch dies | `anicor.trim_bench --read-temp=-40,105` reads the die trimmed at 27 C and 1.8 V again with the gain bench at -40 and 105 C (the same die: a later `.temp` line; tests in tests/test_bench.py) | datasheet row "gain error, trimmed at 27 C, read at -40 / 105 C" from `make datasheet-runs` (bench `trim_temp` of sweeps/datasheet.toml: five tt samples and the three corners' nominal dies) |
+| D1 | the two tails' current ratio sets the gain: held-gain sigma 0.98 % at tt, 1.24 % at ss_cold over 20 samples; two ss_cold samples at -3.71 and -3.85 % with code 32 held; the cause of design notes 72 | each tail 8 units of pfet_01v8 w=42 l=8 (2688 um^2, 21x the former 128 um^2) at about the same W/L, redrawn in eight common-centroid rows with dummies (DRC, LVS, extraction, picture again); the tails' ratio sigma ~0.24 / 0.28 % at tt / ss_cold, Vsd at ss_cold unchanged at 0.19 V (design notes 80, 81) | own rows gain_scale_sigma (bench `cmgain` with cases = 1, sigma/mean of the held gain over 20 samples at tt and ss_cold, <= 0.004): 0.00215 / 0.00277, and gain_corners_mismatch (bench `chopdc`, the chopped gain at code 32 from DC readings, 5 samples at ss_cold and ff_hot, +-3 %): -2.08 to +1.34 %; gain_vs_input_cm 0.085 %, aol_ff_lowvdd 80.80 dB and pair_offset 1.511 mV stay met (CI on 59bcfba); `make records` on e61f27a (docs/records.md, record 2): none of 10,000 modelled dies beyond the trim's range (81 before), all within -0.110 to +0.110 % |
+| D3 | the chopped gain rises with the level (+0.58 % at 1.3 to 1.45 V of output, ss_cold), gone with 0.1 pF on OUTP/OUTN | cause: at each phase change the output chopper puts the charged 5 pF loads on the core outputs; through Cc the side pulled down kicks its stage-2 driver off, and its class-A 16 uA source alone pulls the output back, which at large levels shortens the transient's loss (design notes 84). Fix: stage 2 push-pull at the chopper edges, each source's gates coupled to its driver's gate by a 2 pF MIM and held at IBP for DC by a MOS resistor (cells/anicor_amp.sp; no current, the core untouched). What remains at ss_cold (-0.074 % at 12 mV) is there with 0.1 pF too (note 85) | own row gain_level (bench `level`, every corner, <= 0.1 %): 0.029 / 0.079 / 0.046 % at tt / ss_cold / ff_hot in CI on 59bcfba (0.026 / 0.074 / 0.052 % in the development runs of design notes 84), against 0.526 / 0.545 / 0.423 % before; `swing` (sweeps/datasheet.toml) cgain_peak_pct -0.011 % at tt (+0.566 before); tests/test_level.py for the bench's measurement |
+| D4 | the clock's edge and skew budgets are unmeasured | the `clkgen` bench's edge run (its own 2 ms transient at reltol 1e-4, since the counting runs' steps do not resolve 0.1 to 0.2 ns edges, design notes 82, 83) prints the slowest 10-90 % edge of PH1, PH1B, PH2, PH2B and the largest PH-to-PHB skew over all 39 phase changes; no cell changed | own rows clk_edge (< 5 ns) and clk_skew (< 1 ns) at every corner: 0.194 and 0.090 ns worst (ss_cold); clk_skew_mismatch and clk_gap_mismatch on 5 samples at tt: 0.063 ns, 18.96 ns (CI on 59bcfba) |
+| D5 | a trimmed die's drift with temperature is unmeasured on mismatch dies | `anicor.trim_bench --read-temp=-40,105` reads the die trimmed at 27 C and 1.8 V again with the gain bench at -40 and 105 C (the same die: a later `.temp` line; tests in tests/test_bench.py) | datasheet rows "gain error, trimmed at 27 C and 1.8 V, read at -40 C" and "same, read at 105 C" (bench `trim_temp` of sweeps/datasheet.toml on 7bae9af: five tt samples and the three corners' nominal dies): -0.364 to -0.076 % at -40 C, -0.239 to +0.183 % at 105 C; against its own 27 C reading a tt die reads 0.15 to 0.32 % lower at -40 C |
 | D2 | the output carries the core's offset times 100 as a 10 kHz square wave | not in this issue: the ripple-reduction loop is the next later mode (its own issue) | - |

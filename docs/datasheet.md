@@ -184,7 +184,11 @@ gain at 27 C only.
 ## 7. Typical curves
 
 Drawn by `make datasheet` (`docs/plots/datasheet_plots.py`) from the outputs of the runs it
-makes under `build/datasheet/` and of `make records`; each plot says its conditions.
+makes under `build/datasheet/` and of `make records`; each plot says its conditions. The
+four plots below are from `make datasheet` on commit 87d3204, before this round's tails
+(design notes 80) and stage 2 (note 84), and were not drawn again: at tt the chopped gain
+at code 32 has moved from 100.31 to 100.39 V/V, the loss e from 4.65 to 4.57 % and the
+noise from 62.6 to 62.2 nV/rtHz since (section 4).
 
 ![Chopped gain against trim code](plots/gain_vs_code.png)
 

@@ -914,3 +914,24 @@ waveforms are in /tmp/lvl (not kept).
    / 0.00277, within 0.0045 of the CI run's figures), `noise --corner tt,ss_cold,ff_hot`
    (66.81 against 66.82 nV/rtHz at ss_cold) and `trimstep --corner ss_cold` (0.2026 %
    largest step, 0.0967 % smallest): no run needed the second recipe.
+
+## Gain against the level on mismatch samples (review D3, open; note 92)
+
+92. **Open: on large-offset ss_cold dies the chopped gain falls at 12 mV in.** The gain_level
+   row runs on the nominal dies (0.029 / 0.079 / 0.046 % at tt / ss_cold / ff_hot, CI on
+   59bcfba). Run on five mismatch samples at ss_cold (`signoff sim signoff/anicor.toml
+   level --corner ss_cold -j 3`, a row gain_level_mismatch written for it, /tmp/lvl_mm):
+   dev_12mv_pct -0.093 / -0.121 / -0.754 / -0.190 / -0.074 % on samples 1 to 5, while at 3,
+   6 and 9 mV every sample stays within 0.031 %: three of five beyond the 0.1 % of the
+   nominal row, all at the top level and all falling (compression), not the rise of note
+   84. Cause, as far as read (not separated by a run): the core outputs carry the die's
+   own offset times the held gain as a 10 kHz square wave on top of the signal (up to
+   0.81 V peak to peak over 20 ss_cold samples, datasheet section 5), so at 12 mV in
+   (1.18 V of differential output) a die with a few mV of offset takes the core outputs
+   past the held 1 % compression point (1.546 V at ss_cold, `swing`) in one of the two
+   phases; at 9 mV (0.88 V) no sample gets there. The residual offset of the demodulated
+   output stays below 2 uV, so the mean does not show the offset. Not mended here: the
+   fix is to take the offset off the core outputs, which is the ripple-reduction loop of
+   the next later mode (review D2); its row goes in with that loop (a gate comes with the
+   part it guards), and until then the finding stands in signoff/pending under the key
+   gain_level_mismatch.

@@ -935,3 +935,19 @@ waveforms are in /tmp/lvl (not kept).
    the next later mode (review D2); its row goes in with that loop (a gate comes with the
    part it guards), and until then the finding stands in signoff/pending under the key
    gain_level_mismatch.
+
+## Crossings after this round (open; note 93)
+
+93. **Open: the common-mode margin at ss, 1.62 V, -40 C with low R and C fell to 39.4 deg.**
+   `make sweeps` on the circuits of commit 59bcfba (stopped after `noise`, for time; gain,
+   cmgain and dc not run, docs/sweeps.md): pm_cm 39.36 deg at the crossing ss_lowrc, where
+   the run on commit 3c5b4f0 read 48.2 deg; pm_cma (the other break of the CM loop) 56.85
+   deg, CM crossover 815 kHz, MID pole 258 kHz; every other crossing 51.5 to 58.6 deg, and
+   the locked corners 50.7 deg at worst (CI on 59bcfba). Not the op recipe of note 91: the
+   same deck with the recipe of every bench reads 39.358 deg (/tmp/lr). Not the stage-2
+   coupler of note 84: with both 2 pF MIMs cut to 1 x 1 um the deck reads 37.86 deg
+   (/tmp/lr, cells_nocb.spice). So it came with the tails of note 80 (their drains and
+   gates on the feedback pair's common-mode path, presumably), not separated further.
+   To mend before the next later mode: find the pole the larger tails put in the CM loop
+   and restore >= 45 deg at this crossing, then keep the case as a row (pending key
+   crossing_ss_lowrc_pm_cm).

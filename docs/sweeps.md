@@ -23,6 +23,24 @@ trimstep, startup, noise and dc are from the first run, the others from the seco
 | ff, 1.62 V, 105 C, R/C typical | ff_hot_lv |
 | ss, 1.98 V, -40 C, R/C typical | ss_cold_hv |
 
+### This round's circuits (the tails of design notes 80, the stage 2 of note 84)
+
+`make sweeps` again on the circuits of commit 59bcfba (core extracted), stopped for time
+after `noise`: `gain`, `cmgain` and the `dc` runs were not made, so their columns below
+stay those of the earlier commits. Figures from build/sweeps/BENCH.log of that run.
+
+| crossing | missed 2 us / 20 ns | edge / skew / gap (ns) | bias P / N (uA) | power (uW) | latch (us) | trim steps max / min (%) | start-up (us) | noise (nV/rtHz) | aol (stage 1) | pm_diff | pm_cm | MID - input CM |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| ss_hot_hv | 0 / 0 | 0.163 / 0.054 / 19.61 | 2.10 / 2.17 | 187.9 | 29.6 | 0.208 / 0.098 | 21.3 | 62.7 | 84.6 dB (46.2) | 87.8 deg | 58.6 deg | -2.56 mV |
+| ff_cold_lv | 0 / 0 | 0.144 / 0.060 / 21.52 | 1.94 / 1.98 | 139.9 | 22.2 | 0.208 / 0.098 | 22.9 | 59.8 | 86.8 dB (48.9) | 87.8 deg | 51.5 deg | -2.04 mV |
+| ss_lowrc | 0 / 0 | 0.194 / 0.090 / 27.35 | 1.98 / 2.01 | 144.3 | 33.2 | 0.200 / 0.096 | 27.0 | 60.0 | 87.5 dB (49.6) | 87.7 deg | **39.4 deg** (48.2 before; design notes 93, open) | -2.29 mV |
+| ff_highrc | 0 / 0 | 0.140 / 0.045 / 15.30 | 2.07 / 2.14 | 183.3 | 23.4 | 0.209 / 0.098 | 19.6 | 65.0 | 83.2 dB (44.9) | 88.0 deg | 58.6 deg | -2.50 mV |
+| ff_hot_lv | 0 / 0 | 0.167 / 0.055 / 23.21 | 2.31 / 2.36 | 166.3 | 22.8 | 0.208 / 0.098 | 17.2 | 63.0 | 81.5 dB (43.5) | 87.9 deg | 55.3 deg | -2.90 mV |
+| ss_cold_hv | 0 / 0 | 0.132 / 0.057 / 15.15 | 1.73 / 1.80 | 155.7 | 23.1 | 0.209 / 0.098 | 28.8 | 61.8 | 87.6 dB (49.3) | 87.9 deg | 56.0 deg | -1.82 mV |
+
+The power row of the specification is stated at 1.8 V, 27 C (162.2 uW, CI); ss at 1.98 V and
+105 C reads 187.9 uW. Every figure but ss_lowrc's pm_cm holds its locked limit.
+
 ### Blocks alone: clock generator (`clkgen`) and bias (`bias`), commit 47f4e0e
 
 | crossing | missed toggles, 2 us / 20 ns step | least gap | duty PH1 / PH2 | bias unit current P / N | bias start-up | bias cell supply |

@@ -141,7 +141,13 @@ modelled dies, the gain over temperature and supply) in `docs/records.md`, and t
 macro's user guide in `docs/datasheet.md`.
 
 What is not built yet, and every row not met, stands in `signoff/pending` with its
-figure and reason; `docs/review.md` maps each review finding to the run that shows it,
+figure and reason. Two findings of this round are open there: on large-offset ss_cold dies
+the chopped gain falls by up to 0.75 % at 12 mV in, since the die's offset times the gain
+takes the core outputs past compression (design notes 92; its row comes with the
+ripple-reduction loop, which removes that offset), and at the crossing ss, 1.62 V, -40 C
+with low R and C the common-mode margin fell to 39.4 deg with the larger tails (design
+notes 93; the locked corners read 50.7 deg at worst). The crossings were run again on this
+round's circuits only up to `noise` (docs/sweeps.md). `docs/review.md` maps each review finding to the run that shows it,
 and `docs/design-notes.md` keeps each design failure with its cause and fix.
 
 ## Commands
@@ -160,7 +166,10 @@ locked rows (`signoff/anicor.limits.toml` and `signoff/anicor_core.limits.toml`,
 copies of the locked files). Its last line is the verdict; only SIGNOFF PASS is signed
 off. SIGNOFF OPEN means that everything that failed stands on the pending list.
 `make test` builds the layout, runs the tests and both configurations with `--release`
-(the release bars: nothing may stand open), and prints `signoff/pending`, which is empty.
+(the release bars: nothing may stand open), and prints `signoff/pending`. It holds no row
+of either configuration; it lists two open findings of the project's own under keys
+without a colon, which gate nothing: `gain_level_mismatch` (design notes 92) and
+`crossing_ss_lowrc_pm_cm` (design notes 93).
 In the CI run on commit 59bcfba (fresh clone) both `signoff run --release
 signoff/anicor.toml` and `signoff run --release signoff/anicor_core.toml` ended SIGNOFF PASS.
 

@@ -87,7 +87,7 @@ typ / max over ss_cold / tt / ff_hot unless the row says otherwise.
 | open-loop DC gain | held | 82.2 (ff_hot) | 86.9 | 86.9 (tt; ss_cold 86.7) | dB | CI (aol), extracted |
 | open-loop DC gain at ff, 1.62 V, 105 C | held | 80.8 | | | dB | CI (aol_ff_lowvdd), extracted |
 | differential phase margin | codes 0 and 63 | 87.3 | | | deg | CI (pm_diff), extracted |
-| common-mode phase margin | codes 0 and 63; ten samples at ff_hot | 50.7 | | | deg | CI (pm_cm, pm_cm_mismatch), extracted |
+| common-mode phase margin | codes 0 and 63; ten samples at ff_hot | 50.7 | | | deg | CI (pm_cm, pm_cm_mismatch), extracted; 39.4 at the crossing ss, 1.62 V, -40 C, R/C low (design notes 93, open) |
 | chopping loss e at 10 kHz | code 32 | 3.39 (ff_hot) | 4.57 | 6.23 (ss_cold) | % | CI (attenuation_trim_range), model |
 | same, transistors | 1 - chopped / held gain, DC readings | 3.35 (ff_hot) | 4.52 | 6.03 (ss_cold) | % | records, extracted |
 | closed-loop first pole (two-pole fit of the held loop) | code 32 | 102.6 (ss_cold) | 140.0 | 187.0 (ff_hot) | kHz | records, model fit to the extracted core's AC response |
@@ -140,7 +140,11 @@ Notes to the table.
   +0.050 % (ff_hot; -0.018 % at tt, -0.029 % at ss_cold; `swing`, cgain_peak_pct, the
   run named above). It rose by up to +0.58 % before stage 2 was made push-pull at the
   chopper edges (design notes 77, 84); the chopped 1 % compression point now reads 1.439
-  to 1.736 V, below the held one, where the rise used to hide part of the fall.
+  to 1.736 V, below the held one, where the rise used to hide part of the fall. On
+  mismatch dies with a few mV of offset at ss_cold the gain at 12 mV in falls by up to
+  0.75 % (five samples: -0.07 to -0.75 %; at 9 mV within 0.03 %): the die's offset times
+  the gain sits on the core outputs as the 10 kHz ripple above and takes them past
+  compression in one phase (design notes 92, open until the ripple-reduction loop).
 - Input common-mode range: VDD/2 +- 50 mV, where the held gain moves by at most 0.093 % at
   the locked corners and 0.158 % at the crossings (docs/sweeps.md). At VDD/2 + 0.1 V and
   ss, 1.62 V, -40 C with low passives the common-mode loop does not hold (docs/sweeps.md).

@@ -946,8 +946,12 @@ waveforms are in /tmp/lvl (not kept).
    the locked corners 50.7 deg at worst (CI on 59bcfba). Not the op recipe of note 91: the
    same deck with the recipe of every bench reads 39.358 deg (/tmp/lr). Not the stage-2
    coupler of note 84: with both 2 pF MIMs cut to 1 x 1 um the deck reads 37.86 deg
-   (/tmp/lr, cells_nocb.spice). So it came with the tails of note 80 (their drains and
-   gates on the feedback pair's common-mode path, presumably), not separated further.
-   To mend before the next later mode: find the pole the larger tails put in the CM loop
-   and restore >= 45 deg at this crossing, then keep the case as a row (pending key
-   crossing_ss_lowrc_pm_cm).
+   (/tmp/lr, cells_nocb.spice). It came with the tails of note 80, through the
+   capacitance of their drains: on the same deck with the schematic core (scratch,
+   /tmp/lr), the new tails read 41.5 deg and the old w=8 l=2 tails 53.0 deg; the old tails
+   with 1 pF added from TA and from TB to VDD read 44.0 deg, with 40 pF added on IBP
+   instead 54.5 deg, and tails of w=21 l=4 46.4 deg. The pairs' common source nodes sit in
+   the common-mode loop (the feedback pair's common mode follows the outputs, note 4), and
+   the larger drains put a pole there. To mend before the next later mode (less drain
+   capacitance on TA and TB at the same area and headroom, or a common-mode loop that
+   tolerates it), then keep the case as a row (pending key crossing_ss_lowrc_pm_cm).

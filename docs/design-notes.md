@@ -952,6 +952,9 @@ waveforms are in /tmp/lvl (not kept).
    with 1 pF added from TA and from TB to VDD read 44.0 deg, with 40 pF added on IBP
    instead 54.5 deg, and tails of w=21 l=4 46.4 deg. The pairs' common source nodes sit in
    the common-mode loop (the feedback pair's common mode follows the outputs, note 4), and
-   the larger drains put a pole there. To mend before the next later mode (less drain
+   the larger drains put a pole there. The CMFB's fast-path degeneration is no quick
+   mend: RDEG l = 250 / 300 / 370 (today) / 450 / 550 read 43.3 / 42.3 / 39.4 / 34.2 /
+   25.7 deg on the extracted deck (scratch, /tmp/lr), the margin falling as the CM
+   crossover falls (1.15 MHz to 573 kHz). To mend before the next later mode (less drain
    capacitance on TA and TB at the same area and headroom, or a common-mode loop that
    tolerates it), then keep the case as a row (pending key crossing_ss_lowrc_pm_cm).

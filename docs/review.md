@@ -89,3 +89,10 @@ in the design notes.
 | D4 | the clock's edge and skew budgets are unmeasured | the `clkgen` bench's edge run (its own 2 ms transient at reltol 1e-4, since the counting runs' steps do not resolve 0.1 to 0.2 ns edges, design notes 82, 83) prints the slowest 10-90 % edge of PH1, PH1B, PH2, PH2B and the largest PH-to-PHB skew over all 39 phase changes; no cell changed | own rows clk_edge (< 5 ns) and clk_skew (< 1 ns) at every corner: 0.194 and 0.090 ns worst (ss_cold); clk_skew_mismatch and clk_gap_mismatch on 5 samples at tt: 0.063 ns, 18.96 ns (CI on 59bcfba) |
 | D5 | a trimmed die's drift with temperature is unmeasured on mismatch dies | `anicor.trim_bench --read-temp=-40,105` reads the die trimmed at 27 C and 1.8 V again with the gain bench at -40 and 105 C (the same die: a later `.temp` line; tests in tests/test_bench.py) | datasheet rows "gain error, trimmed at 27 C and 1.8 V, read at -40 C" and "same, read at 105 C" (bench `trim_temp` of sweeps/datasheet.toml on 7bae9af: five tt samples and the three corners' nominal dies): -0.364 to -0.076 % at -40 C, -0.239 to +0.183 % at 105 C; against its own 27 C reading a tt die reads 0.15 to 0.32 % lower at -40 C |
 | D2 | the output carries the core's offset times 100 as a 10 kHz square wave | not in this issue: the ripple-reduction loop is the next later mode (its own issue) | - |
+
+Open after this round (signoff/pending, keys without a colon): on large-offset ss_cold
+dies the chopped gain at 12 mV in falls by up to 0.75 % (five samples, design notes 92),
+since the die's offset times the gain takes the core outputs past compression; its row
+comes with the ripple-reduction loop (D2), which removes that offset. The larger tails of
+D1 cost common-mode margin at the crossing ss, 1.62 V, -40 C with low R and C: 39.4 deg,
+48.2 before (design notes 93; the locked corners read 50.7 deg at worst).

@@ -84,8 +84,9 @@ caught by LVS).
 ## Results
 
 All figures below come from one CI run, `CI=true bash .ci/run` on a fresh clone of commit
-59bcfba (2026-12-25; later commits change only docs and, with the tests passing, the
-parsing of the trim bench's arguments), with the core simulated from its
+59bcfba (2026-12-25; the CI run on 1c9667e, which adds the open findings to
+`signoff/pending` and refactors the trim bench's argument parsing, gave the same figures;
+later commits change only docs), with the core simulated from its
 extracted layout in every bench and the other blocks as schematics, unless the last column
 says model or schematic. The run's own table is `build/signoff/anicor/spec/table.md` after
 a run. Both configurations ended SIGNOFF PASS with `--release` (nothing stands open), and
@@ -192,7 +193,12 @@ took 1173 s and the two planted faults 77 s; in `signoff/anicor_core.toml` DRC 6
 it, on commit 980526e, took 212 CPU-minutes (12722 s of user time; 31 min 55 s of wall
 time with a 2-core run beside it for most of it) and also ended SIGNOFF PASS on both: the
 held-clock AC benches then found every .op through the 200 us transient fallback, and now
-try gmin stepping first (design notes 91). Each bench's time in the run on 59bcfba, the
+try gmin stepping first (design notes 91). The run after it, on commit 1c9667e (the same
+circuits and benches; the open findings added to `signoff/pending`, the trim bench's
+argument parsing refactored), gave the same figures in every row to the last digit, ended
+SIGNOFF PASS on both configurations with `--release`, and took 142 CPU-minutes (8517 s of
+user time) and 20 min 5 s of wall time, with up to two cores of scratch runs beside it for
+some minutes. Each bench's time in the run on 59bcfba, the
 sum over its runs of each run's span from its deck to its last log (runs go side by side):
 `trim` 2023 s (three corners and five samples, each a chain of two DC readings and a
 `gain` run), `dc` 1785 s (20 samples and 5 at 30 % duty, 2 ms each at 0.2 us steps),

@@ -86,7 +86,7 @@ caught by LVS).
 All figures below come from one CI run, `CI=true bash .ci/run` on a fresh clone of commit
 59bcfba (2026-12-25; the CI run on 1c9667e, which adds the open findings to
 `signoff/pending` and refactors the trim bench's argument parsing, gave the same figures;
-later commits change only docs), with the core simulated from its
+later commits change only docs and add a second open finding to `signoff/pending`), with the core simulated from its
 extracted layout in every bench and the other blocks as schematics, unless the last column
 says model or schematic. The run's own table is `build/signoff/anicor/spec/table.md` after
 a run. Both configurations ended SIGNOFF PASS with `--release` (nothing stands open), and

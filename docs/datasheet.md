@@ -60,7 +60,8 @@ Conditions: 1 mV differential at 100 Hz (or DC where said) through the bridge's 
 VDD/2. Runs: **CI** is `CI=true bash .ci/run` on a fresh clone of commit 59bcfba
 (`signoff run signoff/anicor.toml`, every row at its corners; figures in its
 `build/signoff/anicor/spec/values.csv`); **records** is `make records` on commit e61f27a
-(docs/records.md); **crossings** is `make sweeps` (docs/sweeps.md); other runs are named in
+(docs/records.md); **crossings** is `make sweeps` (docs/sweeps.md, which names the commit of
+each table); other runs are named in
 the row. Min /
 typ / max over ss_cold / tt / ff_hot unless the row says otherwise.
 
@@ -78,7 +79,7 @@ typ / max over ss_cold / tt / ff_hot unless the row says otherwise.
 | chopped gain against level | code 32, gain(L) / gain(1 mV) - 1 at L = 12 mV in (1.2 V out); the largest over 3 to 12 mV in brackets | -0.079 (0.079) (ss_cold) | -0.029 (0.029) | +0.046 (0.046) (ff_hot) | % | CI (gain_level), extracted |
 | gain at code 32 over -40 to 105 C and 1.62 to 1.98 V | tt process | 99.84 | 100.28 (27 C, 1.8 V) | 100.47 | V/V | records (model; the gain bench at the six ends reads 0.09 to 0.13 % higher) |
 | trim step between adjacent codes | held gain, every code | 0.097 | | 0.208 | % | CI (trim_step, trim_monotonic), extracted |
-| trim range | held gain, codes 0 to 63, tt | 99.5 (code 0) | 105.0 (code 32) | 108.9 (code 63) | V/V | crossings (trimstep), extracted |
+| trim range | held gain, codes 0 to 63, tt | 99.53 (code 0) | 105.08 (code 32) | 108.91 (code 63) | V/V | CI (trimstep at tt, its g_code figures), extracted |
 | chopped residual offset, input-referred | 20 mismatch samples, tt, untrimmed | -0.23 | | +1.30 | uV | CI (offset), extracted |
 | same, CLK at 30 % duty | five samples, tt | +0.12 | | +1.23 | uV | CI (offset_clk_duty30), extracted |
 | DC CMRR | +0.1 V step of the bridge's common mode, 20 samples, tt | 107.5 | | | dB | CI (cmrr), extracted |
@@ -93,7 +94,7 @@ typ / max over ss_cold / tt / ff_hot unless the row says otherwise.
 | closed-loop first pole (two-pole fit of the held loop) | code 32 | 102.6 (ss_cold) | 140.0 | 187.0 (ff_hot) | kHz | records, model fit to the extracted core's AC response |
 | supply current | | 65.9 (ss_cold) | 90.1 | 124.4 (ff_hot) | uA | `signoff sim signoff/anicor.toml power --corner tt,ss_cold,ff_hot` on commit c0c8219, extracted |
 | power | 1.8 V, 27 C | | 162.2 | | uW | CI (power), extracted |
-| power at the crossings | 1.62 to 1.98 V, -40 to 105 C | 139.2 | | 184.5 (ss, 1.98 V, 105 C) | uW | crossings, extracted |
+| power at the crossings | 1.62 to 1.98 V, -40 to 105 C | 139.9 (ff, 1.62 V, -40 C) | | 187.9 (ss, 1.98 V, 105 C) | uW | crossings (`make sweeps` on the circuits of 59bcfba, docs/sweeps.md), extracted |
 | start-up | supply ramp of 1 us (from a 1 ms ramp: settled by the ramp's end), to bias and output CM settled | 14.7 (ff_hot) | 24.6 | 38.1 (ss_cold) | us | CI (startup), extracted |
 | recovery from both core outputs at VDD | nominal; 20 samples at ss_cold up to 45.9 | 17.2 (ff_hot) | 26.1 | 42.0 (ss_cold) | us | CI (recover_from_vdd, _mismatch), extracted |
 | chopper clock non-overlap gap | smallest, both phases below VDD/2, over 39 phase changes; five samples at tt 18.96 to 19.38 | 15.30 (ff_hot) | 19.32 | 27.35 (ss_cold) | ns | CI (clk_gap, clk_gap_mismatch), edge run, schematic clock generator |

@@ -21,10 +21,12 @@ Vbcm bcm 0 {vdd/2}
 Vsp bp bcm DC 0 AC 1
 Vsn bcm bn DC 0
 .control
+* the phase nodes of the guard (benches/phase_guard.inc) are inside the macro
+set php = "xdut."
 set num_threads=1
 * the .op recipe of the held-clock benches (benches/drive.inc says why): dynamic gmin
-* stepping first, then source stepping, then the 200 us transient; if the .op so found does
-* not leave exactly one chopper phase on (gmin stepping can stop on the divider's
+* stepping first, then source stepping, then the 200 us transient; if the .op so found is
+* not a true held state (benches/phase_guard.inc: gmin stepping can stop on the divider's
 * metastable point, design notes 25), the .op is found again by the recipe of every bench
 * (source stepping, then the transient), and checked again; at each common mode, before its ac
 * the clock is held low throughout (clkrun=0 above)
@@ -42,14 +44,14 @@ while k < ncases
   alter @Vbcm[dc] = $&vb0
   optran 1 1 1 100n 200u 0
   op
-  let phases_on = (v(xdut.ph1) gt v(vdd) / 2) + (v(xdut.ph2) gt v(vdd) / 2)
-  if phases_on <> 1
+.include benches/phase_guard.inc
+  if phase_ok = 0
     optran 1 0 1 100n 200u 0
     op
-    let phases_on = (v(xdut.ph1) gt v(vdd) / 2) + (v(xdut.ph2) gt v(vdd) / 2)
+.include benches/phase_guard.inc
   end
-  if phases_on <> 1
-    echo "cmgain bench: held clock with $&phases_on phases on"
+  if phase_ok = 0
+    echo "cmgain bench: the held clock is not at its rails with one phase on"
     quit 1
   end
   ac lin 1 0.1 0.1

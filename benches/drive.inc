@@ -18,7 +18,8 @@
 * cmgain, trimstep), which find an .op for every analysis, try dynamic gmin stepping first
 * (`optran 1 1 1 100n 200u 0`): at ss_cold it converges in ~2 s where source stepping fails
 * and the transient takes ~12 s, so a loop run fell from ~59 to ~6 s. Each checks that its
-* .op leaves exactly one chopper phase on and else finds it again by the recipe above; on
+* .op is a true held state (benches/phase_guard.inc: every phase line within 10 % of a
+* rail, exactly one phase on) and else finds it again by the recipe above; on
 * the CI run's loop decks the two recipes agree within 0.002 dB of open-loop gain, 0.02 deg
 * of phase margin and 5 uV of MID (design notes 91).
 .include cells/anicor.sp

@@ -68,7 +68,7 @@ Rt5 t5s trim5 1k
 Cnp outp 0 5p
 Cnn outn 0 5p
 Xcore inp inn fbp fbn d1 d2 op on outp outn ph1 ph1b ph2 ph2b ibp vdd 0 anicor_core
-Xamp d1 d2 op on vcmfbl vcm ibp ibn vdd 0 anicor_amp
+Xamp d1 d2 fbp fbn op on vcmfbl vcm ibp ibn vdd 0 anicor_amp
 Xcmfb mid inp inn vcmfbc ibn vdd 0 anicor_cmfb
 Xdiv op on fbpd fbnd mid trim0 trim1 trim2 trim3 trim4 trim5 vdd 0 anicor_divider
 Xclk clk ph1 ph1b ph2 ph2b vdd 0 anicor_clkgen
@@ -92,22 +92,24 @@ Icb 0 vcmfbc DC 0 AC 0
 .control
 set num_threads=1
 * the .op recipe of the held-clock benches (benches/drive.inc says why): dynamic gmin
-* stepping first, then source stepping, then the 200 us transient; if the .op so found does
-* not leave exactly one chopper phase on (gmin stepping can stop on the divider's
+* stepping first, then source stepping, then the 200 us transient; if the .op so found is
+* not a true held state (benches/phase_guard.inc: gmin stepping can stop on the divider's
 * metastable point, design notes 25), the .op is found again by the recipe of every bench
 * (source stepping, then the transient), and checked again
 optran 1 1 1 100n 200u 0
 op
-let phases_on = (v(ph1) gt v(vdd) / 2) + (v(ph2) gt v(vdd) / 2)
-if phases_on <> 1
+* the phase nodes are this deck's own (it wires the leaves)
+set php = ""
+.include benches/phase_guard.inc
+if phase_ok = 0
   optran 1 0 1 100n 200u 0
   op
-  let phases_on = (v(ph1) gt v(vdd) / 2) + (v(ph2) gt v(vdd) / 2)
+.include benches/phase_guard.inc
 end
-* the held clock must leave exactly one chopper phase on (the divider's rail state); any
-* other .op is false and the bench then prints no figure. Each ac below finds its .op again
-* by the recipe now set, which gives the .op checked here
-if phases_on = 1
+* the held clock must leave exactly one chopper phase on, every phase line at a rail (the
+* divider's rail state); any other .op is false and the bench then prints no figure. Each
+* ac below finds its .op again by the recipe now set, which gives the .op checked here
+if phase_ok = 1
   let cm_err_mv = (v(mid) - v(vcm)) * 1e3
   echo "cm_err_mv = $&cm_err_mv"
 * ---- differential loop
@@ -224,6 +226,6 @@ if phases_on = 1
     end
   end
 else
-  echo "loop bench: held clock with $&phases_on phases on, no figures"
+  echo "loop bench: the held clock is not at its rails with one phase on, no figures"
 end
 .endc

@@ -66,9 +66,11 @@ set num_threads=1
 * the .op recipe of every bench (benches/drive.inc says why)
 optran 1 0 1 100n 200u 0
 op
-let phases_on = (v(xdut.ph1) gt v(vdd) / 2) + (v(xdut.ph2) gt v(vdd) / 2)
-if phases_on <> 1
-  echo "swing bench: held clock with $&phases_on phases on"
+* the chopper-phase guard of the held-clock benches, on the macro's phase nodes
+set php = "xdut."
+.include benches/phase_guard.inc
+if phase_ok = 0
+  echo "swing bench: the held clock is not at its rails with one phase on"
   quit 1
 end
 ac lin 1 0.1 0.1

@@ -3,7 +3,7 @@
 * Hand-written.
 .subckt anicor INP INN OUTP OUTN VCM CLK TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 VDD VSS
 Xcore INP INN FBP FBN D1 D2 OP ON OUTP OUTN PH1 PH1B PH2 PH2B IBP VDD VSS anicor_core
-Xamp D1 D2 OP ON VCMFB VCM IBP IBN VDD VSS anicor_amp
+Xamp D1 D2 FBP FBN OP ON VCMFB VCM IBP IBN VDD VSS anicor_amp
 * the CMFB holds MID (the core output's common mode) at the input common mode, sensed at
 * gates on INP/INN, so that both input pairs sit at one common mode (design notes 50):
 * OUTP/OUTN's common mode is the bridge's. VCM (VDD/2 from the chip) no longer sets it; it

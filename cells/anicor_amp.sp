@@ -12,8 +12,10 @@
 * The fixed load is re-mirrored in strong inversion from IBP, since a copy of the
 * weak-inversion IBN unit would carry gm/ID ~ 25 and 4x the pairs' offset; IBN only sinks
 * the cascode-gate follower's 0.25 uA. VCM (VDD/2 from the chip) sets the cascode gate.
+* FBP/FBN (the feedback pair's gates, the divider taps) feed only the common-mode
+* neutralisation capacitors onto D1/D2 (below).
 * Hand-written.
-.subckt anicor_amp D1 D2 OP ON VCMFB VCM IBP IBN VDD VSS
+.subckt anicor_amp D1 D2 FBP FBN OP ON VCMFB VCM IBP IBN VDD VSS
 
 * ---- cascodes on the summed pair drains (D1, D2 -> G1, G2): the two pair drains and the
 * ---- l=1 LVT pairs give only ~60..170 k on each node, ~28 dB; the cascode multiplies that
@@ -24,6 +26,24 @@
 * ---- pairs' sources (~1.0 V) and G1 (~0.55 V) (design notes 52)
 XMCA G1 VC D1 D1 sky130_fd_pr__pfet_01v8_lvt w=320 l=2 ad=92.8 as=92.8 pd=640.58 ps=640.58
 XMCB G2 VC D2 D2 sky130_fd_pr__pfet_01v8_lvt w=320 l=2 ad=92.8 as=92.8 pd=640.58 ps=640.58
+* ---- common-mode neutralisation of the feedback pair (review E1, design notes 94): the
+* ---- feedback pair's gates follow the outputs' common mode, its common source TB follows
+* ---- them, and the current TB's capacitance takes (the tails' gate-drain charge near the
+* ---- triode edge, ~80 fF a unit at ss_cold, and the pair's n-well) is lost from D1 + D2:
+* ---- a positive common-mode path through both stages that took the CM margin to 39 deg
+* ---- at ss, 1.62 V, -40 C with R and C low. Four equal MIMs, FBP and FBN onto each of D1
+* ---- and D2, give D1 + D2 back that current: the taps' differential signal cancels on
+* ---- each drain node (one cap from each tap), so the differential loop is untouched but
+* ---- for 2 x 0.36 pF of load on the ~4 k cascode sources (a pole near 60 MHz).
+* ---- w=l=13.2 (0.36 pF at tt, 1.4 pF in all): pm_cm 56.8 deg at that corner, 62.7 at
+* ---- ff_hot (ideal capacitors of 0.35 pF, scratch); 0.25 pF read 53.2 / 60.3, and 0.5 pF
+* ---- 61.4 / 65.9 with the loop gain above 3 MHz up to -10 dB (-11.5 at 0.36 pF).
+* ---- Bottom plate (c1, the first terminal) on the low-impedance D1/D2.
+XCNP1 D1 FBP sky130_fd_pr__cap_mim_m3_1 w=13.2 l=13.2
+XCNN1 D1 FBN sky130_fd_pr__cap_mim_m3_1 w=13.2 l=13.2
+XCNP2 D2 FBP sky130_fd_pr__cap_mim_m3_1 w=13.2 l=13.2
+XCNN2 D2 FBN sky130_fd_pr__cap_mim_m3_1 w=13.2 l=13.2
+
 * ---- cascode gate VC: an LVT NMOS follower from VCM (VDD/2, the bridge's common mode) in
 * ---- weak inversion (w=100 l=0.5 at 0.25 uA, 1/8 of an IBN unit): VC = VCM - 0.27 V at ff,
 * ---- 1.62 V, 105 C (D1 0.82 V: pair Vsd 0.19, cascode 0.25) and VCM - 0.44 V at ss_cold

@@ -45,7 +45,7 @@ gmid:
 
 # every bench once at each crossing; dc (five mismatch samples) one crossing at a time, as
 # `signoff sim` without --corner draws a row's samples at the first crossing only
-SWEEP_BENCHES := clkgen bias power latch trimstep loop startup noise gain cmgain
+SWEEP_BENCHES := clkgen bias power latch trimstep loop startup noise gain cmgain level chopdc
 SWEEP_CROSSINGS := ss_hot_hv ff_cold_lv ss_lowrc ff_highrc ff_hot_lv ss_cold_hv
 sweeps: layout
 	@mkdir -p build/sweeps

@@ -936,9 +936,9 @@ waveforms are in /tmp/lvl (not kept).
    part it guards), and until then the finding stands in signoff/pending under the key
    gain_level_mismatch.
 
-## Crossings after this round (open; note 93)
+## Crossings after this round (closed by note 94; note 93)
 
-93. **Open: the common-mode margin at ss, 1.62 V, -40 C with low R and C fell to 39.4 deg.**
+93. **Closed by note 94: the common-mode margin at ss, 1.62 V, -40 C with low R and C fell to 39.4 deg.**
    `make sweeps` on the circuits of commit 59bcfba (stopped after `noise`, for time; gain,
    cmgain and dc not run, docs/sweeps.md): pm_cm 39.36 deg at the crossing ss_lowrc, where
    the run on commit 3c5b4f0 read 48.2 deg; pm_cma (the other break of the CM loop) 56.85
@@ -958,3 +958,66 @@ waveforms are in /tmp/lvl (not kept).
    crossover falls (1.15 MHz to 573 kHz). To mend before the next later mode (less drain
    capacitance on TA and TB at the same area and headroom, or a common-mode loop that
    tolerates it), then keep the case as a row (pending key crossing_ss_lowrc_pm_cm).
+
+## Margins at the crossings (review of gain on every die, E1 to E5; notes 94 to 99)
+
+The locked file now has a fourth corner, `ss_cold_lowrc` (ss, 1.62 V, -40 C, R and C low),
+at which every row without its own corner list runs. Scratch decks of this round are in
+/tmp/cm (not kept); each is a copy of a `signoff sim` run's deck and cells.spice, run with
+SPICE_USERINIT_DIR at that run's spice folder (note 86).
+
+94. **The common-mode loop's margin at ss_cold_lowrc: the feedback pair's common source
+   in the loop (E1, closes note 93).** `signoff sim signoff/anicor.toml loop --corner
+   ss_cold_lowrc --samples 0` (extracted core, build/loop_lr0): pm_cm 39.85 / 38.85 deg at
+   codes 0 / 63, pm_cma (the CMFB path alone) 57.2 / 56.4 deg; with the schematic core
+   (build/loop_lr0s) 41.99 / 41.01 deg. The two CM paths read apart at 800 kHz (the
+   crossover), code 63, schematic core: T_a (the CMFB) +2.5 dB at -124 deg, T_b (the
+   feedback pair) -7.1 dB at +93 deg, their sum +0.1 dB at -139 deg. T_b is a positive
+   path: the feedback pair's gates follow the outputs' common mode, its common source TB
+   follows them, and what TB's tail and capacitance take is lost from the pair's drains
+   D1 + D2. Its share: one tail unit at that corner (pfet_01v8 w=42 l=8, Vsd 0.184 V
+   against Vdsat 0.090 V) reads cdd 83 fF, cgd -79 fF (the channel's gate-drain charge
+   near the triode edge) and gds 0.36 uS, so the eight units put ~0.67 pF and 2.9 uS on
+   TB, besides the pair's n-well (the extracted core: 107 fF from TB to VSS). Scratch
+   runs on that deck: 0.5 pF more from TB to VDD read 36.8 deg, -0.2 / -0.6 pF 42.7 / 46.1
+   deg, 1 Mohm more from TB to VDD 40.3 deg, 0.5 pF more on TA 41.1 deg (TA is quiet: its
+   gates sit at the input common mode). Mends tried on it: the divider's MID bypass at 2 /
+   4 pF a side (1 pF today) 47.1 / 44.6 deg (pm_cma 61.0 / 59.2, but each adds its value
+   to the outputs' load); four resistors from FBP and FBN to D1 and D2 (1.4 / 2.8 Mohm,
+   giving D1 + D2 back the tail's gds) 42.1 / 41.3 deg. Fix (cells/anicor_amp.sp, ports
+   FBP/FBN added; the core untouched): four equal MIMs, one from each tap onto each of D1
+   and D2, that give D1 + D2 back the current TB's capacitance takes; on each drain node
+   the taps' differential signal cancels (one capacitor from each tap), so the
+   differential loop keeps its margin (pm_diff 87.4 to 88.2 deg). Ideal capacitors of
+   0.15 / 0.25 / 0.35 / 0.5 pF each read 48.9 / 53.2 / 56.8 / 61.4 deg at ss_cold_lowrc
+   code 63 and 57.4 / 60.3 / 62.7 / 65.9 deg at ff_hot code 63 (schematic core, scratch);
+   the largest |T| above 3 MHz rises with them (-16.8 / -11.5 / -10.0 dB at 0.35 / 0.5 pF,
+   lr63 / ff_hot code 0) and the gain margin stays 40 dB or more. Chosen: w=l=13.2 MIMs
+   (0.356 pF at tt, a scratch AC run). Result, extracted core (`loop -j 3`,
+   build/loop_n1, and `loop --corner ss_cold_lowrc`, build/loop_n2): pm_cm 54.18 deg at
+   least (ss_cold_lowrc code 63), 67.59 at most; pm_cm_mismatch 61.34 to 62.13 deg on the
+   ten ff_hot samples (51.08 to 51.62 in the CI run on 59bcfba) and 52.76 to 56.61 deg on
+   ten ss_cold_lowrc samples (37.4 to 42.7 in the review); pm_diff 87.17 deg at least; aol
+   82.16 dB at ff_hot and 80.80 dB at ff_hot with 1.62 V, as before (a capacitor moves no
+   operating point); headroom 86.19 dB at least. The model, every corner (build/model_n):
+   dev_pts 0.046 / 0.193 / 0.055 / 0.182 points and e 4.55 / 6.21 / 3.38 / 3.69 % at tt /
+   ss_cold / ff_hot / ss_cold_lowrc. Recovery from both outputs at VDD 26.4 / 44.3 / 17.5
+   / 30.4 us (build/latch_n; 42.0 us at ss_cold in the CI run on 59bcfba); gain_level
+   0.024 / 0.058 % at tt / ss_cold_lowrc (build/lvl_n). Cost: 4 x 174 um^2 of MIM, no
+   current, no noise.
+95. **The held-clock benches' phase guard took a half-on clock for a held state (E5).**
+   By reading (review E5): loop, noise, cmgain and trimstep counted a phase as on above
+   VDD/2, so a divider stuck near mid-rail with one line just above VDD/2 passed, both
+   choppers half on. Fix: one guard, benches/phase_guard.inc, read by `.include` inside
+   the control section after each .op of those four benches and of the datasheet's
+   `swing`: each of PH1, PH1B, PH2 and PH2B within 10 % of a rail, exactly one of PH1 and
+   PH2 high, each PHB the complement of its PH; it sets phase_ok to 0 before it reads, so
+   a node it cannot read leaves 0 and not an earlier verdict (a failed `let` in ngspice
+   keeps the vector's old value: found on a scratch deck, where a wrong node name left a
+   guard's earlier 1 standing). tests/test_phase_guard.py runs it on plain sources: the
+   two rail states pass at 1.62, 1.8 and 1.98 V; a half-on clock (0.55 / 0.45 VDD), both
+   phases on, both off and a broken complement are refused; 0.92 / 0.08 VDD pass and
+   0.88 / 0.12 VDD are refused on PH1 and on PH2; a prefix that names no node reads 0
+   right after a true held state. The benches' figures do not move (noise 62.20 nV/rtHz
+   at tt, trimstep's smallest step 0.098 %: build/noise_g, build/ts_g).
+

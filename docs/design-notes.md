@@ -991,8 +991,8 @@ SPICE_USERINIT_DIR at that run's spice folder (note 86).
    differential loop keeps its margin (pm_diff 87.4 to 88.2 deg). Ideal capacitors of
    0.15 / 0.25 / 0.35 / 0.5 pF each read 48.9 / 53.2 / 56.8 / 61.4 deg at ss_cold_lowrc
    code 63 and 57.4 / 60.3 / 62.7 / 65.9 deg at ff_hot code 63 (schematic core, scratch);
-   the largest |T| above 3 MHz rises with them (-16.8 / -11.5 / -10.0 dB at 0.35 / 0.5 pF,
-   lr63 / ff_hot code 0) and the gain margin stays 40 dB or more. Chosen: w=l=13.2 MIMs
+   the largest |T| above 3 MHz rises with them (-11.5 / -10.0 dB at 0.35 / 0.5 pF at ff_hot
+   code 0, the highest of the eight decks) and the gain margin stays 40 dB or more. Chosen: w=l=13.2 MIMs
    (0.356 pF at tt, a scratch AC run). Result, extracted core (`loop -j 3`,
    build/loop_n1, and `loop --corner ss_cold_lowrc`, build/loop_n2): pm_cm 54.18 deg at
    least (ss_cold_lowrc code 63), 67.59 at most; pm_cm_mismatch 61.34 to 62.13 deg on the

@@ -8,7 +8,7 @@
 * (review R12).
 * Stage 2: CS NMOS with a PMOS source per side, Miller Cc with a nulling resistor; each
 * PMOS source's gate is coupled to its driver's gate (push-pull above ~20..50 kHz, design
-* notes 84) and held at IBP for DC by a MOS resistor, so its DC current stays a mirror copy.
+* notes 84) and held at IBP for DC by a poly resistor, so its DC current stays a mirror copy.
 * The fixed load is re-mirrored in strong inversion from IBP, since a copy of the
 * weak-inversion IBN unit would carry gm/ID ~ 25 and 4x the pairs' offset; IBN only sinks
 * the cascode-gate follower's 0.25 uA. VCM (VDD/2 from the chip) sets the cascode gate.
@@ -52,6 +52,16 @@ XCNN2 D2 FBN sky130_fd_pr__cap_mim_m3_1 w=13.2 l=13.2
 * ---- the corners (design notes 52)
 XNCF VDD VCM VC VSS sky130_fd_pr__nfet_01v8_lvt w=100 l=0.5 ad=29 as=29 pd=200.58 ps=200.58
 XNCS VC IBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* ---- VC pull-down while G1 and G2 are both low. With the cascodes off (D1 below VC + |Vt|,
+* ---- as at every start-up) their gates' accumulation capacitance to their bodies (D1/D2,
+* ---- ~5 pF each) dragged VC up with D1 to VDD; XNCS alone (0.25 uA) let it fall at
+* ---- ~0.05 V/us: both outputs stayed at VDD 4 to 10 us after the bias ran (notes 96). Two
+* ---- pfet_01v8_lvt in series, gates G1 and G2, bodies at VDD: on only when both G are low
+* ---- (that latch, or a bias not yet running), off at a chopper edge, where one G is kicked
+* ---- down and the other up; they pull VC down to ~|Vt| and carry no current otherwise.
+* ---- w=4 l=0.5: VC back below D1 - |Vt| within ~0.8 us (w=1 l=1: ~2 us)
+XVHA VCH G1 VC VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XVHB VSS G2 VCH VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * ---- local strong-inversion bias for the fixed load: one IBP unit (2 uA) into a long diode
 XPF NF IBP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -115,19 +125,17 @@ XM7B8 ON PGB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps
 * ---- counts most (0.05 % left at 12 mV in; 1 pF left 0.08 %, design notes 84, 85)
 XCBA G1 PGA sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 XCBB G2 PGB sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
-* ---- DC path PGA/PGB -> IBP: four nfet_01v8 w=0.5 l=20 in series, gate at VDD (triode,
-* ---- no current at DC): 1.1 / 1.7 / 2.7 Mohm at ss_cold / tt / ff_hot, so with the ~2.8 pF
-* ---- on PG the coupling reaches down to ~20..50 kHz and PG returns to IBP with 3 to 8 us
-* ---- after a start or an overload; the push does not hang on R from 1 to 10 Mohm. l=20 at
-* ---- w=0.5, since w=0.42 l=20 has no valid model bin at ss (design notes 87)
-XRBA1 PGA VDD RBA1 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XRBA2 RBA1 VDD RBA2 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XRBA3 RBA2 VDD RBA3 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XRBA4 RBA3 VDD IBP VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XRBB1 PGB VDD RBB1 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XRBB2 RBB1 VDD RBB2 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XRBB3 RBB2 VDD RBB3 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XRBB4 RBB3 VDD IBP VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* ---- DC return PGA/PGB -> IBP: res_high_po w=0.35 l=300, linear, so it conducts alike both
+* ---- ways over PG's whole swing (the four nfet w=0.5 l=20 with gates at VDD before it
+* ---- carried 896 nA at 0.6 V below IBP but at most 206 nA above it at ss_cold, 68 nA at
+* ---- ff_hot: body effect, design notes 96). ~300 k (320 / 277 k at ss_cold / ff_hot), so
+* ---- ~0.9 us with the ~2.8 pF on PG: long against a chopper edge's kick (gain_level as with
+* ---- the 1.1 to 2.7 Mohm chain), short against a start-up, where the common-mode swing of
+* ---- G1/G2 puts ~0.5 pC a side on PG that the return hands to IBP (the bias's 2 % came
+* ---- 4 us later at ss_cold with 1 Mohm). At 100 k the coupling's corner (~570 kHz) sat
+* ---- near the loops' crossovers: 1.2 deg less pm_diff, 1.7 less pm_cm (design notes 96)
+XRBA PGA IBP VSS sky130_fd_pr__res_high_po w=0.35 l=300
+XRBB PGB IBP VSS sky130_fd_pr__res_high_po w=0.35 l=300
 
 * ---- Miller compensation: f_cl = beta gm_fb / (2 pi Cc) ~ 127 kHz with beta = 1/105 and
 * ---- gm_fb ~ 120 uS -> Cc ~ 1.45 pF (MIM 27 x 27 um, 2 fF/um^2). Nulling resistor ~ 1/gm6
@@ -148,4 +156,5 @@ Cw_ZA ZA VSS 5f
 Cw_ZB ZB VSS 5f
 Cw_PGA PGA VSS 10f
 Cw_PGB PGB VSS 10f
+Cw_VCH VCH VSS 2f
 .ends anicor_amp

@@ -39,14 +39,18 @@ XM5 IBN IBP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.5
 XM6 IBN IBN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * ---- start-up ----
 * Zero state: IBP ~ VDD, nb = 0, so MS1 is off, the pull-down MS2A-H (and MSK, MSG) hold x
-* low, su is high and MST drives current into the M1 diode. Once the core runs, MS1 (a
-* copy of M3) overpowers MS2A-H and x goes high; su falls to 0 and MST turns off.
+* low, su is high, MST drives current into the M1 diode and MSP pulls IBP down. Once the
+* core runs, MS1 (a copy of M3) overpowers MS2A-H and x goes high; su falls to 0 and MST
+* and MSP turn off.
 * MS2A-H is always on (gate at VDD): x stays high only while MS1 carries more than MS2A-H's
 * 0.28 to 0.65 uA (ff 1.62 V 105 C to ss 1.98 V -40 C), i.e. while the core runs at more
-* than ~10 to 20 % of Iu, so no DC solution has the start-up off and the core nearly dead
+* than ~12 to 37 % of Iu, so no DC solution has the start-up off and the core nearly dead
 * (design notes 58). Its 0.28 to 0.65 uA flows for good (`bias` bench at the crossings).
-* MS1: double copy of M3 (4 uA at tt, 3.5 uA at ss, 1.98 V, -40 C), >= 5x MS2A-H.
-XMS1 x IBP VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=2 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* MS1: unit copy of M3 (2 uA at tt, 1.75 uA at ss, 1.98 V, -40 C), >= 2.7x MS2A-H, so x
+* rises once M3 carries 12 to 37 % of Iu. The double copy let the start-up go at 6 to 19 %,
+* with IBP still ~70 mV above its value at ss_cold; the 45 pF of the core's tails on IBP
+* then took the bias ~6 us from there to 2 % (design notes 96).
+XMS1 x IBP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * MS2A-H: the pull-down, eight w=0.5 l=20 in series (l = 160 in all; the kit's bins stop at
 * l = 20, and w=0.42 l=20 gives NaN at ss -40 C): small against a running MS1, strong
 * against a dead one; a strong-inversion nfet at Vgs = VDD varies only ~1.5x over corners.
@@ -73,6 +77,13 @@ XMS4 su x VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.4
 * MST: injector, a source follower from VDD into the M1 diode while su is high (drain at
 * VDD, not at IBP: tied to IBP it clamped IBP to nb and held a 0.2 uA state at ss_cold).
 XMST VDD su nb VSS sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* MSP: IBP pull-down while su is high. MST alone lifts the core through M2, whose current R
+* holds to ~2.4 uA, and that slewed the ~45 pF of the core's tails on IBP from VDD at
+* ~0.18 V/us: the bias ran only 7 to 8 us after a 1 us ramp at ss_cold. w=1 l=2 sinks tens
+* of uA, so IBP falls within ~0.3 us until MS1 turns x over and su off; IBP then stops
+* 30 to 110 mV below its value (0.367 / 0.838 V against 0.40 / 0.95 V at ss_cold /
+* ff_hot), from where M3 pulls it back up (design notes 96). No current once su is low.
+XMSP IBP su VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * ---- estimated wire loads ----
 Cw_nb nb VSS 10f
 Cw_nr nr VSS 5f

@@ -74,8 +74,13 @@ XMIB2 VI CMN SI VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=16 ad=0.29 as=0.29 pd=2.58
 * ---- VI 0.7 V below DI and MID 5 mV high at ff_hot
 XPIA DI  DI  VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XPIB VI  DI  VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* ---- CI: 4 pF MIM (40 x 50 um) plus MCT's gate (~1.5 pF); gm / C ~ 2*pi * 30 kHz
-XCI VI VSS sky130_fd_pr__cap_mim_m3_1 w=40 l=50
+* ---- CI: 4 pF MIM plus MCT's gate (~1.5 pF); gm / C ~ 2*pi * 30 kHz. 0.3 of it to VDD
+* ---- (24.5 x 24.5 um), 0.7 to VSS (40 x 35 um), alike for the loop: a fast supply ramp
+* ---- leaves VI near 0.3 VDD + 0.1 V (0.60 V at ss_cold, balance 0.59 V), where with all of
+* ---- CI to VSS it started at 0.16 V, MCT steered its whole 3.5 uA, and MID stayed high
+* ---- until the 0.25 uA tail had slewed VI 0.4 V (design notes 96)
+XCIT VI VDD sky130_fd_pr__cap_mim_m3_1 w=24.5 l=24.5
+XCI VI VSS sky130_fd_pr__cap_mim_m3_1 w=40 l=35
 * ---- bounded steering into the VCMFB diode: MCT (gate VI, LVT w=16 l=16) in series with
 * ---- MLM, a 7:4 copy of the local PMOS bias diode PBD, at most 3.5 uA. At balance ~2.5 uA
 * ---- flows, 2.5x the mirror load's density: VI sits below DI (0.39 V at ff, 1.62 V, 105 C)

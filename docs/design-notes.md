@@ -1020,4 +1020,116 @@ SPICE_USERINIT_DIR at that run's spice folder (note 86).
    0.88 / 0.12 VDD are refused on PH1 and on PH2; a prefix that names no node reads 0
    right after a true held state. The benches' figures do not move (noise 62.20 nV/rtHz
    at tt, trimstep's smallest step 0.098 %: build/noise_g, build/ts_g).
+96. **Start-up took 39 us at ss_cold against the architecture's 20 us, and the PG return
+   conducted one way (E3).** `signoff sim signoff/anicor.toml startup -j 3` on d1c70e5
+   (a scratch copy of main, build/su0): after a 1 us ramp t_us read 25.19 / 39.04 / 14.75 /
+   27.37 us at tt / ss_cold / ff_hot / ss_cold_lowrc (15.63 us at ff_hot with 1.62 V,
+   build/su0x), and 0 after a 1 ms ramp. Scratch decks: copies of the `startup` runs' decks
+   and cells.spice that save more nodes (v(xdut.xamp.vc), g1, pga, xcmfb.vi, xbias.x and
+   others), run with SPICE_USERINIT_DIR at the run's spice folder (note 86); the first ones
+   ran on the circuits before the neutralisation MIMs of note 94, which move these figures
+   by under 1 us (/tmp/e3s, not kept). The waveforms at ss_cold showed four causes, in this
+   order:
+   - *The cascode gate VC followed D1 to VDD.* From the ramp on, D1 and D2 sit below VC +
+     |Vt|. So MCA/MCB are off and their gates are in accumulation: ~5 pF each from VC to the
+     cascodes' bodies, which are D1 and D2. When the tails came on at ~7 us, D1 rose to VDD
+     and dragged VC with it (1.57 V at 8 us). XNCS, VC's only pull-down (0.25 uA), brought
+     it down at ~0.05 V/us. Until VC fell below D1 - |Vt| (0.96 V, 19.5 us), no pair current
+     reached G1/G2, and both outputs sat at VDD from 10 to 20 us. Every corner did the same
+     (VC 1.75 V at tt, 2.06 V at ff_hot). With PG tied to IBP, so that the coupler had no
+     effect (scratch), ss_cold still read 25.5 us. The review's "25.0 us with the coupler
+     removed" measured this, not the PG return.
+   - *VI started at 0.16 V.* CI went to VSS only, so a ramp left VI near 0.16 V. There MCT
+     steers its whole 3.5 uA into VCMFB (VI's balance is 0.59 / 0.85 / 1.08 V at ss_cold /
+     tt / ff_hot). Once VC was mended, MID stayed ~1.2 V, in the latched balance of note 55,
+     from 10 to 24 us, while the 0.25 uA tail slewed VI 0.4 V at ~0.045 V/us (26.9 us at
+     ss_cold).
+   - *PG's charge went into IBP.* At each start, once the bias runs, G1 and G2 swing ~0.4 V
+     together. The 2 pF couplers put ~0.5 pC a side on PG, and the return hands it to IBP.
+     Current into IBP is taken from M3, and the beta multiplier's voltage on R then moves by
+     about -0.5 times that current over Iu. From there it settles in ~3 us at ss_cold, with
+     the ~45 pF of the core's tails on IBP. The nfet chain (four w=0.5 l=20, gates at VDD)
+     conducts poorly above IBP (table below), so PG stayed 0.1 to 0.4 V above IBP for
+     ~20 us, and the bias stayed outside its 2 % for as long. With VC and VI mended, ss_cold
+     read 26.95 us with the chain, and 25.2 / 21.8 / 21.3 us with a linear res_high_po
+     return of 1 M / 300 k / 100 k. With PG returned to an ideal 0.3997 V source instead of
+     IBP (scratch) it read 14.6 us.
+   - *The bias itself ran late.* MST lifts the core through M2, and R holds M2's current to
+     ~2.4 uA. That current slewed IBP's ~45 pF from VDD at ~0.18 V/us, so at ss_cold the
+     bias ran only 7 to 8 us after the ramp. x then turned over (MS1, a double copy of M3,
+     against the pull-down MS2A-H) with M3 at only 6 to 19 % of Iu and IBP still ~70 mV
+     above its value; from there the loop took ~6 us to reach 2 %. The `bias` bench loads
+     IBP with 2 pF only (the first cut's figure), so it read 0.5 to 2.2 us and showed none
+     of this.
 
+   The return's I-V comes from a scratch .dc deck (/tmp/e3s/iv.py, on the startup runs'
+   model headers) that holds IBP and sweeps PG from IBP - 0.6 V to IBP + 0.6 V. The current
+   is in nA, counted from PG into IBP; IBP is 0.40 V at ss_cold, 0.95 V at ff_hot and
+   0.59 V at ff, 1.62 V, 105 C:
+
+   | return | corner | -0.6 V | -0.4 | -0.2 | -0.1 | +0.1 | +0.2 | +0.4 | +0.6 V | R at 0 |
+   |---|---|---|---|---|---|---|---|---|---|---|
+   | 4 x nfet w=0.5 l=20, gates at VDD (before) | ss_cold | -896 | -522 | -222 | -101 | 81 | 141 | 200 | 206 | 1.10 M |
+   | | ff_hot | -432 | -246 | -100 | -44 | 33 | 54 | 67 | 68 | 2.60 M |
+   | | ff, 1.62 V, 105 C | -481 | -276 | -115 | -52 | 40 | 67 | 90 | 92 | 2.19 M |
+   | res_high_po w=0.35 l=300 (after) | ss_cold | -1873 | -1248 | -624 | -312 | 312 | 624 | 1248 | 1873 | 320 k |
+   | | ff_hot | -2170 | -1447 | -723 | -362 | 362 | 723 | 1447 | 2170 | 277 k |
+   | | ff, 1.62 V, 105 C | -2170 | -1447 | -723 | -362 | 362 | 723 | 1447 | 2170 | 277 k |
+
+   Above IBP, the chain's top device sits near PG: its Vgs falls, and its threshold rises
+   with its source. The chain saturates at 206 nA at ss_cold and 68 nA at ff_hot, 4.3 and
+   6.4 times less than it carries the other way at 0.6 V. The cell's "3 to 8 us" held only
+   below IBP.
+
+   Fix (no static current; the core is untouched):
+   - cells/anicor_amp.sp: a VC pull-down, XVHA/XVHB: two pfet_01v8_lvt w=4 l=0.5 in series
+     from VC to VSS, gates G1 and G2, bodies at VDD. It is on only while both G are low (the
+     latch above, or a bias not yet running). It stays off at a chopper edge, where one G is
+     kicked down and the other up. VC is back below D1 - |Vt| within ~0.8 us (~2 us with
+     w=1 l=1). With the pull-down alone (w=1 l=1, chain, CI to VSS) ss_cold read 26.9 us and
+     tt 17.9 us.
+   - cells/anicor_amp.sp: the PG return is a res_high_po w=0.35 l=300 a side: 320 / 277 k
+     at ss_cold / ff_hot, ~0.9 us with PG's ~2.8 pF, and linear both ways (table). 100 k
+     gave 2 us more start-up margin at ss_cold, but its coupling corner (~570 kHz) sits near
+     the loops' crossovers: pm_diff fell 1.06 to 1.28 deg below main's, and pm_cm up to
+     1.67 deg (ss_cold, code 63). At 300 k pm_diff is 0.22 to 0.41 deg below main's, and
+     pm_cm 1.2 to 3.4 deg above it. 1 Mohm read 18.1 us at ss_cold.
+   - cells/anicor_cmfb.sp: CI is split, 0.3 to VDD (24.5 x 24.5 um) and 0.7 to VSS (40 x 35
+     um), the same 4 pF for the loop. A 1 us ramp now leaves VI at 0.60 / 0.66 / 0.74 V at
+     ss_cold / tt / ff_hot (balance 0.59 / 0.85 / 1.08 V). Without the split, but with
+     every other part of the fix (100 k return): 21.4 / 14.9 us at ss_cold / tt.
+   - cells/anicor_bias.sp: MSP, an nfet_01v8 w=1 l=2 from IBP to VSS with its gate on su.
+     IBP falls within ~0.3 us, until MS1 turns x over and su off, and stops 30 to 110 mV
+     below its value (0.367 / 0.838 V against 0.40 / 0.95 V at ss_cold / ff_hot); M3 pulls
+     it back up from there. The bias now runs within ~0.5 us of the ramp's end. MS1 is now
+     a unit copy of M3 (w=8, was 16), so x turns over at 12 to 37 % of Iu; MS1 still carries
+     2.7x MS2A-H's current at ss, 1.98 V, -40 C, where the start-up must stay off. With the
+     double copy ss_cold read 13.8 against 11.7 us (100 k return). The `bias` crossings read
+     the same Iu and cell current to four digits. MSP starts the core by itself, so the
+     planted fault tests/faults/no_startup_leg.patch now removes both legs, MST and MSP.
+     With both gone every startup run gives no value (checked in a scratch copy: bias
+     -100 %, MID -810 mV at ss_cold).
+
+   Result (`signoff sim signoff/anicor.toml BENCH` on this tree): start-up after a 1 us ramp
+   8.18 / 13.94 / 7.55 / 11.36 us at tt / ss_cold / ff_hot / ss_cold_lowrc, and 0 after
+   1 ms (build/su6). At ff_hot with 1.62 V it reads 11.97 us (build/su5x; 15.63 before).
+   Five samples (`--samples 5 --seed 1`, build/su5m) read 12.1 to 16.3 us at ss_cold and
+   9.8 to 13.6 us at ss_cold_lowrc. A new own row, startup_budget, holds every corner and
+   both ramps to 20 us. At ss_cold the last targets to settle are still the bias's 2 %
+   (13.3 us, after the common-mode swing's charge on PG) and MID's 10 mV, which waits on the
+   integrator (13.9 us).
+   - gain_level: 0.024 / 0.071 / 0.039 / 0.050 % at tt / ss_cold / ff_hot / ss_cold_lowrc
+     (build/lv5; main 0.024 / 0.079 / 0.046 / 0.058). At ff_hot with 1.62 V it reads 0.143 %
+     (main 0.148 %, E2).
+   - recover_from_vdd: 26.50 / 42.05 / 17.90 / 32.00 us (main 26.35 / 44.31 / 17.46 /
+     30.37). recover_from_vdd_mismatch: 37.8 to 48.5 us (main 37.5 to 47.0; build/la5).
+     Recovery still hangs on the integrator: the forced .op leaves it at VDD, and it slews
+     from there at ~0.045 V/us (open).
+   - Loop (build/lo6): pm_diff 86.95 deg at least (ff_hot, code 0; main 87.17); pm_cm
+     55.99 deg at least (ss_cold_lowrc, code 63; main 54.18); pm_cm_mismatch 54.95 to
+     65.13 deg (main 52.76 to 62.13); aol and aol_ff_lowvdd as before.
+   - Noise 62.20 / 66.81 / 57.89 nV/rtHz (build/no6), power 162.18 uW at tt (build/pw5),
+     both as before.
+
+   Cost: two res_high_po w=0.35 l=300 in place of eight nfet w=0.5 l=20, three small MOS,
+   and CI in two MIMs of the same 2000 um^2 in all; no current.

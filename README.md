@@ -34,11 +34,14 @@ netlist; the other blocks are simulated as schematics.
             |      (fixed + CMFB), stage 2 (CS NMOS, PMOS      |    |
             |      source whose gate the driver's gate         |    |
             |      pushes through 2 pF at the chopper          |    |
-            |      edges), Miller Cc                           |    |
+            |      edges, 300 k poly to IBP), Miller Cc;       |    |
+            |      FBP/FBN -> D1/D2: 4 x 0.36 pF, the CM       |    |
+            |      neutralisation of the feedback pair (E1)    |    |
             +-------------+------------------------------------+    |
                           | OP/ON (core output, chopped domain) ----+
             chop_out (in anicor_core) -> OUTP/OUTN -> next stage (5 pF a side)
-            bias: constant-gm beta multiplier, weak inversion, start-up -> IBP/IBN
+            bias: constant-gm beta multiplier, weak inversion, start-up that also
+                  pulls IBP down while it runs -> IBP/IBN
 ```
 
 One subcircuit a file in `cells/`: `anicor.sp` (top level, wires the leaves),

@@ -1133,3 +1133,43 @@ SPICE_USERINIT_DIR at that run's spice folder (note 86).
 
    Cost: two res_high_po w=0.35 l=300 in place of eight nfet w=0.5 l=20, three small MOS,
    and CI in two MIMs of the same 2000 um^2 in all; no current.
+97. **Open (three attempts, out of reach for now): at ff, 1.62 V, 105 C the chopped gain
+   falls 0.14 % at 12 mV in, because stage 2 loses its gain at both ends of the swing
+   (E2).** `signoff sim signoff/anicor.toml level --corner ff_hot --at vdd=1.62` read
+   dev_12mv_pct -0.142 % on f99290a and -0.143 % on the circuits of notes 94 and 96
+   (dev_9mv -0.008 %); row gain_level_lowvdd (<= 0.1 %). Scratch decks: that run's deck
+   and cells.spice with anicor_amp swapped, extracted core, SPICE_USERINIT_DIR at the
+   run's spice folder (note 86; the copy reproduces the signoff figure to the digit);
+   held figures from the same staircase with clkrun = 0 and from a `.dc` sweep with
+   device probes (/tmp/wt_e2, /tmp/wt_e2b, not kept). Cause: held, the deviation is
+   -0.213 % (the chopped loss's own change with the level gives back +0.07 points). At
+   12 mV the core outputs reach 0.181 and 1.434 V. Stage 1 keeps its room (cascodes 0.28
+   to 0.30 V of Vsd against 0.111 V of Vdsat, pairs 0.19 / 0.076 V, loads 0.52 / 0.327 V,
+   all within ~2 to 10 % of their mid-swing gm/gds); the output chopper's TGs carry no DC
+   current. Stage 2 does not: the PMOS sources (8 units a side, pfet_01v8 w=8 l=2 at
+   2.7 uA) sit 0.186 V below VDD against a Vdsat of 0.153 V, 1.51 uS a unit (0.03 at mid
+   swing); the NMOS driver at 0.181 V reads 8.0 uS (2.2 at mid swing). With the divider's
+   fixed 2 uS a side, stage 2's single-ended gain falls from 79 to 24..29 on the high side
+   and 35..42 on the low one. At 105 C, 0.18 V from a rail is 5.5 U_T: every nfet_01v8
+   driver characterised alone at 21.6 uA (w=64 l=1 to w=256 l=2) reads gds/I_D 0.27 to
+   0.32 /V there against 0.10 /V at mid swing, whatever its current. Three attempts, each
+   recorded in docs/attempts/ (the row's out_of_reach):
+   - 1, stage 2's PMOS sources at a lower density (32 units at a quarter, gates on a
+     local diode PS): -0.122 % in signoff, gain_level at ss_cold 0.099 %, pm_cm at
+     ss_cold_lowrc 35.8 deg (before note 94); the 4x gate area on PGA/PGB weakens the
+     chopper-edge push. Variants -0.106 to -0.128 %.
+   - 2, longer drivers (w=128 l=2, w=256 l=4, possible once note 94 had raised pm_cm):
+     -0.189 / -0.308 %, worse: G1 falls 30 / 39 mV, so the loads lose what the driver
+     gains, and the driver's gate divides the kick that the coupler hands to PG.
+   - 3, more first-stage gain (the CMFB loads and the VCMFB diode at w=3 l=12 or w=2 l=8),
+     alone and with attempt 1's sources: -0.122 % alone; -0.0913 % with both (stage 1 at
+     mid swing 172 against 143, aol_ff_lowvdd 81.87 dB), at the price of pm_cm 45.19 deg
+     at ss_cold_lowrc code 63 (`loop --corner ss_cold_lowrc --samples 0` on that tree):
+     the locked CM margin would stand on 0.19 deg and the samples below it. Not taken.
+   What limits it: the NMOS end of stage 2 at 0.18 V and 105 C with the divider's fixed
+   2 uS, and the common-mode margin that every way of buying gain back spends (gate area
+   on G1 through the coupler, or on the VCMFB line). Still to try: a VCMFB line with less
+   gate area for the same load gds (a CMFB load cascoded from its own line, if G1's 0.2 V
+   above the loads' Vdsat allows it); the low-density sources with their gate area kept
+   off G1 (a separate, smaller coupler onto fewer units); a class-AB stage 2 whose driver
+   is not at the rail. Until then the row stands in signoff/pending with its figure.

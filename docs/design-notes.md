@@ -1173,3 +1173,22 @@ SPICE_USERINIT_DIR at that run's spice folder (note 86).
    above the loads' Vdsat allows it); the low-density sources with their gate area kept
    off G1 (a separate, smaller coupler onto fewer units); a class-AB stage 2 whose driver
    is not at the rail. Until then the row stands in signoff/pending with its figure.
+98. **Start-up on mismatch samples read 150 us: the MID window caught the phase-change
+   dips.** The start-up's own row on samples (startup_budget_mismatch, five samples at
+   ss_cold and ss_cold_lowrc, 1 us ramp; `signoff sim signoff/anicor.toml startup --corner
+   ss_cold,ss_cold_lowrc -j 3`, build/su_mm) read 13.2 to 14.0 us on four samples and
+   150.05 us on sample 3 at both corners (the locked startup row, on the nominal die only,
+   allows 100 us). A copy of that deck saving more nodes (/tmp/su3, not kept): the bias
+   reached its 2 % at 12.3 us and MID sat at 0.808 V (VCM 0.810 V) from ~10 us on, but
+   dipped to 13.4 mV below VCM for ~1 us at each chopper phase change (51, 101, 151 us;
+   2.8 % of the points after 20 us outside 10 mV): the die's offset times the gain sits on
+   the core outputs (OP - ON 0.246 V there), and each swap kicks MID, as the latch bench
+   found for recovery on samples (its mismatch row's 50 mV window). So the circuit starts;
+   the 10 mV window read the last dip before the run's end. Fix, in the bench: `startup`
+   takes a `window` parameter (10 mV by default, the locked row's target) and the mismatch
+   row sets 50 mV, still far inside the failures it looks for (an output at a rail puts MID
+   ~0.8 V off). Result (build/su_mm2): 8.07 to 13.25 us on the ten samples. Found on the
+   way: the nominal ss_cold figure moved from 13.94 to 13.35 us with the bench's added
+   window source alone (bias 13.25 -> 12.87 us, MID 14.94 -> 14.35 us from the ramp's
+   start; same .op to 6 digits): the transient's steps change with the matrix, and the
+   bench reads t_us to about its 0.5 us maximum step, as its comment says.

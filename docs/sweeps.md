@@ -1,18 +1,15 @@
 # Runs outside CI
 
-## Crossings (`make sweeps`, `sweeps/crossings.toml`), core extracted, 2026-12-25
+## Crossings (`make sweeps`, `sweeps/crossings.toml`), core extracted
 
 Each block's shortest bench once at the crossings of the specification's ranges, code 32,
 no mismatch unless said: `make sweeps` runs `signoff sim sweeps/crossings.toml BENCH` for
-clkgen, bias, power, latch, trimstep, loop, startup, noise, gain and cmgain, and `dc` (five
-mismatch samples) at each crossing with `--corner NAME`, with the core simulated from its
-extracted layout (as in `signoff/anicor.toml`) and the other blocks as schematics. Each
-figure below is read from that run's printout (`build/sweeps/BENCH.log`,
-`build/sweeps/dc_CROSSING.log`). Two runs: the whole of `make sweeps` on commit 47f4e0e
-(after the trim reading's step, design notes 57, and the bias start-up, note 58), then
-`loop`, `cmgain` and `gain` again on commit 3c5b4f0 (the stage-2 drivers of note 59, which
-the crossings of the first run asked for). The figures of clkgen, bias, power, latch,
-trimstep, startup, noise and dc are from the first run, the others from the second.
+clkgen, bias, power, latch, trimstep, loop, startup, noise, gain, cmgain, level and chopdc,
+and `dc` (five mismatch samples) at each crossing with `--corner NAME`, with the core
+simulated from its extracted layout (as in `signoff/anicor.toml`) and the other blocks as
+schematics. Each figure below is read from that run's printout (`build/sweeps/BENCH.log`,
+`build/sweeps/dc_CROSSING.log`). The latest run is the whole of `make sweeps` on commit
+56ca213 (2026-12-26); the earlier tables name their commits.
 
 | crossing | name |
 |---|---|
@@ -23,23 +20,55 @@ trimstep, startup, noise and dc are from the first run, the others from the seco
 | ff, 1.62 V, 105 C, R/C typical | ff_hot_lv |
 | ss, 1.98 V, -40 C, R/C typical | ss_cold_hv |
 
-### This round's circuits (the tails of design notes 80, the stage 2 of note 84)
+### This issue's circuits (review of gain on every die, E1 to E5), whole
 
-`make sweeps` again on the circuits of commit 59bcfba (core extracted), stopped for time
-after `noise`: `gain`, `cmgain` and the `dc` runs were not made, so their columns below
-stay those of the earlier commits. Figures from build/sweeps/BENCH.log of that run.
+`make sweeps` whole on commit 56ca213 (the CM neutralisation of design notes 94 and the
+start-up of note 96; core extracted), with `level` and `chopdc` added to the crossings.
+Figures from build/sweeps/BENCH.log and build/sweeps/dc_CROSSING.log of that run. The
+crossing ss_lowrc is the locked corner ss_cold_lowrc, at which CI now runs every row
+without its own corner list; it stays here for the benches that CI runs at tt only
+(power, dc on samples) and for the table.
 
-| crossing | missed 2 us / 20 ns | edge / skew / gap (ns) | bias P / N (uA) | power (uW) | latch (us) | trim steps max / min (%) | start-up (us) | noise (nV/rtHz) | aol (stage 1) | pm_diff | pm_cm | MID - input CM |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| ss_hot_hv | 0 / 0 | 0.163 / 0.054 / 19.61 | 2.10 / 2.17 | 187.9 | 29.6 | 0.208 / 0.098 | 21.3 | 62.7 | 84.6 dB (46.2) | 87.8 deg | 58.6 deg | -2.56 mV |
-| ff_cold_lv | 0 / 0 | 0.144 / 0.060 / 21.52 | 1.94 / 1.98 | 139.9 | 22.2 | 0.208 / 0.098 | 22.9 | 59.8 | 86.8 dB (48.9) | 87.8 deg | 51.5 deg | -2.04 mV |
-| ss_lowrc | 0 / 0 | 0.194 / 0.090 / 27.35 | 1.98 / 2.01 | 144.3 | 33.2 | 0.200 / 0.096 | 27.0 | 60.0 | 87.5 dB (49.6) | 87.7 deg | **39.4 deg** (48.2 before; design notes 93, open) | -2.29 mV |
-| ff_highrc | 0 / 0 | 0.140 / 0.045 / 15.30 | 2.07 / 2.14 | 183.3 | 23.4 | 0.209 / 0.098 | 19.6 | 65.0 | 83.2 dB (44.9) | 88.0 deg | 58.6 deg | -2.50 mV |
-| ff_hot_lv | 0 / 0 | 0.167 / 0.055 / 23.21 | 2.31 / 2.36 | 166.3 | 22.8 | 0.208 / 0.098 | 17.2 | 63.0 | 81.5 dB (43.5) | 87.9 deg | 55.3 deg | -2.90 mV |
-| ss_cold_hv | 0 / 0 | 0.132 / 0.057 / 15.15 | 1.73 / 1.80 | 155.7 | 23.1 | 0.209 / 0.098 | 28.8 | 61.8 | 87.6 dB (49.3) | 87.9 deg | 56.0 deg | -1.82 mV |
+| crossing | missed 2 us / 20 ns | edge / skew / gap (ns) | bias P / N (uA) | power (uW) | latch (us) | trim steps max / min (%) | start-up (us) | noise (nV/rtHz) |
+|---|---|---|---|---|---|---|---|---|
+| ss_hot_hv | 0 / 0 | 0.163 / 0.054 / 19.61 | 2.10 / 2.17 | 187.8 | 31.6 | 0.208 / 0.098 | 12.2 | 62.7 |
+| ff_cold_lv | 0 / 0 | 0.144 / 0.060 / 21.52 | 1.94 / 1.98 | 139.8 | 22.3 | 0.208 / 0.098 | 8.6 | 59.8 |
+| ss_lowrc | 0 / 0 | 0.194 / 0.090 / 27.35 | 1.98 / 2.01 | 144.3 | 32.0 | 0.200 / 0.096 | 11.4 | 60.0 |
+| ff_highrc | 0 / 0 | 0.140 / 0.045 / 15.30 | 2.07 / 2.14 | 183.2 | 24.3 | 0.209 / 0.098 | 13.4 | 64.9 |
+| ff_hot_lv | 0 / 0 | 0.167 / 0.055 / 23.21 | 2.31 / 2.36 | 166.3 | 24.3 | 0.208 / 0.098 | 11.8 | 63.0 |
+| ss_cold_hv | 0 / 0 | 0.132 / 0.057 / 15.15 | 1.73 / 1.80 | 155.7 | 25.7 | 0.209 / 0.098 | 9.3 | 61.8 |
 
-The power row of the specification is stated at 1.8 V, 27 C (162.2 uW, CI); ss at 1.98 V and
-105 C reads 187.9 uW. Every figure but ss_lowrc's pm_cm holds its locked limit.
+| crossing | aol (stage 1) | pm_diff | pm_cm (CMFB path alone) | MID - input CM | chopped gain, 100 Hz (DC, chopdc) | held gain change at +-50 mV of bridge CM (at +-100 mV) | level at 12 mV in | dc, 5 samples: residual offset / CMRR (+0.1 V) |
+|---|---|---|---|---|---|---|---|---|
+| ss_hot_hv | 84.6 dB (46.2) | 87.4 deg | 72.4 deg (65.0) | -2.56 mV | 99.49 (99.43) V/V | +0.004 / -0.016 % (+0.001 / -0.063 %) | +0.033 % | +0.01 to +0.55 uV / 111.4 dB |
+| ff_cold_lv | 86.8 dB (48.9) | 87.3 deg | 64.6 deg (58.4) | -2.04 mV | 101.17 (101.15) V/V | -0.029 / +0.012 % (-0.067 / +0.010 %) | -0.054 % | +0.02 to +0.58 uV / 110.1 dB |
+| ss_lowrc | 87.5 dB (49.6) | 87.1 deg | 57.1 deg (59.9) | -2.29 mV | 101.20 (101.20) V/V | -0.154 / +0.097 % (-0.466 / +0.135 %) | -0.050 % | +0.03 to +1.32 uV / **80.0 dB** (below) |
+| ff_highrc | 83.2 dB (44.9) | 87.7 deg | 71.9 deg (64.1) | -2.50 mV | 99.02 (98.91) V/V | +0.019 / -0.051 % (+0.026 / -0.212 %) | +0.063 % | -0.07 to +1.10 uV / 112.9 dB |
+| ff_hot_lv | 81.5 dB (43.5) | 87.6 deg | 68.9 deg (61.4) | -2.90 mV | 99.88 (99.83) V/V | +0.045 / -0.144 % (+0.054 / -0.643 %) | **-0.111 %** (below) | +0.06 to +0.94 uV / 120.0 dB |
+| ss_cold_hv | 87.6 dB (49.3) | 87.4 deg | 68.9 deg (62.6) | -1.82 mV | 100.43 (100.39) V/V | -0.009 / +0.004 % (-0.028 / +0.003 %) | -0.031 % | +0.04 to +0.98 uV / 106.7 dB |
+
+What this run shows.
+
+- The common-mode margin is 57.1 deg at worst (ss_lowrc; 39.4 deg on 59bcfba before the
+  neutralisation, design notes 94) and 64.6 to 72.4 deg at the other crossings. Start-up
+  after a 1 us ramp is 8.6 to 13.4 us at every crossing (17.2 to 28.8 us on 59bcfba), within
+  the architecture's 20 us.
+- Two figures are beyond the locked limits' counterparts, each known. At ff, 1.62 V,
+  105 C (R and C typical) the chopped gain at 12 mV in falls 0.111 % against 1 mV (the own
+  row gain_level_lowvdd, at R and C low, reads 0.143 % in CI): stage 2 loses its gain at
+  both ends of the swing at the low supply and hot, open after three attempts (design
+  notes 97). At ss_lowrc one of the five `dc` samples reads a CMRR of 80.0 dB for the
+  +0.1 V step of the bridge's common mode, beyond the input range of +-50 mV (the
+  stretch cmrr row runs at tt; at +-50 mV the held gain moves 0.154 % at most there, the
+  own row gain_vs_input_cm's 0.2 %), as on 47f4e0e (74.7 dB, below).
+- Every other figure meets the row it would have at a locked corner. Power at the
+  high-supply crossings (187.8 and 183.2 uW) is above the 180 uW that the power row asks
+  at tt, 1.8 V, 27 C only (162.2 uW there).
+
+### Earlier runs (commits 47f4e0e and 3c5b4f0)
+
+The tables below are the first whole run of the crossings and are kept for the history
+of the circuits; this issue's run above supersedes their figures.
 
 ### Blocks alone: clock generator (`clkgen`) and bias (`bias`), commit 47f4e0e
 

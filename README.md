@@ -86,58 +86,61 @@ caught by LVS).
 
 ## Results
 
-All figures below come from one CI run, `CI=true bash .ci/run` on a fresh clone of commit
-59bcfba (2026-12-25; the CI run on 1c9667e, which adds the open findings to
-`signoff/pending` and refactors the trim bench's argument parsing, gave the same figures;
-later commits change only docs and add a second open finding to `signoff/pending`), with the core simulated from its
-extracted layout in every bench and the other blocks as schematics, unless the last column
-says model or schematic. The run's own table is `build/signoff/anicor/spec/table.md` after
-a run. Both configurations ended SIGNOFF PASS with `--release` (nothing stands open), and
-both planted faults of `signoff/anicor.toml` (no_startup_leg, miller_cap_doubled) and the
-layout fault of `signoff/anicor_core.toml` were caught. The rows marked D1, D3 and D4 are
-this round's (the review of the built specification; docs/review.md).
+All figures below come from one CI run, `CI=true bash .ci/run` with an empty HOME on a
+fresh clone of commit 13fec1d (2026-12-26), with the core simulated from its extracted
+layout in every bench and the other blocks as schematics, unless the last column says
+model or schematic. The run's own table is `build/signoff/anicor/spec/table.md` after a
+run. The locked file now has a fourth corner, ss_cold_lowrc (ss, 1.62 V, -40 C, R and C
+low), and every row without its own corner list runs there too. `signoff run --release` ended SIGNOFF OPEN on `signoff/anicor.toml`: every row is met but gain_level_lowvdd, which stands in `signoff/pending` as out of reach after three recorded attempts (the release bars let such a row stand, printed as unmet with its figure), so the amplifier's configuration is not signed off; `signoff/anicor_core.toml` ended SIGNOFF PASS. Both planted faults of `signoff/anicor.toml` (no_startup_leg, which now removes both start-up legs, and miller_cap_doubled) and the layout fault of `signoff/anicor_core.toml` were caught. The rows marked
+E1 to E5 are this round's (the review of gain on every die; docs/review.md). Figures on
+mismatch samples moved in this round with the dies themselves (the samples' draws follow
+the netlist's devices, which design notes 94 and 96 added and removed; not separated by a
+run).
 
 | row | limit | figure (worst) | where | state | from |
 |---|---|---|---|---|---|
-| amplify_tt | 90 to 110 V/V | 100.39 V/V | tt | met | extracted core |
-| amplify | 90 to 110 V/V | 98.63 V/V (to 101.28) | ss_cold | met | extracted core |
-| gain_trimmed | +-0.3 % at 27 C | +0.118 % (others +0.042, +0.032) | tt | met | extracted core |
-| gain_corners | +-3 % | -1.37 % (to +1.28) | ss_cold | met | extracted core |
-| gain_corners_tight (stretch) | +-1.5 % | -1.37 % | ss_cold | met (stretch, gates nothing) | extracted core |
+| amplify_tt | 90 to 110 V/V | 100.37 V/V | tt | met | extracted core |
+| amplify | 90 to 110 V/V | 98.64 V/V (to 101.23) | ss_cold | met | extracted core |
+| gain_trimmed | +-0.3 % at 27 C | +0.106 % (others +0.024, +0.023, +0.058) | tt | met | extracted core |
+| gain_corners | +-3 % | -1.36 % (to +1.23) | ss_cold | met | extracted core |
+| gain_corners_tight (stretch) | +-1.5 % | -1.36 % | ss_cold | met (stretch, gates nothing) | extracted core |
 | trim_step | <= 0.25 % | 0.208 % | tt | met | extracted core |
-| offset | +-100 uV, 20 samples | +1.30 uV (from -0.23) | tt sample 3 | met | extracted core |
-| cmrr (stretch) | >= 90 dB, 20 samples | 107.5 dB | tt sample 4 | met | extracted core |
-| headroom | Aol >= 80 dB, 20 samples, ss_cold, codes 32 and 63 | 85.97 dB | ss_cold code=63 sample 19 | met | extracted core |
+| offset | +-100 uV, 20 samples | +0.98 uV (from -0.15) | tt sample 3 | met | extracted core |
+| cmrr (stretch) | >= 90 dB, 20 samples | 108.8 dB | tt sample 10 | met | extracted core |
+| headroom | Aol >= 80 dB, 20 samples, ss_cold, codes 32 and 63 | 86.09 dB | ss_cold code=63 sample 4 | met | extracted core |
 | noise | <= 80 nV/rtHz | 66.8 nV/rtHz (an estimate from .noise, choppers held) | ss_cold | met | extracted core |
 | power | <= 180 uW | 162.2 uW | tt | met | extracted core |
-| pm_diff | >= 55 deg, codes 0 and 63 | 87.3 deg | ff_hot code=0 | met | extracted core |
-| pm_cm | >= 45 deg, codes 0 and 63 | 50.7 deg (to 56.0) | ff_hot code=63 | met | extracted core |
-| aol | >= 80 dB | 82.16 dB (to 86.85) | ff_hot | met | extracted core |
-| startup | <= 100 us, ramps of 1 us and 1 ms | 38.1 us | ss_cold, 1 us ramp | met | extracted core |
+| pm_diff | >= 55 deg, codes 0 and 63 | 86.9 deg | ff_hot code=0 | met | extracted core |
+| pm_cm (E1) | >= 45 deg, codes 0 and 63 | 55.99 deg (to 70.3) | ss_cold_lowrc code=63 | met | extracted core |
+| aol | >= 80 dB | 82.16 dB (to 87.52) | ff_hot | met | extracted core |
+| startup | <= 100 us, ramps of 1 us and 1 ms | 13.4 us | ss_cold, 1 us ramp | met | extracted core |
 | model_30k .. model_100k | 6.5-7.1, 11.1-11.7, 17.9-18.5, 22.4-23.0 % | 6.821, 11.368, 18.189, 22.730 % | - | met | model |
-| model_match | +-1.5 points | 0.048 points | tt | met | model against extracted core |
-| pair_offset (`signoff/anicor_core.toml`) | sigma <= 2 mV, 20 samples | 1.511 mV | tt | met | extracted core |
-| trim_monotonic (own) | smallest step > 0 | 0.097 % | ss_cold | met | extracted core |
+| model_match | +-1.5 points | 0.045 points | tt | met | model against extracted core |
+| pair_offset (`signoff/anicor_core.toml`) | sigma <= 2 mV, 20 samples | 1.442 mV | tt | met | extracted core |
+| startup_budget (own, E3) | <= 20 us, ramps of 1 us and 1 ms, every corner | 13.4 us (8.2 tt, 7.5 ff_hot, 11.4 ss_cold_lowrc) | ss_cold, 1 us ramp | met | extracted core |
+| startup_budget_mismatch (own, E3) | <= 20 us, 1 us ramp, 5 samples at ss_cold and 5 at ss_cold_lowrc (MID within 50 mV) | 13.2 us (from 8.1) | ss_cold sample 4 | met | extracted core |
+| pm_cm_mismatch (own, C4, E1) | >= 45 deg, 10 samples at ff_hot and 10 at ss_cold_lowrc | 54.95 deg (to 65.13) | ss_cold_lowrc sample 2 | met | extracted core |
+| gain_level_lowvdd (own, E2) | within +-0.1 % of the 1 mV gain up to 1.2 V out, ff, 1.62 V, 105 C | 0.143 % | ff_hot, 1.62 V | **unmet**: out of reach after three recorded attempts (design notes 97), pending | extracted core |
+| trim_monotonic (own) | smallest step > 0 | 0.096 % | ss_cold_lowrc | met | extracted core |
 | recover_from_vdd (own) | <= 100 us | 42.0 us | ss_cold | met | extracted core |
-| recover_from_vdd_mismatch (own) | <= 100 us, 20 samples | 45.9 us | ss_cold sample 9 | met | extracted core |
-| offset_clk_duty30 (own) | +-100 uV, 5 samples, 30 % duty | +1.23 uV | tt sample 3 | met | extracted core |
-| gain_trimmed_mismatch (own, C1) | +-0.3 %, 5 samples, tt | -0.038 % (to +0.009) | tt sample 5 | met | extracted core |
-| gain_trimmed_supply_1v62 / _1v98 (own, C3) | +-0.3 % | -0.047 / +0.207 % | tt | met | extracted core |
-| gain_vs_input_cm (own, C2) | <= 0.2 % at +-50 mV | 0.085 % | ss_cold | met | extracted core |
+| recover_from_vdd_mismatch (own) | <= 100 us, 20 samples | 48.5 us | ss_cold sample 16 | met | extracted core |
+| offset_clk_duty30 (own) | +-100 uV, 5 samples, 30 % duty | +0.80 uV | tt sample 3 | met | extracted core |
+| gain_trimmed_mismatch (own, C1) | +-0.3 %, 5 samples, tt | +0.061 % (from +0.009) | tt sample 4 | met | extracted core |
+| gain_trimmed_supply_1v62 / _1v98 (own, C3) | +-0.3 % | -0.051 / +0.192 % | tt | met | extracted core |
+| gain_vs_input_cm (own, C2) | <= 0.2 % at +-50 mV | 0.154 % | ss_cold_lowrc | met | extracted core |
 | aol_ff_lowvdd (own, C5) | >= 80 dB at ff_hot, 1.62 V | 80.80 dB | ff_hot, 1.62 V | met | extracted core |
-| pm_cm_mismatch (own, C4) | >= 45 deg, 10 samples, ff_hot | 51.08 deg (to 51.62) | ff_hot sample 1 | met | extracted core |
 | clk_no_missed_toggle, _fine (own, C1) | 0 missed at 2 us and 20 ns steps | 0 | every corner | met | schematic clock generator, extracted core as load |
 | clk_no_missed_toggle_mismatch (own, C1) | 0 missed, 20 samples, tt | 0 on every sample | tt | met | as above |
 | clk_gap (own, C1) | >= 10 ns | 15.30 ns (to 27.35) | ff_hot | met | as above |
 | clk_edge (own, D4) | < 5 ns, every corner | 0.194 ns | ss_cold | met | as above |
-| clk_skew (own, D4) | < 1 ns, every corner | 0.090 ns | ss_cold | met | as above |
+| clk_skew (own, D4) | < 1 ns, every corner | 0.090 ns | ss_cold_lowrc | met | as above |
 | clk_skew_mismatch (own, D4) | < 1 ns, 5 samples, tt | 0.063 ns | tt sample 2 | met | as above |
 | clk_gap_mismatch (own, D4) | >= 10 ns, 5 samples, tt | 18.96 ns | tt sample 4 | met | as above |
-| model_match_corners (own) | +-1.5 points at ss_cold and ff_hot | 0.199 points | ss_cold | met | model against extracted core |
-| attenuation_trim_range (own) | e at 10 kHz within 2 to 7 % | 6.23 % (from 3.39) | ss_cold | met | model |
-| gain_scale_sigma (own, D1) | sigma/mean of the held gain <= 0.004, 20 samples, tt and ss_cold | 0.00215 / 0.00277 | tt / ss_cold | met | extracted core |
-| gain_corners_mismatch (own, D1) | +-3 %, code 32, 5 samples, ss_cold and ff_hot | -2.08 % (to +1.34) | ss_cold sample 1 | met | extracted core |
-| gain_level (own, D3) | within +-0.1 % of the 1 mV gain up to 1.2 V out, every corner | 0.079 % (from 0.029) | ss_cold | met | extracted core |
+| model_match_corners (own) | +-1.5 points at ss_cold, ff_hot and ss_cold_lowrc | 0.192 points | ss_cold | met | model against extracted core |
+| attenuation_trim_range (own) | e at 10 kHz within 2 to 7 % | 6.23 % (from 3.44) | ss_cold | met | model |
+| gain_scale_sigma (own, D1) | sigma/mean of the held gain <= 0.004, 20 samples, tt and ss_cold | 0.00229 / 0.00292 | tt / ss_cold | met | extracted core |
+| gain_corners_mismatch (own, D1) | +-3 %, code 32, 5 samples, ss_cold and ff_hot | -2.40 % (to +1.36) | ss_cold sample 4 | met | extracted core |
+| gain_level (own, D3) | within +-0.1 % of the 1 mV gain up to 1.2 V out, every corner | 0.071 % (from 0.024; ss_cold_lowrc 0.050) | ss_cold | met | extracted core |
 
 The crossings of the specification's ranges are in `docs/sweeps.md` (outside CI), the
 model's long records (the loss against the chopping frequency, the trim on 10,000
@@ -145,14 +148,14 @@ modelled dies, the gain over temperature and supply) in `docs/records.md`, and t
 macro's user guide in `docs/datasheet.md`.
 
 What is not built yet, and every row not met, stands in `signoff/pending` with its
-figure and reason. Two findings of this round are open there: on large-offset ss_cold dies
-the chopped gain falls by up to 0.75 % at 12 mV in, since the die's offset times the gain
-takes the core outputs past compression (design notes 92; its row comes with the
-ripple-reduction loop, which removes that offset), and at the crossing ss, 1.62 V, -40 C
-with low R and C the common-mode margin fell to 39.4 deg with the larger tails (design
-notes 93; the locked corners read 50.7 deg at worst). The crossings were run again on this
-round's circuits only up to `noise` (docs/sweeps.md). `docs/review.md` maps each review finding to the run that shows it,
-and `docs/design-notes.md` keeps each design failure with its cause and fix.
+figure and reason. Open there: gain_level_lowvdd (above; at ff, 1.62 V, 105 C stage 2
+loses its gain at both ends of a 1.21 V swing, and the three ways of buying it back that
+were tried either missed the row or spent the locked common-mode margin; design notes 97,
+docs/attempts/), and gain_level_mismatch (on large-offset ss_cold dies the chopped gain
+falls by up to 0.75 % at 12 mV in, since the die's offset times the gain takes the core
+outputs past compression; design notes 92; its row comes with the ripple-reduction loop,
+which removes that offset). `docs/review.md` maps each review finding to the run that
+shows it, and `docs/design-notes.md` keeps each design failure with its cause and fix.
 
 ## Commands
 
@@ -170,12 +173,16 @@ locked rows (`signoff/anicor.limits.toml` and `signoff/anicor_core.limits.toml`,
 copies of the locked files). Its last line is the verdict; only SIGNOFF PASS is signed
 off. SIGNOFF OPEN means that everything that failed stands on the pending list.
 `make test` builds the layout, runs the tests and both configurations with `--release`
-(the release bars: nothing may stand open), and prints `signoff/pending`. It holds no row
-of either configuration; it lists two open findings of the project's own under keys
-without a colon, which gate nothing: `gain_level_mismatch` (design notes 92) and
-`crossing_ss_lowrc_pm_cm` (design notes 93).
-In the CI run on commit 59bcfba (fresh clone) both `signoff run --release
-signoff/anicor.toml` and `signoff run --release signoff/anicor_core.toml` ended SIGNOFF PASS.
+(the release bars: nothing may stand open but a row recorded as out of reach), and prints
+`signoff/pending`. It holds one row of `signoff/anicor.toml`, gain_level_lowvdd, unmet
+and recorded as out of reach after three attempts (its `out_of_reach` names their records
+in docs/attempts/), so a release prints it as unmet with its figure; and one open finding
+of the project's own under a key without a colon, which gates nothing:
+`gain_level_mismatch` (design notes 92).
+In the CI run on commit 13fec1d (fresh clone, empty HOME) `signoff run --release
+signoff/anicor.toml` ended SIGNOFF OPEN (gain_level_lowvdd stands, out of reach) and
+`signoff run --release signoff/anicor_core.toml` ended SIGNOFF PASS; only SIGNOFF PASS is
+signed off.
 
 `make layout` writes the core's GDS, `make plot` its picture. Outside CI: `make sweeps`
 runs the crossings (`docs/sweeps.md`), `make records` the attenuation model's long records
@@ -185,34 +192,31 @@ the benches of the datasheet's figures that the specification does not bound.
 
 ## Run times
 
-One whole CI run on a fresh clone (`CI=true bash .ci/run` with an empty HOME: pytest, the
-layout, then `signoff run --release` on `signoff/anicor.toml` and on
-`signoff/anicor_core.toml`) took 21 min 20 s of wall time and 150 CPU-minutes (9007 s of
-user time, 86 s of system time) on this 8-core machine, alone on it (commit 59bcfba,
-2026-12-25, measured with `/usr/bin/time -v`): within the 170 CPU-minutes that a 2-core
-machine needs to finish inside CI's 120 minutes. In `signoff/anicor.toml` the `spec` check
-took 1173 s and the two planted faults 77 s; in `signoff/anicor_core.toml` DRC 6 s, LVS
-2 s, extraction 2 s, `spec` (the `pairs` bench) 17 s, the layout fault 3 s. The run before
-it, on commit 980526e, took 212 CPU-minutes (12722 s of user time; 31 min 55 s of wall
-time with a 2-core run beside it for most of it) and also ended SIGNOFF PASS on both: the
-held-clock AC benches then found every .op through the 200 us transient fallback, and now
-try gmin stepping first (design notes 91). The run after it, on commit 1c9667e (the same
-circuits and benches; the open findings added to `signoff/pending`, the trim bench's
-argument parsing refactored), gave the same figures in every row to the last digit, ended
-SIGNOFF PASS on both configurations with `--release`, and took 142 CPU-minutes (8517 s of
-user time) and 20 min 5 s of wall time, with up to two cores of scratch runs beside it for
-some minutes. Each bench's time in the run on 59bcfba, the
-sum over its runs of each run's span from its deck to its last log (runs go side by side):
-`trim` 2023 s (three corners and five samples, each a chain of two DC readings and a
-`gain` run), `dc` 1785 s (20 samples and 5 at 30 % duty, 2 ms each at 0.2 us steps),
-`clkgen` 1701 s (28 runs: the nominal dies' three 2 ms transients, 20 samples of the 2 us
-count, 5 of the edge run alone), `trim_supply` 637 s, `gain` 601 s (11 ms transients),
-`level` 416 s, `loop` 386 s (60 runs), `chopdc` 356 s (10 runs), `trimstep` 309 s (three
-corners, 64 codes each), `latch` 139 s, `cmgain` 127 s (43 runs), `model` 114 s,
-`startup` 102 s, `power` 20 s, `noise` 9 s, `model_ref` under 1 s.
+One whole CI run on a fresh clone (`CI=true bash .ci/run` with an empty HOME and a copy of
+the shared folder beside it: pytest, the layout, then `signoff run --release` on
+`signoff/anicor.toml` and on `signoff/anicor_core.toml`) took 18 min 49 s of wall time and
+142 CPU-minutes (8491 s of user time, 82 s of system time) on this 8-core machine, alone on
+it (commit 13fec1d, 2026-12-26, measured with `/usr/bin/time -v`): within the 180
+CPU-minutes that a 2-core machine needs to finish inside CI's 120 minutes, with the fourth
+locked corner (ss_cold_lowrc) and this round's rows. In `signoff/anicor.toml` the `spec`
+check took 1070 s and the two planted faults 38 s; `signoff/anicor_core.toml` took 22 s
+(DRC 4 s, LVS 2 s, extraction 2 s, the `pairs` bench 12 s, the layout fault 2 s). Each
+bench's time in that run, the sum over its runs of each run's span from its first file to
+its last (runs go side by side): `clkgen` 1787 s (29 runs: the four nominal dies' three 2 ms
+transients, 20 samples of the 2 us count, 5 of the edge run alone), `trim` 1785 s (four
+corners and five samples, each a chain of two DC readings and a `gain` run), `dc` 1431 s
+(20 samples and 5 at 30 % duty), `gain` 611 s, `level` 579 s (five runs, one of them
+gain_level_lowvdd's), `trim_supply` 532 s, `loop` 401 s (73 runs), `trimstep` 323 s (four
+corners, 64 codes each), `chopdc` 268 s, `startup` 162 s (18 runs), `model` 131 s,
+`latch` 113 s, `cmgain` 111 s, `power` 13 s, `noise` 8 s, `model_ref` under 1 s. The
+previous round's CI run (commit 59bcfba, three locked corners) took 150 CPU-minutes and
+21 min 20 s; it then ran the held-clock AC benches with gmin stepping first (design notes
+91), as today.
 
-Outside CI, on this machine: `make records` 43 CPU-minutes (2600 s of user time; 15 min
-of wall time with JOBS=4, commit e61f27a); the datasheet's `trim_temp` runs (eight
+Outside CI, on this machine: `make sweeps` (with `level` and `chopdc`) and `make datasheet`
+(with `make records`) on commit 56ca213, run side by side with each other: 27 and 35 min of
+wall time (CPU time not measured); `make records` 43 CPU-minutes (2600 s of user time;
+15 min of wall time with JOBS=4, commit e61f27a); the datasheet's `trim_temp` runs (eight
 production trims, each read again at -40 and 105 C) 111 CPU-minutes (6669 s; 61 min of
 wall time on 2 cores, commit 7bae9af); the trim bench's 20-sample run behind records' die
 spread 98 CPU-minutes (5887 s, commit 6416de2). Measured before this round: `make sweeps`

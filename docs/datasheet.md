@@ -9,9 +9,9 @@ from: **extracted** (every block as transistors, the core `anicor_core` simulate
 drawn and extracted layout, the other blocks as schematics), **schematic** (all blocks as
 schematics) or **model** (the attenuation model of `anicor.attenuation`, parameterised from
 the held loop's AC response at the corner). Corners are the specification's: tt (1.8 V,
-27 C), ss_cold (ss, 1.62 V, -40 C, R and C high) and ff_hot (ff, 1.98 V, 105 C, R and C
-low). "Min / typ / max" is the least, the tt and the largest figure over those three
-corners unless a row says otherwise; samples are signoff's fixed mismatch draws (sample N
+27 C), ss_cold (ss, 1.62 V, -40 C, R and C high), ff_hot (ff, 1.98 V, 105 C, R and C
+low) and ss_cold_lowrc (ss, 1.62 V, -40 C, R and C low). "Min / typ / max" is the least,
+the tt and the largest figure over those four corners unless a row says otherwise; samples are signoff's fixed mismatch draws (sample N
 runs ngspice's mismatch with seed N).
 
 ## 1. What it is
@@ -25,7 +25,11 @@ input's, a divide-by-two non-overlap clock generator (10 kHz chopping from a 20 
 a 6-bit trim of R1 on static pins, and a constant-gm bias with start-up. The two pairs'
 tails are large (2688 um2 each), since the pairs run in weak inversion and the DDA's gain
 follows the tails' current ratio; stage 2's PMOS sources are pushed with their drivers at
-the chopper edges, so that the chopped gain does not move with the level. The macro has no
+the chopper edges, so that the chopped gain does not move with the level. Four small
+capacitors from the feedback taps onto the first stage's drains neutralise the feedback
+pair's common-mode path, so that the common-mode loop keeps its margin at slow
+transistors, cold, low supply and low passives; the bias start-up also pulls the tails'
+bias line down, so the macro starts within 20 us. The macro has no
 logic that synthesises: the divide-by-two, the non-overlap generator and the trim switch
 drivers are transistor circuits.
 
@@ -57,46 +61,49 @@ the closed-loop bandwidth); the production trim removes it with two DC readings 
 
 Conditions: 1 mV differential at 100 Hz (or DC where said) through the bridge's 1 k legs,
 5 pF a side, CLK 20 kHz at 50 % duty, code 32 (the typical code) unless trimmed, VCM =
-VDD/2. Runs: **CI** is `CI=true bash .ci/run` on a fresh clone of commit 59bcfba
+VDD/2. Runs: **CI** is `CI=true bash .ci/run` on a fresh clone of commit 13fec1d
 (`signoff run signoff/anicor.toml`, every row at its corners; figures in its
-`build/signoff/anicor/spec/values.csv`); **records** is `make records` on commit e61f27a
+`build/signoff/anicor/spec/values.csv`); **records** is `make records` on commit 56ca213
 (docs/records.md); **crossings** is `make sweeps` (docs/sweeps.md, which names the commit of
 each table); other runs are named in
-the row. Min /
-typ / max over ss_cold / tt / ff_hot unless the row says otherwise.
+the row. Min / typ / max over the four corners unless the row says otherwise. Figures that
+mismatch samples give (rows with "samples") moved in this round with the dies themselves:
+the samples' draws follow the netlist's devices, which the changes of design notes 94 and
+96 added and removed (not separated by a run).
 
 | parameter | conditions | min | typ | max | unit | run, level |
 |---|---|---|---|---|---|---|
-| chopped gain, untrimmed | code 32 | 98.63 (ss_cold) | 100.39 | 101.28 (ff_hot) | V/V | CI, extracted |
-| gain error, untrimmed | code 32 | -1.37 (ss_cold) | +0.38 | +1.28 (ff_hot) | % | CI, extracted |
-| gain error, untrimmed, mismatch | code 32, chopped DC gain, five samples at ss_cold and at ff_hot | -2.08 (ss_cold) | | +1.34 (ff_hot) | % | CI (gain_corners_mismatch), extracted |
-| held-gain spread over mismatch (the die's gain scale) | sigma / mean of the held gain, 20 samples, code 32 | | 0.215 (tt) | 0.277 (ss_cold) | % | CI (gain_scale_sigma), extracted |
-| gain error, trimmed | production trim at 27 C, each corner's nominal die | +0.042 (ss_cold) | +0.118 | +0.032 (ff_hot) | % | CI (gain_trimmed), extracted |
-| gain error, trimmed, mismatch | five mismatch samples, tt, 27 C | -0.038 | | +0.009 | % | CI (gain_trimmed_mismatch), extracted |
-| gain error, trimmed at 1.8 V, read at 1.62 / 1.98 V | tt die, 27 C | -0.047 (1.62 V) | | +0.207 (1.98 V) | % | CI (trim_supply), extracted |
+| chopped gain, untrimmed | code 32 | 98.64 (ss_cold) | 100.37 | 101.23 (ff_hot; ss_cold_lowrc 101.20) | V/V | CI, extracted |
+| gain error, untrimmed | code 32 | -1.36 (ss_cold) | +0.37 | +1.23 (ff_hot) | % | CI, extracted |
+| gain error, untrimmed, mismatch | code 32, chopped DC gain, five samples at ss_cold and at ff_hot | -2.40 (ss_cold) | | +1.36 (ff_hot) | % | CI (gain_corners_mismatch), extracted |
+| held-gain spread over mismatch (the die's gain scale) | sigma / mean of the held gain, 20 samples, code 32 | | 0.229 (tt) | 0.292 (ss_cold) | % | CI (gain_scale_sigma), extracted |
+| gain error, trimmed | production trim at 27 C, each corner's nominal die | +0.023 (ff_hot) | +0.106 | +0.058 (ss_cold_lowrc; ss_cold +0.024) | % | CI (gain_trimmed), extracted |
+| gain error, trimmed, mismatch | five mismatch samples, tt, 27 C | +0.009 | | +0.061 | % | CI (gain_trimmed_mismatch), extracted |
+| gain error, trimmed at 1.8 V, read at 1.62 / 1.98 V | tt die, 27 C | -0.051 (1.62 V) | | +0.192 (1.98 V) | % | CI (trim_supply), extracted |
 | gain error, trimmed at 27 C and 1.8 V, read at -40 C | five tt mismatch samples; the nominal dies of the tt, ss (R, C high) and ff (R, C low) processes | -0.364 (ss nominal) | -0.076 (tt nominal); samples -0.314 to -0.172 | -0.119 (ff nominal) | % | `make datasheet-runs` (bench `trim_temp` of sweeps/datasheet.toml) on commit 7bae9af, extracted |
 | same, read at 105 C | as above | -0.239 (ff nominal) | +0.104 (tt nominal); samples -0.074 to +0.087 | +0.183 (ss nominal) | % | as above |
-| chopped gain against level | code 32, gain(L) / gain(1 mV) - 1 at L = 12 mV in (1.2 V out); the largest over 3 to 12 mV in brackets | -0.079 (0.079) (ss_cold) | -0.029 (0.029) | +0.046 (0.046) (ff_hot) | % | CI (gain_level), extracted |
-| gain at code 32 over -40 to 105 C and 1.62 to 1.98 V | tt process | 99.84 | 100.28 (27 C, 1.8 V) | 100.47 | V/V | records (model; the gain bench at the six ends reads 0.09 to 0.13 % higher) |
-| trim step between adjacent codes | held gain, every code | 0.097 | | 0.208 | % | CI (trim_step, trim_monotonic), extracted |
+| chopped gain against level | code 32, gain(L) / gain(1 mV) - 1 at L = 12 mV in (1.2 V out); the largest over 3 to 12 mV in brackets | -0.071 (0.071) (ss_cold) | -0.024 (0.024) | +0.039 (0.039) (ff_hot); -0.050 (0.050) at ss_cold_lowrc | % | CI (gain_level), extracted |
+| same at ff, 1.62 V, 105 C | as above, ff_hot process and temperature at the low supply | -0.143 (0.143) | | | % | CI (gain_level_lowvdd: unmet, out of reach after three attempts, design notes 97), extracted |
+| gain at code 32 over -40 to 105 C and 1.62 to 1.98 V | tt process | 99.86 | 100.27 (27 C, 1.8 V) | 100.43 | V/V | records (model; the gain bench at the six ends reads 0.09 to 0.14 % higher) |
+| trim step between adjacent codes | held gain, every code | 0.096 | | 0.208 | % | CI (trim_step, trim_monotonic), extracted |
 | trim range | held gain, codes 0 to 63, tt | 99.53 (code 0) | 105.08 (code 32) | 108.91 (code 63) | V/V | CI (trimstep at tt, its g_code figures), extracted |
-| chopped residual offset, input-referred | 20 mismatch samples, tt, untrimmed | -0.23 | | +1.30 | uV | CI (offset), extracted |
-| same, CLK at 30 % duty | five samples, tt | +0.12 | | +1.23 | uV | CI (offset_clk_duty30), extracted |
-| DC CMRR | +0.1 V step of the bridge's common mode, 20 samples, tt | 107.5 | | | dB | CI (cmrr), extracted |
-| held-gain change with the input common mode | bridge CM at VDD/2 +- 50 mV | | 0.006 (tt) | 0.085 (ss_cold) | % | CI (gain_vs_input_cm), extracted |
+| chopped residual offset, input-referred | 20 mismatch samples, tt, untrimmed | -0.15 | | +0.98 | uV | CI (offset), extracted |
+| same, CLK at 30 % duty | five samples, tt | +0.04 | | +0.80 | uV | CI (offset_clk_duty30), extracted |
+| DC CMRR | +0.1 V step of the bridge's common mode, 20 samples, tt | 108.8 | | | dB | CI (cmrr), extracted |
+| held-gain change with the input common mode | bridge CM at VDD/2 +- 50 mV | | 0.006 (tt) | 0.154 (ss_cold_lowrc; ss_cold 0.085) | % | CI (gain_vs_input_cm), extracted |
 | input-referred noise density at 10 kHz | held .noise estimate (section 7) | 57.9 (ff_hot) | 62.2 | 66.8 (ss_cold) | nV/rtHz | CI (noise), extracted |
-| open-loop DC gain | held | 82.2 (ff_hot) | 86.9 | 86.9 (tt; ss_cold 86.7) | dB | CI (aol), extracted |
+| open-loop DC gain | held | 82.2 (ff_hot) | 86.9 | 87.5 (ss_cold_lowrc) | dB | CI (aol), extracted |
 | open-loop DC gain at ff, 1.62 V, 105 C | held | 80.8 | | | dB | CI (aol_ff_lowvdd), extracted |
-| differential phase margin | codes 0 and 63 | 87.3 | | | deg | CI (pm_diff), extracted |
-| common-mode phase margin | codes 0 and 63; ten samples at ff_hot | 50.7 | | | deg | CI (pm_cm, pm_cm_mismatch), extracted; 39.4 at the crossing ss, 1.62 V, -40 C, R/C low (design notes 93, open) |
-| chopping loss e at 10 kHz | code 32 | 3.39 (ff_hot) | 4.57 | 6.23 (ss_cold) | % | CI (attenuation_trim_range), model |
-| same, transistors | 1 - chopped / held gain, DC readings | 3.35 (ff_hot) | 4.52 | 6.03 (ss_cold) | % | records, extracted |
-| closed-loop first pole (two-pole fit of the held loop) | code 32 | 102.6 (ss_cold) | 140.0 | 187.0 (ff_hot) | kHz | records, model fit to the extracted core's AC response |
+| differential phase margin | codes 0 and 63 | 86.9 | | | deg | CI (pm_diff), extracted |
+| common-mode phase margin | codes 0 and 63; ten samples at ff_hot and ten at ss_cold_lowrc | 55.99 (ss_cold_lowrc, code 63); samples 54.95 | 70.3 (tt, code 0) | | deg | CI (pm_cm, pm_cm_mismatch), extracted; 39.4 at ss_cold_lowrc before the neutralisation of design notes 94 |
+| chopping loss e at 10 kHz | code 32 | 3.44 (ff_hot) | 4.58 | 6.23 (ss_cold); ss_cold_lowrc 3.70 | % | CI (attenuation_trim_range), model |
+| same, transistors | 1 - chopped / held gain, DC readings | 3.39 (ff_hot) | 4.54 | 6.04 (ss_cold) | % | records, extracted |
+| closed-loop first pole (two-pole fit of the held loop) | code 32 | 101.8 (ss_cold) | 138.6 | 184.7 (ff_hot) | kHz | records, model fit to the extracted core's AC response |
 | supply current | | 65.9 (ss_cold) | 90.1 | 124.4 (ff_hot) | uA | `signoff sim signoff/anicor.toml power --corner tt,ss_cold,ff_hot` on commit c0c8219, extracted |
 | power | 1.8 V, 27 C | | 162.2 | | uW | CI (power), extracted |
-| power at the crossings | 1.62 to 1.98 V, -40 to 105 C | 139.9 (ff, 1.62 V, -40 C) | | 187.9 (ss, 1.98 V, 105 C) | uW | crossings (`make sweeps` on the circuits of 59bcfba, docs/sweeps.md), extracted |
-| start-up | supply ramp of 1 us (from a 1 ms ramp: settled by the ramp's end), to bias and output CM settled | 14.7 (ff_hot) | 24.6 | 38.1 (ss_cold) | us | CI (startup), extracted |
-| recovery from both core outputs at VDD | nominal; 20 samples at ss_cold up to 45.9 | 17.2 (ff_hot) | 26.1 | 42.0 (ss_cold) | us | CI (recover_from_vdd, _mismatch), extracted |
+| power at the crossings | 1.62 to 1.98 V, -40 to 105 C | 139.8 (ff, 1.62 V, -40 C) | | 187.8 (ss, 1.98 V, 105 C) | uW | crossings (`make sweeps` on commit 56ca213, docs/sweeps.md), extracted |
+| start-up | supply ramp of 1 us (from a 1 ms ramp: settled by the ramp's end), to bias and output CM settled | 7.5 (ff_hot) | 8.2 | 13.4 (ss_cold; ss_cold_lowrc 11.4); five samples at each of ss_cold and ss_cold_lowrc 8.1 to 13.2 (MID within 50 mV) | us | CI (startup, startup_budget, startup_budget_mismatch), extracted |
+| recovery from both core outputs at VDD | nominal; 20 samples at ss_cold up to 48.5 | 17.9 (ff_hot) | 26.5 | 42.0 (ss_cold; ss_cold_lowrc 32.0) | us | CI (recover_from_vdd, _mismatch), extracted |
 | chopper clock non-overlap gap | smallest, both phases below VDD/2, over 39 phase changes; five samples at tt 18.96 to 19.38 | 15.30 (ff_hot) | 19.32 | 27.35 (ss_cold) | ns | CI (clk_gap, clk_gap_mismatch), edge run, schematic clock generator |
 | chopper clock edges | 10-90 %, slowest of PH1, PH1B, PH2, PH2B over 39 phase changes; the core's gates and 40 fF of routing a line | 0.140 (ff_hot) | 0.148 | 0.194 (ss_cold) | ns | CI (clk_edge), schematic clock generator |
 | chopper clock skew, each phase against its complement | largest \|t(PH) - t(PHB)\| at VDD/2 over 39 phase changes; five samples at tt 0.056 to 0.063 | 0.045 (ff_hot) | 0.057 | 0.090 (ss_cold) | ns | CI (clk_skew, clk_skew_mismatch), schematic clock generator |
@@ -112,6 +119,8 @@ hide the figure, extracted core; a column a corner. The runs: `zin`, `settle`, `
 them, on commit 7bae9af (the tails of design notes 80 and the stage 2 of note 84);
 `psrr` at ss_cold and ff_hot and `ripple` are from `make datasheet-runs` on commit
 87d3204, the circuit before those two changes, and were not run again (marked "87d3204").
+None of this section was run again on this issue's circuits (the CM neutralisation of
+design notes 94 and the start-up of note 96, which move no operating point).
 
 | parameter | conditions | ss_cold | tt | ff_hot | unit | bench |
 |---|---|---|---|---|---|---|
@@ -133,11 +142,13 @@ Notes to the table.
   pF (design notes of the datasheet benches, 75 to 77).
 - The output ripple is the core's own offset times the held gain, chopped to 10 kHz: the
   next stage must filter or sample it synchronously. Its size follows the pairs' offset
-  (sigma 1.511 mV on the extracted core, row pair_offset, CI on commit 59bcfba), not the
+  (sigma 1.442 mV on the extracted core, row pair_offset, CI on commit 13fec1d), not the
   residual offset, which stays below 2 uV.
 - Gain against level: the chopped gain stays within 0.1 % of its 1 mV value up to 1.2 V
   of differential output at every corner (row gain_level, section 4), so the trimmed
-  +-0.3 % holds over that range. Up to the held 1 % compression input it moves by at most
+  +-0.3 % holds over that range, except at ff, 105 C with a 1.62 V supply, where it falls
+  0.143 % at 12 mV in (1.21 V out; 0.008 % at 9 mV): there stage 2 loses its gain at both
+  ends of the swing (design notes 97; row gain_level_lowvdd, open). Up to the held 1 % compression input it moves by at most
   +0.050 % (ff_hot; -0.018 % at tt, -0.029 % at ss_cold; `swing`, cgain_peak_pct, the
   run named above). It rose by up to +0.58 % before stage 2 was made push-pull at the
   chopper edges (design notes 77, 84); the chopped 1 % compression point now reads 1.439
@@ -150,7 +161,7 @@ Notes to the table.
   the locked corners and 0.158 % at the crossings (docs/sweeps.md). At VDD/2 + 0.1 V and
   ss, 1.62 V, -40 C with low passives the common-mode loop does not hold (docs/sweeps.md).
 - The production trim on modelled dies: all of 10,000 modelled dies land within +-0.3 %
-  (-0.110 to +0.110 %; docs/records.md, record 2, `make records` on commit e61f27a, with
+  (-0.107 to +0.102 %; docs/records.md, record 2, `make records` on commit 56ca213, with
   ss and ff as a third of the dies each), none beyond the trim's range. With the earlier
   128 um2 tails 81 dies were (design notes 72, closed by note 80).
 
@@ -190,10 +201,8 @@ gain at 27 C only.
 
 Drawn by `make datasheet` (`docs/plots/datasheet_plots.py`) from the outputs of the runs it
 makes under `build/datasheet/` and of `make records`; each plot says its conditions. The
-four plots below are from `make datasheet` on commit 87d3204, before this round's tails
-(design notes 80) and stage 2 (note 84), and were not drawn again: at tt the chopped gain
-at code 32 has moved from 100.31 to 100.39 V/V, the loss e from 4.65 to 4.57 % and the
-noise from 62.6 to 62.2 nV/rtHz since (section 4).
+four plots below are from `make datasheet` on commit 56ca213, this issue's circuits (the
+CM neutralisation of design notes 94 and the start-up of note 96).
 
 ![Chopped gain against trim code](plots/gain_vs_code.png)
 
@@ -221,7 +230,7 @@ density the signal sees, at the cost of more loss e (the previous plot). Extract
 ![Demodulated output and start-up](plots/waveform.png)
 
 `benches/wave.sp` at tt: the supply ramps in 1 us with 1 mV at 100 Hz on the bridge; left
-the power-up (MID, the output common mode, settles to the input's within ~15 us), middle
+the power-up (MID, the output common mode, settles to the input's within ~10 us), middle
 OUTP - OUTN with its mean over each chopper period, right the chopper spikes: at each phase
 change the core output swaps sign with the signal and the output settles again within a
 few microseconds, which is the loss e. Extracted core.
@@ -231,7 +240,7 @@ few microseconds, which is the loss e. Extracted core.
 ![anicor_core, drawn](anicor_core.png)
 
 `anicor_core` (both choppers, both input pairs and their tails), 54.6 x 272.7 um, 14903
-um2 (`signoff run signoff/anicor_core.toml`, CI on commit 59bcfba): DRC clean in Magic's
+um2 (`signoff run signoff/anicor_core.toml`, CI on commit 13fec1d): DRC clean in Magic's
 full rules and the kit's KLayout deck, LVS matched, extracted; the pairs' offset sigma
 1.511 mV over 20 samples at tt on the extracted core (row pair_offset, <= 2 mV). The two
 tails, eight rows of 21 um fingers at l = 8 um, take three quarters of it (design notes

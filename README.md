@@ -87,7 +87,8 @@ caught by LVS).
 ## Results
 
 All figures below come from one CI run, `CI=true bash .ci/run` with an empty HOME on a
-fresh clone of commit 13fec1d (2026-12-26), with the core simulated from its extracted
+fresh clone of commit 13fec1d (2026-12-26; later commits change only docs and the pending
+list's header comment), with the core simulated from its extracted
 layout in every bench and the other blocks as schematics, unless the last column says
 model or schematic. The run's own table is `build/signoff/anicor/spec/table.md` after a
 run. The locked file now has a fourth corner, ss_cold_lowrc (ss, 1.62 V, -40 C, R and C

@@ -95,7 +95,8 @@ dies the chopped gain at 12 mV in falls by up to 0.75 % (five samples, design no
 since the die's offset times the gain takes the core outputs past compression; its row
 comes with the ripple-reduction loop (D2), which removes that offset. The larger tails of
 D1 cost common-mode margin at the crossing ss, 1.62 V, -40 C with low R and C: 39.4 deg,
-48.2 before (design notes 93; the locked corners read 50.7 deg at worst).
+48.2 before (design notes 93; the locked corners read 50.7 deg at worst), closed in issue 16
+by the neutralisation of design notes 94 (below).
 
 ## Review of gain on every die (issue 16)
 

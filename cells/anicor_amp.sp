@@ -7,8 +7,9 @@
 * their gm, and with it their referred offset, 1/f and thermal noise, stay below the pairs'
 * (review R12).
 * Stage 2: CS NMOS with a PMOS source per side, Miller Cc with a nulling resistor; each
-* PMOS source's gate is coupled to its driver's gate (push-pull above ~20..50 kHz, design
-* notes 84) and held at IBP for DC by a poly resistor, so its DC current stays a mirror copy.
+* PMOS source's gate is coupled to its driver's gate (push-pull above ~180..210 kHz, the
+* ~300 k return with the ~2.8 pF on PG, design notes 84, 96) and held at IBP for DC by a
+* poly resistor, so its DC current stays a mirror copy.
 * The fixed load is re-mirrored in strong inversion from IBP, since a copy of the
 * weak-inversion IBN unit would carry gm/ID ~ 25 and 4x the pairs' offset; IBN only sinks
 * the cascode-gate follower's 0.25 uA. VCM (VDD/2 from the chip) sets the cascode gate.

@@ -87,8 +87,7 @@ caught by LVS).
 ## Results
 
 All figures below come from one CI run, `CI=true bash .ci/run` with an empty HOME on a
-fresh clone of commit 13fec1d (2026-12-26; later commits change only docs and the pending
-list's header comment), with the core simulated from its extracted
+fresh clone of commit ee97b13 (2026-12-26; later commits change only docs), with the core simulated from its extracted
 layout in every bench and the other blocks as schematics, unless the last column says
 model or schematic. The run's own table is `build/signoff/anicor/spec/table.md` after a
 run. The locked file now has a fourth corner, ss_cold_lowrc (ss, 1.62 V, -40 C, R and C
@@ -119,6 +118,7 @@ run).
 | model_match | +-1.5 points | 0.045 points | tt | met | model against extracted core |
 | pair_offset (`signoff/anicor_core.toml`) | sigma <= 2 mV, 20 samples | 1.442 mV | tt | met | extracted core |
 | startup_budget (own, E3) | <= 20 us, ramps of 1 us and 1 ms, every corner | 13.4 us (8.2 tt, 7.5 ff_hot, 11.4 ss_cold_lowrc) | ss_cold, 1 us ramp | met | extracted core |
+| startup_budget_lowvdd (own, E3) | <= 20 us, ramps of 1 us and 1 ms, ff_hot at 1.62 V | 11.9 us | ff_hot, 1.62 V, 1 us ramp | met | extracted core |
 | startup_budget_mismatch (own, E3) | <= 20 us, 1 us ramp, 5 samples at ss_cold and 5 at ss_cold_lowrc (MID within 50 mV) | 13.2 us (from 8.1) | ss_cold sample 4 | met | extracted core |
 | pm_cm_mismatch (own, C4, E1) | >= 45 deg, 10 samples at ff_hot and 10 at ss_cold_lowrc | 54.95 deg (to 65.13) | ss_cold_lowrc sample 2 | met | extracted core |
 | gain_level_lowvdd (own, E2) | within +-0.1 % of the 1 mV gain up to 1.2 V out, ff, 1.62 V, 105 C | 0.143 % | ff_hot, 1.62 V | **unmet**: out of reach after three recorded attempts (design notes 97), pending | extracted core |
@@ -180,7 +180,7 @@ and recorded as out of reach after three attempts (its `out_of_reach` names thei
 in docs/attempts/), so a release prints it as unmet with its figure; and one open finding
 of the project's own under a key without a colon, which gates nothing:
 `gain_level_mismatch` (design notes 92).
-In the CI run on commit 13fec1d (fresh clone, empty HOME) `signoff run --release
+In the CI run on commit ee97b13 (fresh clone, empty HOME) `signoff run --release
 signoff/anicor.toml` ended SIGNOFF OPEN (gain_level_lowvdd stands, out of reach) and
 `signoff run --release signoff/anicor_core.toml` ended SIGNOFF PASS; only SIGNOFF PASS is
 signed off.
@@ -195,14 +195,15 @@ the benches of the datasheet's figures that the specification does not bound.
 
 One whole CI run on a fresh clone (`CI=true bash .ci/run` with an empty HOME and a copy of
 the shared folder beside it: pytest, the layout, then `signoff run --release` on
-`signoff/anicor.toml` and on `signoff/anicor_core.toml`) took 18 min 49 s of wall time and
-142 CPU-minutes (8491 s of user time, 82 s of system time) on this 8-core machine, alone on
-it (commit 13fec1d, 2026-12-26, measured with `/usr/bin/time -v`): within the 180
+`signoff/anicor.toml` and on `signoff/anicor_core.toml`) took 18 min 43 s of wall time and
+141 CPU-minutes (8440 s of user time, 86 s of system time) on this 8-core machine, alone on
+it (commit ee97b13, 2026-12-26, measured with `/usr/bin/time -v`): within the 180
 CPU-minutes that a 2-core machine needs to finish inside CI's 120 minutes, with the fourth
 locked corner (ss_cold_lowrc) and this round's rows. In `signoff/anicor.toml` the `spec`
-check took 1070 s and the two planted faults 38 s; `signoff/anicor_core.toml` took 22 s
+check took 1064 s and the two planted faults 39 s; `signoff/anicor_core.toml` took 22 s
 (DRC 4 s, LVS 2 s, extraction 2 s, the `pairs` bench 12 s, the layout fault 2 s). Each
-bench's time in that run, the sum over its runs of each run's span from its first file to
+bench's time in the run on 13fec1d (the same benches less startup_budget_lowvdd's two
+runs; 142 CPU-minutes, 18 min 49 s), the sum over its runs of each run's span from its first file to
 its last (runs go side by side): `clkgen` 1787 s (29 runs: the four nominal dies' three 2 ms
 transients, 20 samples of the 2 us count, 5 of the edge run alone), `trim` 1785 s (four
 corners and five samples, each a chain of two DC readings and a `gain` run), `dc` 1431 s

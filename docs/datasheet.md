@@ -61,7 +61,7 @@ the closed-loop bandwidth); the production trim removes it with two DC readings 
 
 Conditions: 1 mV differential at 100 Hz (or DC where said) through the bridge's 1 k legs,
 5 pF a side, CLK 20 kHz at 50 % duty, code 32 (the typical code) unless trimmed, VCM =
-VDD/2. Runs: **CI** is `CI=true bash .ci/run` on a fresh clone of commit 13fec1d
+VDD/2. Runs: **CI** is `CI=true bash .ci/run` on a fresh clone of commit ee97b13
 (`signoff run signoff/anicor.toml`, every row at its corners; figures in its
 `build/signoff/anicor/spec/values.csv`); **records** is `make records` on commit 56ca213
 (docs/records.md); **crossings** is `make sweeps` (docs/sweeps.md, which names the commit of
@@ -102,7 +102,7 @@ the samples' draws follow the netlist's devices, which the changes of design not
 | supply current | | 65.9 (ss_cold) | 90.1 | 124.4 (ff_hot) | uA | `signoff sim signoff/anicor.toml power --corner tt,ss_cold,ff_hot` on commit c0c8219, extracted |
 | power | 1.8 V, 27 C | | 162.2 | | uW | CI (power), extracted |
 | power at the crossings | 1.62 to 1.98 V, -40 to 105 C | 139.8 (ff, 1.62 V, -40 C) | | 187.8 (ss, 1.98 V, 105 C) | uW | crossings (`make sweeps` on commit 56ca213, docs/sweeps.md), extracted |
-| start-up | supply ramp of 1 us (from a 1 ms ramp: settled by the ramp's end), to bias and output CM settled | 7.5 (ff_hot) | 8.2 | 13.4 (ss_cold; ss_cold_lowrc 11.4); five samples at each of ss_cold and ss_cold_lowrc 8.1 to 13.2 (MID within 50 mV) | us | CI (startup, startup_budget, startup_budget_mismatch), extracted |
+| start-up | supply ramp of 1 us (from a 1 ms ramp: settled by the ramp's end), to bias and output CM settled | 7.5 (ff_hot) | 8.2 | 13.4 (ss_cold; ss_cold_lowrc 11.4); five samples at each of ss_cold and ss_cold_lowrc 8.1 to 13.2 (MID within 50 mV); 11.9 at ff_hot with 1.62 V | us | CI (startup, startup_budget, startup_budget_mismatch, startup_budget_lowvdd), extracted |
 | recovery from both core outputs at VDD | nominal; 20 samples at ss_cold up to 48.5 | 17.9 (ff_hot) | 26.5 | 42.0 (ss_cold; ss_cold_lowrc 32.0) | us | CI (recover_from_vdd, _mismatch), extracted |
 | chopper clock non-overlap gap | smallest, both phases below VDD/2, over 39 phase changes; five samples at tt 18.96 to 19.38 | 15.30 (ff_hot) | 19.32 | 27.35 (ss_cold) | ns | CI (clk_gap, clk_gap_mismatch), edge run, schematic clock generator |
 | chopper clock edges | 10-90 %, slowest of PH1, PH1B, PH2, PH2B over 39 phase changes; the core's gates and 40 fF of routing a line | 0.140 (ff_hot) | 0.148 | 0.194 (ss_cold) | ns | CI (clk_edge), schematic clock generator |
@@ -142,7 +142,7 @@ Notes to the table.
   pF (design notes of the datasheet benches, 75 to 77).
 - The output ripple is the core's own offset times the held gain, chopped to 10 kHz: the
   next stage must filter or sample it synchronously. Its size follows the pairs' offset
-  (sigma 1.442 mV on the extracted core, row pair_offset, CI on commit 13fec1d), not the
+  (sigma 1.442 mV on the extracted core, row pair_offset, CI on commit ee97b13), not the
   residual offset, which stays below 2 uV.
 - Gain against level: the chopped gain stays within 0.1 % of its 1 mV value up to 1.2 V
   of differential output at every corner (row gain_level, section 4), so the trimmed
@@ -240,7 +240,7 @@ few microseconds, which is the loss e. Extracted core.
 ![anicor_core, drawn](anicor_core.png)
 
 `anicor_core` (both choppers, both input pairs and their tails), 54.6 x 272.7 um, 14903
-um2 (`signoff run signoff/anicor_core.toml`, CI on commit 13fec1d): DRC clean in Magic's
+um2 (`signoff run signoff/anicor_core.toml`, CI on commit ee97b13): DRC clean in Magic's
 full rules and the kit's KLayout deck, LVS matched, extracted; the pairs' offset sigma
 1.511 mV over 20 samples at tt on the extracted core (row pair_offset, <= 2 mV). The two
 tails, eight rows of 21 um fingers at l = 8 um, take three quarters of it (design notes

@@ -13,7 +13,7 @@ core extracted, are in the README's results table.
 |---|---|---|---|---|
 | R1 | the single-pole closed form was inverted | `anicor.attenuation` computes the coherent harmonic sum; tested against the closed form, the four locked figures and tau -> 0 | rows model_30k..model_100k; `tests/test_attenuation.py` | met |
 | R2 | open-loop gain budget unreachable with the divider on stage 2 | LVT pairs with PMOS cascodes on the summed drains, long-L loads; the loop bench prints each stage's gain | row aol at every corner | met at every corner (nominal); see R5 for mismatch |
-| R3 | a start-up bench that passes a dead circuit | fixed targets from a forced-on .op (bias resistor voltage within 2 %, MID within 10 mV of VCM), held to 200 us after the ramp, no value otherwise | row startup (ramps of 1 us and 1 ms at every corner); fault no_startup_leg (without the start-up leg, startup gives no value) | met (first cut 40.3 us worst, ss_cold; today 13.35 us at ss_cold after a 1 us ramp, also held to the architecture's 20 us by row startup_budget, CI on 13fec1d; design notes 96) |
+| R3 | a start-up bench that passes a dead circuit | fixed targets from a forced-on .op (bias resistor voltage within 2 %, MID within 10 mV of VCM), held to 200 us after the ramp, no value otherwise | row startup (ramps of 1 us and 1 ms at every corner); fault no_startup_leg (without the start-up leg, startup gives no value) | met (first cut 40.3 us worst, ss_cold; today 13.35 us at ss_cold after a 1 us ramp, also held to the architecture's 20 us by row startup_budget, CI on ee97b13; design notes 96) |
 | R4 | trim law ignoring that e grows with the gain | chopped law with two die parameters measured at codes 0 and 63, the divider's real R1_eff law with its switch term | row gain_trimmed at 27 C at each corner; `tests/test_trim.py` | see the results table |
 | R5 | headroom row blind to partial saturation | locked row judges Aol of each sample at ss_cold, codes 32 and 63 | row headroom | met (83.09 dB worst, ss_cold code 63); the latched samples of the first cut went with the CMFB's integrator (design notes 19, 26, 27) |
 | R6 | the CMFB's worst pole at MID | trim at a tap, bypass capacitors OP-MID and ON-MID; the CM loop is broken at the core outputs, where every CM path passes; the MID pole is printed | row pm_cm at codes 0 and 63 | met at every corner (46.2 deg worst, ff_hot code 0) |
@@ -108,9 +108,9 @@ named in the design notes.
 
 | id | finding | what was done | shown by |
 |---|---|---|---|
-| E1 | the common-mode margin falls to 39.4 deg at ss, 1.62 V, -40 C with R and C low | the locked file's fourth corner ss_cold_lowrc copied in unchanged (`signoff lock` passes), so every row without its own corner list runs there. Cause: the feedback pair's common source TB follows the outputs' common mode, and what the tails' gate-drain charge near the triode edge (~0.67 pF at that corner) and the pair's well take is lost from D1 + D2, a positive CM path through both stages (T_b -7 dB at +93 deg against T_a +2.5 dB at -124 deg at the crossover). Fix: four equal 0.36 pF MIMs from FBP and FBN onto D1 and D2 give that current back; the taps' differential signal cancels on each drain node (design notes 94). The tails, their area and D1's spread are unchanged, so the core was not redrawn | locked pm_cm at four corners and both codes: 55.99 deg at worst (ss_cold_lowrc, code 63); pm_cm_mismatch on ten samples at ff_hot and at ss_cold_lowrc: 54.95 deg at worst; gain_scale_sigma 0.00229 / 0.00292, gain_vs_input_cm 0.154 % (ss_cold_lowrc), aol_ff_lowvdd 80.80 dB, pair_offset met (CI on 13fec1d) |
-| E2 | the chopped gain at 12 mV in falls -0.142 % at ff, 1.62 V, 105 C | cause found: stage 2 loses its gain at both ends of a 1.21 V swing on a 1.62 V supply (PMOS sources 0.186 V below VDD against 0.153 V of Vdsat; the NMOS driver at 0.18 V, gds/I_D 0.3 /V at 105 C; the divider's fixed 2 uS), held -0.213 %. Three attempts (lower-density sources, longer drivers, more first-stage gain) missed the row or spent the locked CM margin (best -0.091 % with pm_cm 45.19 deg at ss_cold_lowrc); design notes 97, docs/attempts/ | own row gain_level_lowvdd (level at ff_hot with vdd = 1.62, <= 0.1 %): 0.143 % at ff_hot with 1.62 V, unmet, out of reach after three recorded attempts, in signoff/pending; gain_level at the four corners 0.024 / 0.071 / 0.039 / 0.050 % at tt / ss_cold / ff_hot / ss_cold_lowrc (CI on 13fec1d) |
-| E3 | stage 2's PG return conducts one way; start-up 38.1 us at ss_cold against the architecture's 20 us | four causes found in the start-up waveforms: the cascode gate VC dragged to VDD through the cascodes' accumulation capacitance, the CMFB integrator starting at its rail, PG's kicked charge returned into IBP through a one-way return, and a bias whose start-up let go early with 45 pF of tail gate on IBP. Fix: a linear 300 k poly return (I-V both ways at ss_cold and ff_hot in design notes 96), a VC pull-down on while both G are low, the integrator's capacitor split between the rails, an IBP pull-down in the bias start-up; the cell's comments state the return's ~0.9 us | own row startup_budget (<= 20 us, both ramps, every corner): 13.35 us at worst (ss_cold, 1 us ramp); startup_budget_mismatch (five samples at ss_cold and five at ss_cold_lowrc, MID within 50 mV, design notes 98): 8.07 to 13.25 us; recover_from_vdd 42.05 us, 48.49 us on the 20 ss_cold samples; gain_level as E2's column (CI on 13fec1d); fault no_startup_leg now removes both start-up legs and is caught |
+| E1 | the common-mode margin falls to 39.4 deg at ss, 1.62 V, -40 C with R and C low | the locked file's fourth corner ss_cold_lowrc copied in unchanged (`signoff lock` passes), so every row without its own corner list runs there. Cause: the feedback pair's common source TB follows the outputs' common mode, and what the tails' gate-drain charge near the triode edge (~0.67 pF at that corner) and the pair's well take is lost from D1 + D2, a positive CM path through both stages (T_b -7 dB at +93 deg against T_a +2.5 dB at -124 deg at the crossover). Fix: four equal 0.36 pF MIMs from FBP and FBN onto D1 and D2 give that current back; the taps' differential signal cancels on each drain node (design notes 94). The tails, their area and D1's spread are unchanged, so the core was not redrawn | locked pm_cm at four corners and both codes: 55.99 deg at worst (ss_cold_lowrc, code 63); pm_cm_mismatch on ten samples at ff_hot and at ss_cold_lowrc: 54.95 deg at worst; gain_scale_sigma 0.00229 / 0.00292, gain_vs_input_cm 0.154 % (ss_cold_lowrc), aol_ff_lowvdd 80.80 dB, pair_offset met (CI on ee97b13) |
+| E2 | the chopped gain at 12 mV in falls -0.142 % at ff, 1.62 V, 105 C | cause found: stage 2 loses its gain at both ends of a 1.21 V swing on a 1.62 V supply (PMOS sources 0.186 V below VDD against 0.153 V of Vdsat; the NMOS driver at 0.18 V, gds/I_D 0.3 /V at 105 C; the divider's fixed 2 uS), held -0.213 %. Three attempts (lower-density sources, longer drivers, more first-stage gain) missed the row or spent the locked CM margin (best -0.091 % with pm_cm 45.19 deg at ss_cold_lowrc); design notes 97, docs/attempts/ | own row gain_level_lowvdd (level at ff_hot with vdd = 1.62, <= 0.1 %): 0.143 % at ff_hot with 1.62 V, unmet, out of reach after three recorded attempts, in signoff/pending; gain_level at the four corners 0.024 / 0.071 / 0.039 / 0.050 % at tt / ss_cold / ff_hot / ss_cold_lowrc (CI on ee97b13) |
+| E3 | stage 2's PG return conducts one way; start-up 38.1 us at ss_cold against the architecture's 20 us | four causes found in the start-up waveforms: the cascode gate VC dragged to VDD through the cascodes' accumulation capacitance, the CMFB integrator starting at its rail, PG's kicked charge returned into IBP through a one-way return, and a bias whose start-up let go early with 45 pF of tail gate on IBP. Fix: a linear 300 k poly return (I-V both ways at ss_cold and ff_hot in design notes 96), a VC pull-down on while both G are low, the integrator's capacitor split between the rails, an IBP pull-down in the bias start-up; the cell's comments state the return's ~0.9 us | own row startup_budget (<= 20 us, both ramps, every corner): 13.35 us at worst (ss_cold, 1 us ramp); startup_budget_mismatch (five samples at ss_cold and five at ss_cold_lowrc, MID within 50 mV, design notes 98): 8.07 to 13.25 us; startup_budget_lowvdd (ff_hot at 1.62 V): 11.94 us; recover_from_vdd 42.05 us, 48.49 us on the 20 ss_cold samples; gain_level as E2's column (CI on ee97b13); fault no_startup_leg now removes both start-up legs and is caught |
 | E4 | the level's gain falls on large-offset dies | not in this issue: the ripple-reduction loop (the next later mode) takes the die's offset off the core outputs; its row gain_level_mismatch comes with it | signoff/pending, key gain_level_mismatch |
 | E5 | the held-clock benches' phase guard accepts a half-on clock | one guard, benches/phase_guard.inc, read by loop, noise, cmgain, trimstep and the datasheet's swing after each .op: every phase line within 10 % of a rail, exactly one phase on, each PHB its PH's complement; a node it cannot read leaves 0 (design notes 95) | tests/test_phase_guard.py: a half-on clock (0.55 / 0.45 VDD), both phases on, both off and a broken complement are refused; 0.92 / 0.08 VDD pass and 0.88 / 0.12 VDD are refused on either phase at 1.62 and 1.98 V; a missing node reads 0 |
 

@@ -5,49 +5,46 @@
 *   differential: divider taps FBPD/FBND -> feedback-pair gates FBP/FBN, antisymmetric
 *     voltage injection (Middlebrook); the load side is a gate, so T = -v(return)/v(gate)
 *     is the loop gain itself (the impedance ratio is > 30 at the crossover).
-*   common mode: two paths run from the core outputs' common mode back to the first-stage
-*     outputs G1/G2, and both close through the same second stage:
+*   common mode: the return ratio at the core outputs OP/ON, broken between anicor_amp's
+*     outputs (OPA/ONA, the return side) and everything they drive (OP/ON: the core's output
+*     chopper, the divider, the wire loads). Every common-mode path leaves the outputs there
+*     through the divider and comes back to the first-stage outputs G1/G2 inside anicor_amp:
 *     (a) the CMFB: divider -> MID -> anicor_cmfb -> VCMFB -> the CMFB-controlled loads;
-*     (b) the feedback pair, whose common mode is the divider taps': its tail's output
-*         conductance turns it into tail current (a positive inner loop, design notes 4).
-*     A break at one of them leaves the other closed, and (b) alone has a loop gain above
-*     1 at low frequency, so the rest would be unstable around the break. Each path is
-*     therefore measured at its own break with the other held: T_a at the VCMFB line
-*     (VCMFBC, the CMFB's output, -> VCMFBL, the loads' gates) with the feedback pair's
-*     common mode held at its operating point (its differential passes); T_b at the
-*     feedback pair's gates (common-mode injection) with VCMFBL held. With both paths
-*     leaving one node (the outputs' CM) and meeting at another (G1/G2), the return ratio
-*     at a break through which both pass is T = T_a + T_b (the old measurement's quantity,
-*     the double injection at OP/ON, which under mismatch was ill-conditioned: C4 of the
-*     first cut's review). Each break uses Middlebrook's double injection (a voltage run
-*     and a current run, T = (Tv Ti - 1) / (Tv + Ti + 2)), since the loads' gate
-*     capacitance on VCMFB is not small against the CMFB diode's impedance there.
-*     The holds use no source that changes the circuit: all four common-mode runs (a
-*     voltage and a current injection at each break) are plain AC injections at one
-*     operating point, and a held quantity is set to zero by superposition. E.g. path (a)'s
+*     (b) the feedback pair, whose common mode is the divider taps': its common source TB
+*         follows them, and what TB's tail takes (its output conductance, its capacitance)
+*         is lost from D1 + D2 (a positive inner path, design notes 4, 94);
+*     (c) the neutralisation capacitors from the taps onto D1/D2 (design notes 94).
+*     Only stage 2's own loops (the Miller capacitors, the PG couplers) stay inside
+*     anicor_amp, closed. Both injections are common mode (equal on both sides), so the
+*     differential loop stays closed through the break. Middlebrook's double injection, a
+*     voltage run and a current run at one operating point: T = (Tv Ti - 1) / (Tv + Ti + 2).
+*     Printed beside it, for diagnosis only: the CMFB path's own margin (pm_cma_deg) with
+*     the feedback pair's common mode held, and path (b)'s loop gain at 1 Hz (tb1re,
+*     negative: the positive inner path) with VCMFB held, each a double injection at its
+*     own break (VCMFBC -> VCMFBL; the taps -> the feedback pair's gates). A hold uses no
+*     source that changes the circuit: it is a second AC injection at the same operating
+*     point, weighted by superposition so that the held quantity is zero. E.g. path (a)'s
 *     voltage run is R1 + alpha R2, R1 the injection at the VCMFB line, R2 a common-mode
 *     injection in series with the feedback pair's gates, alpha = -CM(FBP, FBN)[R1] /
-*     CM(FBP, FBN)[R2]: the series source then takes whatever value holds the gates' common
-*     mode at zero while the taps are free, which is an ideal hold. (Two first cuts held with
-*     controlled sources, which each .ac's new .op then had to solve: VCMFB held at a DC
-*     copy of its value latched the outputs, since the CM loop is open at DC and the inner
-*     positive loop closed; DC-transparent holds through 1 GF or 1e15 H low-passes changed
-*     the matrix enough that source stepping failed and ngspice's transient fallback froze
-*     the capacitor or the inductor.)
+*     CM(FBP, FBN)[R2] (a controlled source that held a node would change the .op that each
+*     .ac solves again; design notes 51 gives the cases). These two paths' figures do not
+*     add up to the return ratio: both leave the outputs through the divider, whose taps
+*     carry the feedback pair's gates and path (c) with MID between them (design notes 99).
 * A margin is reported only if T is positive at 1 Hz (negative feedback), crosses 0 dB
 * going down, and the margin lies in 0..180 deg; the phase is unwrapped (cph).
+* bcm: the bridge's common mode against VDD/2 (V); VCM stays at VDD/2. The CMFB holds MID at
+* the bridge's common mode, so both pairs' common sources move with it (design notes 50).
 * aol_db: (OP - ON) / (FBP - FBN) at 1 Hz, the two-stage core's open-loop gain with the
-* divider as its load. Also printed: each stage's gain, T_b at 1 Hz (tb1re, negative: the
-* positive inner loop), the margin of T_a alone (pm_cma_deg), the MID node's pole
-* (|MID / CM(OP, ON)| 3 dB down) and the common-mode error MID - VCM at the operating
-* point (the CMFB holds MID at the input common mode, here VCM's value).
-.param code=32
+* divider as its load. Also printed: each stage's gain, the MID node's pole
+* (|MID / CM(OP, ON)| 3 dB down) and the common-mode error MID - BCM (the bridge's common
+* mode) at the operating point, since the CMFB holds MID at the input common mode.
+.param code=32 bcm=0
 * 1 Tohm from every node to ground: a DC path for nodes held only by off transistors, so the
 * .op converges at ss_cold (as in the shared bench surroundings)
 .option rshunt=1e12
 Vdd vdd 0 {vdd}
 Vb vb 0 {vdd}
-Vbcm bcm 0 {vdd/2}
+Vbcm bcm 0 {vdd/2+bcm}
 Rsp bcm inp 1k
 Rsn bcm inn 1k
 Rclk 0 clk 100
@@ -68,7 +65,7 @@ Rt5 t5s trim5 1k
 Cnp outp 0 5p
 Cnn outn 0 5p
 Xcore inp inn fbp fbn d1 d2 op on outp outn ph1 ph1b ph2 ph2b ibp vdd 0 anicor_core
-Xamp d1 d2 fbp fbn op on vcmfbl vcm ibp ibn vdd 0 anicor_amp
+Xamp d1 d2 fbp fbn opa ona vcmfbl vcm ibp ibn vdd 0 anicor_amp
 Xcmfb mid inp inn vcmfbc ibn vdd 0 anicor_cmfb
 Xdiv op on fbpd fbnd mid trim0 trim1 trim2 trim3 trim4 trim5 vdd 0 anicor_divider
 Xclk clk ph1 ph1b ph2 ph2b vdd 0 anicor_clkgen
@@ -86,6 +83,11 @@ Vpp fbp fbpd DC 0 AC 0.5
 Vpn fbn fbnd DC 0 AC -0.5
 Ibp 0 fbpd DC 0 AC 0
 Ibn 0 fbnd DC 0 AC 0
+* anicor_amp's outputs OPA/ONA (return) -> the core outputs OP/ON (forward)
+Vop op opa DC 0 AC 0
+Von on ona DC 0 AC 0
+Iop 0 opa DC 0 AC 0
+Ion 0 ona DC 0 AC 0
 * the CMFB's output VCMFBC (return) -> the CMFB-controlled loads' gates VCMFBL (forward)
 Vcb vcmfbl vcmfbc DC 0 AC 0
 Icb 0 vcmfbc DC 0 AC 0
@@ -110,7 +112,7 @@ end
 * divider's rail state); any other .op is false and the bench then prints no figure. Each
 * ac below finds its .op again by the recipe now set, which gives the .op checked here
 if phase_ok = 1
-  let cm_err_mv = (v(mid) - v(vcm)) * 1e3
+  let cm_err_mv = (v(mid) - v(bcm)) * 1e3
   echo "cm_err_mv = $&cm_err_mv"
 * ---- differential loop
   ac dec 40 1 1g
@@ -136,7 +138,41 @@ if phase_ok = 1
       end
     end
   end
-* ---- common-mode loop: four AC runs at the same operating point
+* ---- common-mode loop: the return ratio at the core outputs, two AC runs
+* voltage run: common-mode voltage in series at OP/ON
+  alter @Vpp[acmag] = 0
+  alter @Vpn[acmag] = 0
+  alter @Vop[acmag] = 1
+  alter @Von[acmag] = 1
+  ac dec 40 1 1g
+  let tv = -(v(opa) + v(ona)) / (v(op) + v(on))
+  set rv = "$curplot"
+* current run: common-mode current into the amplifier's side
+  alter @Vop[acmag] = 0
+  alter @Von[acmag] = 0
+  alter @Iop[acmag] = 1
+  alter @Ion[acmag] = 1
+  ac dec 40 1 1g
+  let ix = -0.5 * (i(Vop) + i(Von))
+  let ti = (1 - ix) / ix
+  let tc = ({$rv}.tv * ti - 1) / ({$rv}.tv + ti + 2)
+  let tcdb = db(tc)
+  let tcph = cph(tc) * 180 / pi
+  let tcre = real(tc)
+  meas ac tc1re find tcre at=1
+  meas ac fc_cm_hz when tcdb=0 fall=1
+  meas ac ph_cm find tcph when tcdb=0 fall=1
+  let pmc = 180 + ph_cm
+  if tc1re > 0
+    if pmc > 0
+      if pmc < 180
+        echo "pm_cm_deg = $&pmc"
+      end
+    end
+  end
+  alter @Iop[acmag] = 0
+  alter @Ion[acmag] = 0
+* ---- diagnosis: the two paths at their own breaks, four AC runs at the same operating point
 * R1: voltage at the VCMFB line
   alter @Vpp[acmag] = 0
   alter @Vpn[acmag] = 0
@@ -202,29 +238,14 @@ if phase_ok = 1
   let ixb = ib + de * {$r1}.ib
   let tib = (1 - ixb) / ixb
   let tb = (tvb * tib - 1) / (tvb + tib + 2)
-* ---- the common-mode loop: both paths
-  let tc = ta + tb
-  let tcdb = db(tc)
-  let tcph = cph(tc) * 180 / pi
-  let tcre = real(tc)
+* ---- path (b)'s loop gain at 1 Hz (negative: the positive inner path) and path (a)'s margin
   let tbre = real(tb)
   let tadb = db(ta)
   let taph = cph(ta) * 180 / pi
   meas ac tb1re find tbre at=1
-  meas ac tc1re find tcre at=1
-  meas ac fc_cm_hz when tcdb=0 fall=1
-  meas ac ph_cm find tcph when tcdb=0 fall=1
   meas ac ph_cma find taph when tadb=0 fall=1
-  let pmc = 180 + ph_cm
   let pmca = 180 + ph_cma
   echo "pm_cma_deg = $&pmca"
-  if tc1re > 0
-    if pmc > 0
-      if pmc < 180
-        echo "pm_cm_deg = $&pmc"
-      end
-    end
-  end
 else
   echo "loop bench: the held clock is not at its rails with one phase on, no figures"
 end

@@ -1192,3 +1192,40 @@ SPICE_USERINIT_DIR at that run's spice folder (note 86).
    window source alone (bias 13.25 -> 12.87 us, MID 14.94 -> 14.35 us from the ramp's
    start; same .op to 6 digits): the transient's steps change with the matrix, and the
    bench reads t_us to about its 0.5 us maximum step, as its comment says.
+
+## Common-mode margin over the input common-mode range (issue 21; note 99)
+
+99. **The common-mode loop's margin fell to 26 deg at ss_cold_lowrc with the bridge's common
+   mode at VDD/2 + 50 mV, and the loop bench's figure read 8 to 9 deg high.**
+   - *The bench.* `loop`'s pm_cm was the sum T_a + T_b of the two common-mode paths' loop
+     gains, each taken at its own break with the other held. Both paths leave the outputs
+     through the divider, whose taps carry the feedback pair's gates and the
+     neutralisation capacitors of note 94 with MID between them, so they share more than
+     stage 2, and holding one changes what the other sees: the sum is not the return
+     ratio. `benches/loop.sp` now breaks the loop at the core outputs, between
+     anicor_amp's outputs and everything they drive (the output chopper, the divider, the
+     wire loads), with a common-mode double injection there (a voltage run and a current
+     run), so every common-mode path passes the break; the two paths' own figures stay
+     printed for diagnosis (pm_cma_deg, tb1re). Note 51 left this double injection for
+     being ill-conditioned under mismatch at ff_hot on the first cut's circuit; on today's
+     every one of the 30 sample runs below gives a value; a run whose return ratio is not
+     positive at 1 Hz or does not cross 0 dB gives none, and its row then fails. The bench takes `bcm`, the bridge's common
+     mode against VDD/2 (VCM stays at VDD/2). On the circuits of commit 4e1fe20
+     (`signoff sim signoff/anicor.toml loop`, build/loop_f0, extracted core): pm_cm 46.96
+     deg at ss_cold_lowrc code 63 (the sum had read 55.99), pm_cm_mismatch 45.17 deg at
+     least.
+   - *The fault.* New own rows: pm_cm_input_cm (every corner, codes 0 and 63, bridge at
+     VDD/2 - 50 mV and + 50 mV) and pm_cm_input_cm_mismatch (ten samples at ss_cold_lowrc,
+     code 63, + 50 mV). On those circuits they read 26.37 deg (ss_cold_lowrc, + 50 mV, code
+     63; 27.46 at code 0) and 18.55 to 31.91 deg on the samples; every other case holds
+     (ss_cold at + 50 mV 49.5 deg on the schematic core). Cause, from the operating point
+     (schematic core, scratch deck on that run's deck): the CMFB holds MID, and with it
+     the feedback pair's gates, at the bridge's common mode, so its common source TB rises
+     with it. At ss, 1.62 V, -40 C the room above a 0.86 V common mode is 0.76 V: the pair's
+     Vsg takes 0.626 V and the tail keeps 0.136 V of Vsd (0.184 V at VDD/2) against a Vdsat
+     of 0.090 V. There the eight tail units of TB read 8.9 uS of output conductance (2.9 uS
+     at VDD/2) and 1.7 pF of drain capacitance (0.67 pF). What TB's tail takes is lost from
+     D1 + D2, and its conductance, integrated by the Miller capacitors, is a positive path
+     that at the crossover (~0.6 MHz) is about as large as the CMFB's (tb1re -1622 at 1 Hz
+     against -507 at VDD/2); the neutralisation capacitors of note 94 cancel only a
+     capacitance.

@@ -44,13 +44,15 @@ gmid:
 	$(PYTHON) -m anicor.gmid --out build/gmid
 
 # every bench once at each crossing; dc (five mismatch samples) one crossing at a time, as
-# `signoff sim` without --corner draws a row's samples at the first crossing only
+# `signoff sim` without --corner draws a row's samples at the first crossing only; loop with
+# diag=1, its diagnostic runs (each common-mode path's own margin), which CI leaves out
 SWEEP_BENCHES := clkgen bias power latch trimstep loop startup noise gain cmgain level chopdc
 SWEEP_CROSSINGS := ss_hot_hv ff_cold_lv ss_lowrc ff_highrc ff_hot_lv ss_cold_hv
 sweeps: layout
 	@mkdir -p build/sweeps
 	@set -e; for b in $(SWEEP_BENCHES); do echo "== $$b"; \
-	  signoff sim sweeps/crossings.toml $$b --out build/sweeps/$$b | tee build/sweeps/$$b.log; done
+	  case $$b in loop) at="--at diag=1";; *) at="";; esac; \
+	  signoff sim sweeps/crossings.toml $$b $$at --out build/sweeps/$$b | tee build/sweeps/$$b.log; done
 	@set -e; for c in $(SWEEP_CROSSINGS); do echo "== dc at $$c"; \
 	  signoff sim sweeps/crossings.toml dc --corner $$c --out build/sweeps/dc_$$c \
 	  | tee build/sweeps/dc_$$c.log; done

@@ -18,7 +18,8 @@
 *     anicor_amp, closed. Both injections are common mode (equal on both sides), so the
 *     differential loop stays closed through the break. Middlebrook's double injection, a
 *     voltage run and a current run at one operating point: T = (Tv Ti - 1) / (Tv + Ti + 2).
-*     Printed beside it, for diagnosis only: the CMFB path's own margin (pm_cma_deg) with
+*     With diag=1 (the crossings' runs; CI leaves it at 0, as no row reads them) four more
+*     AC runs print, for diagnosis only: the CMFB path's own margin (pm_cma_deg) with
 *     the feedback pair's common mode held, and path (b)'s loop gain at 1 Hz (tb1re,
 *     negative: the positive inner path) with VCMFB held, each a double injection at its
 *     own break (VCMFBC -> VCMFBL; the taps -> the feedback pair's gates). A hold uses no
@@ -36,9 +37,11 @@
 * the bridge's common mode, so both pairs' common sources move with it (design notes 50).
 * aol_db: (OP - ON) / (FBP - FBN) at 1 Hz, the two-stage core's open-loop gain with the
 * divider as its load. Also printed: each stage's gain, the MID node's pole
-* (|MID / CM(OP, ON)| 3 dB down) and the common-mode error MID - BCM (the bridge's common
-* mode) at the operating point, since the CMFB holds MID at the input common mode.
-.param code=32 bcm=0
+* (|MID / CM(OP, ON)| 3 dB down, from the common-mode voltage run) and the common-mode error
+* MID - BCM (the bridge's common mode) at the operating point, since the CMFB holds MID at
+* the input common mode.
+.param code=32 bcm=0 diag=0
+.csparam diag={diag}
 * 1 Tohm from every node to ground: a DC path for nodes held only by off transistors, so the
 * .op converges at ss_cold (as in the shared bench surroundings)
 .option rshunt=1e12
@@ -146,6 +149,10 @@ if phase_ok = 1
   alter @Von[acmag] = 1
   ac dec 40 1 1g
   let tv = -(v(opa) + v(ona)) / (v(op) + v(on))
+  let hmid = db(v(mid) / (0.5 * (v(op) + v(on))))
+  meas ac hmid0 find hmid at=1
+  let hmid3 = hmid0 - 3
+  meas ac mid_pole_hz when hmid=hmid3 fall=1
   set rv = "$curplot"
 * current run: common-mode current into the amplifier's side
   alter @Vop[acmag] = 0
@@ -172,7 +179,9 @@ if phase_ok = 1
   end
   alter @Iop[acmag] = 0
   alter @Ion[acmag] = 0
-* ---- diagnosis: the two paths at their own breaks, four AC runs at the same operating point
+* ---- diagnosis (diag=1): the two paths at their own breaks, four AC runs at the same
+* ---- operating point
+  if diag = 1
 * R1: voltage at the VCMFB line
   alter @Vpp[acmag] = 0
   alter @Vpn[acmag] = 0
@@ -184,10 +193,6 @@ if phase_ok = 1
   let vc = v(vcmfbc)
   let ia = -i(Vcb)
   let ib = -0.5 * (i(Vpp) + i(Vpn))
-  let hmid = db(v(mid) / (0.5 * (v(op) + v(on))))
-  meas ac hmid0 find hmid at=1
-  let hmid3 = hmid0 - 3
-  meas ac mid_pole_hz when hmid=hmid3 fall=1
   set r1 = "$curplot"
 * R2: common-mode voltage in series with the feedback pair's gates
   alter @Vcb[acmag] = 0
@@ -246,6 +251,7 @@ if phase_ok = 1
   meas ac ph_cma find taph when tadb=0 fall=1
   let pmca = 180 + ph_cma
   echo "pm_cma_deg = $&pmca"
+  end
 else
   echo "loop bench: the held clock is not at its rails with one phase on, no figures"
 end

@@ -20,38 +20,41 @@
 
 * ---- cascodes on the summed pair drains (D1, D2 -> G1, G2): the two pair drains and the
 * ---- l=1 LVT pairs give only ~60..170 k on each node, ~28 dB; the cascode multiplies that
-* ---- by its gm*ro so that stage 1 reaches >= 43 dB at ff, 1.62 V, 105 C (design review R2).
+* ---- by its gm*ro so that stage 1 reaches ~43 dB at ff, 1.62 V, 105 C (design review R2).
 * ---- pfet_01v8_lvt w=320 l=2 (0.07 uA/um at 21 uA, ff_hot: weak inversion, so it needs
 * ---- little Vsd), body at its source; l=2 for its ro (gds 7.5 uS at 0.23 V of Vsd): stage 1
-* ---- 43.0 dB at ff, 1.62 V, 105 C, where the pair and the cascode share ~0.39 V between the
-* ---- pairs' sources (~1.0 V) and G1 (~0.55 V) (design notes 52)
+* ---- 42.7 dB at ff, 1.62 V, 105 C, where the pair and the cascode share ~0.43 V between the
+* ---- pairs' sources (~0.96 V) and G1 (~0.53 V) (design notes 52, 99)
 XMCA G1 VC D1 D1 sky130_fd_pr__pfet_01v8_lvt w=320 l=2 ad=92.8 as=92.8 pd=640.58 ps=640.58
 XMCB G2 VC D2 D2 sky130_fd_pr__pfet_01v8_lvt w=320 l=2 ad=92.8 as=92.8 pd=640.58 ps=640.58
 * ---- common-mode neutralisation of the feedback pair (review E1, design notes 94): the
 * ---- feedback pair's gates follow the outputs' common mode, its common source TB follows
 * ---- them, and the current TB's capacitance takes (the tails' gate-drain charge near the
 * ---- triode edge, ~80 fF a unit at ss_cold, and the pair's n-well) is lost from D1 + D2:
-* ---- a positive common-mode path through both stages that took the CM margin to 39 deg
-* ---- at ss, 1.62 V, -40 C with R and C low. Four equal MIMs, FBP and FBN onto each of D1
-* ---- and D2, give D1 + D2 back that current: the taps' differential signal cancels on
-* ---- each drain node (one cap from each tap), so the differential loop is untouched but
-* ---- for 2 x 0.36 pF of load on the ~4 k cascode sources (a pole near 60 MHz).
-* ---- w=l=13.2 (0.36 pF at tt, 1.4 pF in all): pm_cm 56.8 deg at that corner, 62.7 at
-* ---- ff_hot (ideal capacitors of 0.35 pF, scratch); 0.25 pF read 53.2 / 60.3, and 0.5 pF
-* ---- 61.4 / 65.9 with the loop gain above 3 MHz up to -10 dB (-11.5 at 0.36 pF).
+* ---- a positive common-mode path through both stages. Four equal MIMs, FBP and FBN onto
+* ---- each of D1 and D2, give D1 + D2 back that current: the taps' differential signal
+* ---- cancels on each drain node (one cap from each tap), so the differential loop is
+* ---- untouched but for 2 x 0.43 pF of load on the ~4 k cascode sources.
+* ---- w=l=14.5 (0.43 pF at tt, 1.7 pF in all): with the divider's 1.5 pF MID bypass the
+* ---- common-mode return ratio at ss_cold_lowrc, code 63, bridge at VDD/2 + 50 mV reads
+* ---- 54.7 deg (0.36 pF: 53.0; 0.49 pF: 55.9; none: 41.7 with a gain margin of 8 dB), and
+* ---- the gain margin at ff_hot, code 0, 20.0 dB (0.49 pF: 19.5) (extracted core, scratch
+* ---- runs of the loop bench; design notes 99).
 * ---- Bottom plate (c1, the first terminal) on the low-impedance D1/D2.
-XCNP1 D1 FBP sky130_fd_pr__cap_mim_m3_1 w=13.2 l=13.2
-XCNN1 D1 FBN sky130_fd_pr__cap_mim_m3_1 w=13.2 l=13.2
-XCNP2 D2 FBP sky130_fd_pr__cap_mim_m3_1 w=13.2 l=13.2
-XCNN2 D2 FBN sky130_fd_pr__cap_mim_m3_1 w=13.2 l=13.2
+XCNP1 D1 FBP sky130_fd_pr__cap_mim_m3_1 w=14.5 l=14.5
+XCNN1 D1 FBN sky130_fd_pr__cap_mim_m3_1 w=14.5 l=14.5
+XCNP2 D2 FBP sky130_fd_pr__cap_mim_m3_1 w=14.5 l=14.5
+XCNN2 D2 FBN sky130_fd_pr__cap_mim_m3_1 w=14.5 l=14.5
 
 * ---- cascode gate VC: an LVT NMOS follower from VCM (VDD/2, the bridge's common mode) in
-* ---- weak inversion (w=100 l=0.5 at 0.25 uA, 1/8 of an IBN unit): VC = VCM - 0.27 V at ff,
-* ---- 1.62 V, 105 C (D1 0.82 V: pair Vsd 0.19, cascode 0.25) and VCM - 0.44 V at ss_cold
-* ---- (D1 1.05 V: 0.37 V each), so D1 follows the supply and the pairs' sources, not ground;
-* ---- wide and short with a small current so that its Vgs stays low and moves little over
-* ---- the corners (design notes 52)
-XNCF VDD VCM VC VSS sky130_fd_pr__nfet_01v8_lvt w=100 l=0.5 ad=29 as=29 pd=200.58 ps=200.58
+* ---- weak inversion (w=25 l=0.5 at 0.25 uA, 1/8 of an IBN unit): VC = VCM - 0.32 V at ff,
+* ---- 1.62 V, 105 C (D1 0.77 V: pair Vsd 0.19, cascode 0.24 at the bridge's VDD/2) and
+* ---- VCM - 0.48 V at ss_cold (D1 1.02 V: pair 0.37, cascode 0.38), so D1 follows the
+* ---- supply and the pairs' sources, not ground. w=25, not wider: the W/L = 480 pairs' Vsg
+* ---- falls to 0.15 V at ff, 105 C, and D1 must sit low enough to leave them their Vsd
+* ---- (design notes 99); wide and short with a small current so that its Vgs stays low and
+* ---- moves little over the corners (design notes 52)
+XNCF VDD VCM VC VSS sky130_fd_pr__nfet_01v8_lvt w=25 l=0.5 ad=7.25 as=7.25 pd=50.58 ps=50.58
 XNCS VC IBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * ---- VC pull-down while G1 and G2 are both low. With the cascodes off (D1 below VC + |Vt|,
 * ---- as at every start-up) their gates' accumulation capacitance to their bodies (D1/D2,

@@ -29,7 +29,10 @@ XTI4P INN PH2B SP VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=
 * ---- W/L (5.25 against 4: l=8 carries a higher |Vth| than the l=2 IBP diode, and w=42
 * ---- brings the current back to ~16 uA): ratio sigma ~0.24 / 0.28 % (tt / ss_cold, 40
 * ---- samples, scratch), the held gain's 0.21 / 0.29 % over the 20 samples of the rows
-* ---- (design notes 80). The same Vsd,sat ~0.15 V: the tail keeps 0.19 V at 1.62 V, -40 C.
+* ---- (design notes 80). Vdsat 0.09 V at ss, 1.62 V, -40 C, R and C low, where the tail
+* ---- keeps 0.22 V of Vsd with the bridge at VDD/2 and 0.17 V at VDD/2 + 50 mV (design notes
+* ---- 99: below ~0.15 V its output conductance rises steeply, and TB's is a positive path
+* ---- of the common-mode loop).
 XTA1 TA IBP VDD VDD sky130_fd_pr__pfet_01v8 w=42 l=8 ad=12.18 as=12.18 pd=84.58 ps=84.58
 XTA2 TA IBP VDD VDD sky130_fd_pr__pfet_01v8 w=42 l=8 ad=12.18 as=12.18 pd=84.58 ps=84.58
 XTA3 TA IBP VDD VDD sky130_fd_pr__pfet_01v8 w=42 l=8 ad=12.18 as=12.18 pd=84.58 ps=84.58
@@ -48,31 +51,36 @@ XTB7 TB IBP VDD VDD sky130_fd_pr__pfet_01v8 w=42 l=8 ad=12.18 as=12.18 pd=84.58 
 XTB8 TB IBP VDD VDD sky130_fd_pr__pfet_01v8 w=42 l=8 ad=12.18 as=12.18 pd=84.58 ps=84.58
 
 * ---- the two pairs, one common-centroid array: each device is 4 units of
-* ---- pfet_01v8_lvt w=60 l=1 (W = 240, W*L = 240 um^2: Avt 10.9 mV.um / sqrt(240) = 0.70 mV
-* ---- a device). LVT, because pfet_01v8's |Vth| is ~1.04 V at tt (simulated): at a CM of
-* ---- VDD/2 = 0.81 V it cannot conduct 8 uA below the tail. W/L = 240 puts 8 uA in weak
-* ---- inversion: Vsg 0.61 V at ss_cold (tail keeps 0.20 V), gm ~140 uS at tt.
+* ---- pfet_01v8_lvt w=120 l=1 (W = 480, W*L = 480 um^2: Avt 10.9 mV.um / sqrt(480) = 0.50 mV
+* ---- a device), drawn as 8 fingers of 15 um a unit. LVT, because pfet_01v8's |Vth| is
+* ---- ~1.04 V at tt (simulated): at a CM of VDD/2 = 0.81 V it cannot conduct 8 uA below the
+* ---- tail. W/L = 480 puts 8 uA deep in weak inversion, so that the pair's Vsg leaves its
+* ---- tail room at the top of the input range: at ss, 1.62 V, -40 C, R and C low, with the
+* ---- bridge at VDD/2 + 50 mV the pair takes 0.592 V of the 0.76 V above the common mode
+* ---- and the tail keeps 0.170 V, above the ~0.15 V below which its output conductance (in
+* ---- TB's tail, a positive path of the common-mode loop) rises steeply (design notes 99).
+* ---- gm ~165 uS a device at ss, -40 C, R and C low (8 uA).
 * ---- Each pair's body is its own tail node (one n-well a pair): no body effect on Vsg.
 * signal pair, SP -> D1
-XM1A1 D1 SP TA TA sky130_fd_pr__pfet_01v8_lvt w=60 l=1 ad=17.4 as=17.4 pd=120.58 ps=120.58
-XM1A2 D1 SP TA TA sky130_fd_pr__pfet_01v8_lvt w=60 l=1 ad=17.4 as=17.4 pd=120.58 ps=120.58
-XM1A3 D1 SP TA TA sky130_fd_pr__pfet_01v8_lvt w=60 l=1 ad=17.4 as=17.4 pd=120.58 ps=120.58
-XM1A4 D1 SP TA TA sky130_fd_pr__pfet_01v8_lvt w=60 l=1 ad=17.4 as=17.4 pd=120.58 ps=120.58
+XM1A1 D1 SP TA TA sky130_fd_pr__pfet_01v8_lvt w=120 l=1 ad=34.8 as=34.8 pd=240.58 ps=240.58
+XM1A2 D1 SP TA TA sky130_fd_pr__pfet_01v8_lvt w=120 l=1 ad=34.8 as=34.8 pd=240.58 ps=240.58
+XM1A3 D1 SP TA TA sky130_fd_pr__pfet_01v8_lvt w=120 l=1 ad=34.8 as=34.8 pd=240.58 ps=240.58
+XM1A4 D1 SP TA TA sky130_fd_pr__pfet_01v8_lvt w=120 l=1 ad=34.8 as=34.8 pd=240.58 ps=240.58
 * signal pair, SN -> D2
-XM1B1 D2 SN TA TA sky130_fd_pr__pfet_01v8_lvt w=60 l=1 ad=17.4 as=17.4 pd=120.58 ps=120.58
-XM1B2 D2 SN TA TA sky130_fd_pr__pfet_01v8_lvt w=60 l=1 ad=17.4 as=17.4 pd=120.58 ps=120.58
-XM1B3 D2 SN TA TA sky130_fd_pr__pfet_01v8_lvt w=60 l=1 ad=17.4 as=17.4 pd=120.58 ps=120.58
-XM1B4 D2 SN TA TA sky130_fd_pr__pfet_01v8_lvt w=60 l=1 ad=17.4 as=17.4 pd=120.58 ps=120.58
+XM1B1 D2 SN TA TA sky130_fd_pr__pfet_01v8_lvt w=120 l=1 ad=34.8 as=34.8 pd=240.58 ps=240.58
+XM1B2 D2 SN TA TA sky130_fd_pr__pfet_01v8_lvt w=120 l=1 ad=34.8 as=34.8 pd=240.58 ps=240.58
+XM1B3 D2 SN TA TA sky130_fd_pr__pfet_01v8_lvt w=120 l=1 ad=34.8 as=34.8 pd=240.58 ps=240.58
+XM1B4 D2 SN TA TA sky130_fd_pr__pfet_01v8_lvt w=120 l=1 ad=34.8 as=34.8 pd=240.58 ps=240.58
 * feedback pair, FBP -> D2 (crossed drains give the DDA's difference)
-XM2A1 D2 FBP TB TB sky130_fd_pr__pfet_01v8_lvt w=60 l=1 ad=17.4 as=17.4 pd=120.58 ps=120.58
-XM2A2 D2 FBP TB TB sky130_fd_pr__pfet_01v8_lvt w=60 l=1 ad=17.4 as=17.4 pd=120.58 ps=120.58
-XM2A3 D2 FBP TB TB sky130_fd_pr__pfet_01v8_lvt w=60 l=1 ad=17.4 as=17.4 pd=120.58 ps=120.58
-XM2A4 D2 FBP TB TB sky130_fd_pr__pfet_01v8_lvt w=60 l=1 ad=17.4 as=17.4 pd=120.58 ps=120.58
+XM2A1 D2 FBP TB TB sky130_fd_pr__pfet_01v8_lvt w=120 l=1 ad=34.8 as=34.8 pd=240.58 ps=240.58
+XM2A2 D2 FBP TB TB sky130_fd_pr__pfet_01v8_lvt w=120 l=1 ad=34.8 as=34.8 pd=240.58 ps=240.58
+XM2A3 D2 FBP TB TB sky130_fd_pr__pfet_01v8_lvt w=120 l=1 ad=34.8 as=34.8 pd=240.58 ps=240.58
+XM2A4 D2 FBP TB TB sky130_fd_pr__pfet_01v8_lvt w=120 l=1 ad=34.8 as=34.8 pd=240.58 ps=240.58
 * feedback pair, FBN -> D1
-XM2B1 D1 FBN TB TB sky130_fd_pr__pfet_01v8_lvt w=60 l=1 ad=17.4 as=17.4 pd=120.58 ps=120.58
-XM2B2 D1 FBN TB TB sky130_fd_pr__pfet_01v8_lvt w=60 l=1 ad=17.4 as=17.4 pd=120.58 ps=120.58
-XM2B3 D1 FBN TB TB sky130_fd_pr__pfet_01v8_lvt w=60 l=1 ad=17.4 as=17.4 pd=120.58 ps=120.58
-XM2B4 D1 FBN TB TB sky130_fd_pr__pfet_01v8_lvt w=60 l=1 ad=17.4 as=17.4 pd=120.58 ps=120.58
+XM2B1 D1 FBN TB TB sky130_fd_pr__pfet_01v8_lvt w=120 l=1 ad=34.8 as=34.8 pd=240.58 ps=240.58
+XM2B2 D1 FBN TB TB sky130_fd_pr__pfet_01v8_lvt w=120 l=1 ad=34.8 as=34.8 pd=240.58 ps=240.58
+XM2B3 D1 FBN TB TB sky130_fd_pr__pfet_01v8_lvt w=120 l=1 ad=34.8 as=34.8 pd=240.58 ps=240.58
+XM2B4 D1 FBN TB TB sky130_fd_pr__pfet_01v8_lvt w=120 l=1 ad=34.8 as=34.8 pd=240.58 ps=240.58
 
 * ---- output chopper: the same LVT TGs into the 5 pF next stage; Ron of a few k gives
 * ---- tens of ns, far below the 50 us half period; injection here is divided by the gain

@@ -33,7 +33,7 @@ W_SW = 2.0         # um, unit gate finger (nfet_lvt and pfet_lvt each); bit b ha
 L_SWN = 0.15       # um, nfet_01v8_lvt minimum length
 L_SWP = 0.35       # um, pfet_01v8_lvt minimum length
 PWELL = "tap"      # pfet wells on the tap (no body effect) or on VDD
-C_BYP_W = 22.2     # um, MIM side: 22.2 x 22.2 um ~ 1.00 pF at 2.03 fF/um^2
+C_BYP_W = 27.2     # um, MIM side: 27.2 x 27.2 um ~ 1.50 pF at 2.03 fF/um^2
 
 # trim unit arrangement per bit: (count, 'series' | 'parallel') of Rt4 units
 TRIM_CHAIN = {5: (4, "parallel"), 4: (2, "parallel"), 3: (1, "series"),
@@ -124,9 +124,15 @@ def main() -> None:
     L.append("* process corners cancel in R2/R1; the trim unit (l=54.785, 18.2 k) is as long, so")
     L.append("* its head fraction (1.6 % vs 2.0 %) tracks too. TRIM pins are static levels;")
     L.append("* two inverters a bit make the true (TT) and complementary (TB) gate drive.")
-    L.append("* Bypass MIMs OP..MID and ON..MID (1 pF each) let MID follow the output common")
-    L.append("* mode above the MID sense pole (CMFB phase margin); differentially MID is a")
-    L.append("* virtual ground, so each adds 1 pF to OP/ON's load.")
+    L.append("* Bypass MIMs OP..MID and ON..MID (1.5 pF each) let MID follow the output common")
+    L.append("* mode above the MID sense pole (CMFB phase margin), so that the CMFB path keeps its")
+    L.append("* phase where the feedback pair's tail conductance, a positive common-mode path, is")
+    L.append("* largest: at ss, 1.62 V, -40 C, R and C low, bridge at VDD/2 + 50 mV, code 63 the")
+    L.append("* common-mode return ratio reads 54.7 deg with 1.5 pF and the 0.43 pF neutralisation")
+    L.append("* of anicor_amp (1 pF with 0.49 pF: 44.9 deg). Differentially MID is a virtual")
+    L.append("* ground, so each adds 1.5 pF to OP/ON's load, which costs chopped gain at the")
+    L.append("* largest levels at ff, 1.62 V, 105 C: -0.156 % at 12 mV in, against -0.143 % with")
+    L.append("* 1 pF and -0.168 % with 2 pF (extracted core; design notes 99).")
     L.append(".subckt anicor_divider OP ON FBP FBN MID TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 VDD VSS")
     L += half("P", "OP", "FBP", args.pwell)
     L += half("N", "ON", "FBN", args.pwell)
@@ -142,7 +148,7 @@ def main() -> None:
                  f"{mos_geom(0.84, 1)}")
     L.append("* ---- common-mode bypass of the MID sense node ----")
     L.append(f"XCBP MID OP sky130_fd_pr__cap_mim_m3_1 w={C_BYP_W:g} l={C_BYP_W:g}"
-             "   $ 1 pF, bottom plate (c1) on the driven output")
+             "   $ 1.5 pF, bottom plate (c1) on the driven output")
     L.append(f"XCBN MID ON sky130_fd_pr__cap_mim_m3_1 w={C_BYP_W:g} l={C_BYP_W:g}"
              "   $ matched to XCBP so the differential signal cancels at MID")
     L.append("* ---- estimated wire loads ----")

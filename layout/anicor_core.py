@@ -7,7 +7,8 @@ Draws cells/anicor_core.sp device by device (LVS merges the fingers of a device)
 Floorplan, top to bottom (x = 0 is the axis of symmetry of everything that matches):
   choppers   one NMOS row (PH1/PH2 gates) over one PMOS row (PH1B/PH2B) in a VDD well;
              the input chopper centred on x = 0, the output chopper to its right.
-  pair array four rows of LVT PMOS, 10 um fingers, gates on top, bus tracks below:
+  pair array four rows of LVT PMOS, 15 um fingers, gates on top, bus tracks below, a well
+             tie strip above and below each row (LU.3 with 15 um fingers):
                r3  TA well  M1A M1B M1B M1A
                r2  TB well  M2A M2B M2B M2A
                r1  TB well  M2B M2A M2A M2B
@@ -46,9 +47,8 @@ import pathlib
 import gdstk
 
 # ---- device sizes (cells/anicor_core.sp). A change of the tails is one line here. ----
-PAIR_W, PAIR_L, PAIR_UNITS = 60.0, 1.0, 4      # pfet_01v8_lvt, 4 units a device
-PAIR_NF = 6                                    # fingers a unit: 10 um each, the same
-#                                                model bin as 60 um (w 7..100 um)
+PAIR_W, PAIR_L, PAIR_UNITS = 120.0, 1.0, 4     # pfet_01v8_lvt, 4 units a device
+PAIR_NF = 8                                    # fingers a unit: 15 um each
 TAIL_W, TAIL_L, TAIL_UNITS, TAIL_NF = 42.0, 8.0, 8, 2  # pfet_01v8 units a tail, fingers a unit
 TAIL_PAIRS_ROW = 2                             # drain-sharing finger pairs a tail row (a, b)
 TG_WN, TG_LN, TG_WP, TG_LP = 2.0, 0.15, 2.0, 0.35      # LVT transmission gates
@@ -221,12 +221,15 @@ class Drawing:
 
 # ---- blocks of the floorplan ----
 
-def finger_row(d, y0, w, l, gate_nets, col_nets, body, lvt, tracks, gate_tracks, stubs):
+def finger_row(d, y0, w, l, gate_nets, col_nets, body, lvt, tracks, gate_tracks, stubs,
+               bottom_tie=False):
     """A row of PMOS fingers centred on x = 0 with a dummy finger at each end (gate and outer
     column on body), tap columns on body, source/drain straps down to `tracks` (nets, nearest
     first) and gate bars up to `gate_tracks`. gate_nets: one net a gate (None for a dummy);
-    col_nets: one net a column. stubs(group) -> x of its strap up to its track.
-    Returns {net: [track y]} and the row's x extent (well included)."""
+    col_nets: one net a column. stubs(group) -> x of its strap up to its track. bottom_tie:
+    a second tap strip along the diffusion's lower edge, for a row in a well of its own whose
+    fingers are too long for the strip above alone (LU.3). Returns {net: [track y]} and the
+    row's x extent (well included)."""
     ngates = len(gate_nets)
     x0 = -(ngates * (SD + l) + SD) / 2
     cols, gates, m1 = d.mos_row(x0, y0, w, l, SD, ngates, True, lvt, +1)
@@ -247,6 +250,19 @@ def finger_row(d, y0, w, l, gate_nets, col_nets, body, lvt, tracks, gate_tracks,
     d.cuts("licon", x0 - TAPGAP - TAPW + 0.12, ys0 + 0.12, x1 + TAPGAP + TAPW - 0.12, ys0 + TAPW - 0.12, 0.17, 0.17)
     d.box("li", x0 - TAPGAP - TAPW + 0.04, ys0 + 0.12, x1 + TAPGAP + TAPW - 0.04, ys0 + TAPW - 0.12)
     xl, xr = x0 - TAPGAP - TAPW - WELL, x1 + TAPGAP + TAPW + WELL
+    # the lower strip: tap and li only (the columns' metal1 straps cross it to the tracks),
+    # joined to the tap columns, which run down to it
+    well_bottom = y0 - 0.4
+    if bottom_tie:
+        yb0 = y0 - TAPGAP - TAPW
+        for xt in (x0 - TAPGAP - TAPW, x1 + TAPGAP):
+            d.box("tap", xt, yb0, xt + TAPW, y0)
+            d.box("nsdm", xt - IMPLANT, yb0 - IMPLANT, xt + TAPW + IMPLANT, y0)
+        d.box("tap", x0 - TAPGAP - TAPW, yb0, x1 + TAPGAP + TAPW, yb0 + TAPW)
+        d.box("nsdm", x0 - TAPGAP - TAPW - IMPLANT, yb0 - IMPLANT, x1 + TAPGAP + TAPW + IMPLANT, yb0 + TAPW + IMPLANT)
+        d.cuts("licon", x0 - TAPGAP - TAPW + 0.12, yb0 + 0.12, x1 + TAPGAP + TAPW - 0.12, yb0 + TAPW - 0.12, 0.17, 0.17)
+        d.box("li", x0 - TAPGAP - TAPW + 0.04, yb0 + 0.12, x1 + TAPGAP + TAPW - 0.04, yb0 + TAPW - 0.12)
+        well_bottom = yb0 - WELL
     for net in tracks:
         d.track(xl, xr, ys[net])
     for xc, net in list(zip(cols, col_nets)) + [(t, body) for t in taps]:
@@ -273,7 +289,7 @@ def finger_row(d, y0, w, l, gate_nets, col_nets, body, lvt, tracks, gate_tracks,
             d.via(xs, ty)
         g = h + 1
     # the row's well, from below the diffusion to past the gate bars
-    d.box("nwell", xl, y0 - 0.4, xr, ys0 + TAPW + WELL)
+    d.box("nwell", xl, well_bottom, xr, ys0 + TAPW + WELL)
     return ys, gys, (xl, xr)
 
 
@@ -289,7 +305,7 @@ def pair_row(d, y0, order, tail, tracks, gate_tracks):
     # a unit's bar is strapped up at its middle (a drain column's x: no trunk lands there)
     stub = lambda spans: (spans[0][0] + spans[-1][1]) / 2
     return finger_row(d, y0, PAIR_W / PAIR_NF, PAIR_L, gate_nets, col_nets, tail, True,
-                      tracks, gate_tracks, stub)
+                      tracks, gate_tracks, stub, bottom_tie=True)
 
 
 def tail_row(d, y0, pattern, tracks):

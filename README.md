@@ -35,7 +35,7 @@ netlist; the other blocks are simulated as schematics.
             |      source whose gate the driver's gate         |    |
             |      pushes through 2 pF at the chopper          |    |
             |      edges, 300 k poly to IBP), Miller Cc;       |    |
-            |      FBP/FBN -> D1/D2: 4 x 0.36 pF, the CM       |    |
+            |      FBP/FBN -> D1/D2: 4 x 0.43 pF, the CM       |    |
             |      neutralisation of the feedback pair (E1)    |    |
             +-------------+------------------------------------+    |
                           | OP/ON (core output, chopped domain) ----+

@@ -1229,3 +1229,60 @@ SPICE_USERINIT_DIR at that run's spice folder (note 86).
      that at the crossover (~0.6 MHz) is about as large as the CMFB's (tb1re -1622 at 1 Hz
      against -507 at VDD/2); the neutralisation capacitors of note 94 cancel only a
      capacitance.
+   - *Where the room is.* The tail needs ~0.2 V at the top of the range, and the room above
+     the common mode is the supply's. Below the pairs, at ff, 1.62 V, 105 C with the bridge
+     at VDD/2 - 50 mV, the pairs' sources sit only 0.43 V above G1 (the drivers' Vgs), for
+     the pair's and the cascode's Vsd. The pairs' Vsg is the lever between the two (0.61 V at
+     ss, -40 C, 0.20 V at ff, 105 C), and a lower Vsg at cold is a lower one at hot too.
+     Scratch runs, each a copy of the tree with one change, `signoff sim signoff/anicor.toml
+     loop --schematic --at bcm=...` (schematic core; ss_cold_lowrc, bridge at + 50 mV, code
+     63; and aol at ff, 1.62 V, 105 C, bridge at VDD/2):
+     | change | pm_cm | aol at ff, 1.62 V, 105 C |
+     |---|---|---|
+     | none | 29.5 deg | 80.9 dB |
+     | MID bypass 2 / 3 pF a side (1 pF) | 42.9 / 44.5 | 80.9 |
+     | neutralisation 0.46 / 0.59 pF (0.36) | 30.5 / 31.5 | 80.9 |
+     | pairs W 480 / 960 um (240), l = 1 | 45.6 / 53.0 | 80.1 / 78.2 |
+     | pairs l = 0.8, W 600 | 52.4 | 77.7 |
+     | pairs l = 0.7, W 340, cascode gate 60 mV lower | 49.9 | 78.6 |
+     | pairs l = 0.5, W 480 | 57.3 | 76.3 at 1.98 V |
+     | CMFB loads w=2 l=8 (w=1.5 l=6), for stage-1 gain, with bypass 2 pF and W 360 | 46.7 (54.0 without) | 81.6 |
+     | bypass 2 pF, pairs W 360 / 480 | 54.0 / 59.4 | 80.5 / 80.1 |
+     | bypass 2 pF, pairs W 480, cascode follower w=25 (100) | 59.6 | 80.6 |
+     The short pairs lose Vsg through the LVT device's threshold roll-off, and their output
+     conductance at the same Vsd is 1.6 times the l = 1 pair's (13.5 against 8.7 uS a device
+     at ff, 1.62 V, 105 C), which stage 1 loses. A wider pair at l = 1 lowers Vsg in weak
+     inversion (34 mV at ss, -40 C, 44 mV at ff, 105 C for twice the width) with the same
+     output conductance a current. Tails of a higher W/L were looked at on a tail unit alone
+     (ss, -40 C, 2 uA): gds / I_D at 0.13 V of Vsd reads 0.67 / V at w=42 l=8, 0.28 at
+     w=84 l=4 and 0.23 at w=168 l=4, still above the 0.19 / V of today's tail at VDD/2, and
+     the two tails' current ratio spreads more at the same area (40 samples: 0.27 % at w=42
+     l=8, 0.36 % at w=84 l=4), which sets the die's gain (note 80): not taken.
+   - *The mend* (the structure unchanged):
+     - cells/anicor_core.sp: each pair device W 240 -> 480 um (four units of w=120 l=1; the
+       core redrawn, layout/anicor_core.py, units of eight 15 um fingers, with a well tie
+       strip also under each pair row, since a 15 um finger's far end is otherwise more than
+       15 um from a tie of its own well, LU.3). The pairs' Vsg falls by 34 mV at ss, -40 C
+       (0.592 V at + 50 mV), and the tail keeps 0.170 V there (0.218 V at VDD/2).
+     - cells/anicor_amp.sp: the cascode gate's follower w=100 -> 25, so that D1 comes down
+       with the pairs' sources (VC 33 mV lower at ss_cold_lowrc, 51 mV at ff_hot): at ff,
+       1.62 V, 105 C the pairs keep 0.19 V of Vsd and the cascodes 0.24 V (0.29 V before).
+     - cells/gen_divider.py: the MID bypass MIMs 1 -> 1.5 pF a side, and in anicor_amp the
+       neutralisation MIMs 0.36 -> 0.43 pF. Extracted core, ss_cold_lowrc, + 50 mV, code 63:
+       bypass 2 pF with 0.36 pF 56.9 deg, 1.5 pF with 0.36 / 0.43 / 0.49 pF 53.0 / 54.7 /
+       55.9 deg, 1.5 pF without neutralisation 41.7 deg (gain margin 8 dB there); the gain
+       margin at ff_hot, code 0 (the loop's -180 deg now falls near 7 MHz, ~600 MHz before)
+       20.0 dB with 0.43 pF, 19.5 with 0.49. The bypass loads OP/ON differentially (MID is
+       a virtual ground), and the chopped gain at 12 mV in at ff, 1.62 V, 105 C (row
+       gain_level_lowvdd, out of reach, note 97) reads -0.143 / -0.156 / -0.168 % with 1 /
+       1.5 / 2 pF (`level --corner ff_hot --at vdd=1.62` on copies of the tree): 1.5 pF is
+       the trade taken.
+     - The layout with twelve 10 um fingers a unit (DRC clean without the lower strip) made
+       the whole netlist 25 % more transistors than before and a gain run 12 % slower (238
+       against 213 s at tt, alone on this machine); eight 15 um fingers keep it to 128 pair
+       fingers against 96 before.
+   - *Found on the way, not this issue's:* at ff, 1.62 V, 105 C with the bridge at VDD/2 -
+     50 mV the open-loop gain reads 78.69 dB on this circuit and 78.89 dB on that of commit
+     5334db3 (extracted core, `loop --corner ff_hot --at vdd=1.62 --at bcm=-0.05`): below the
+     specification's 80 dB, at the bottom of the stated input range, where the pairs' Vsd
+     falls to 0.15 V. No row runs there; it stands in signoff/pending as aol_input_cm.

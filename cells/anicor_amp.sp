@@ -37,7 +37,7 @@ XMCB G2 VC D2 D2 sky130_fd_pr__pfet_01v8_lvt w=320 l=2 ad=92.8 as=92.8 pd=640.58
 * ---- untouched but for 2 x 0.43 pF of load on the ~4 k cascode sources.
 * ---- w=l=14.5 (0.43 pF at tt, 1.7 pF in all): with the divider's 1.5 pF MID bypass the
 * ---- common-mode return ratio at ss_cold_lowrc, code 63, bridge at VDD/2 + 50 mV reads
-* ---- 54.7 deg (0.36 pF: 53.0; 0.49 pF: 55.9; none: 41.7 with a gain margin of 8 dB), and
+* ---- 54.8 deg (0.36 pF: 53.2; 0.49 pF: 56.1; none: 41.8 with a gain margin of 8 dB), and
 * ---- the gain margin at ff_hot, code 0, 20.0 dB (0.49 pF: 19.5) (extracted core, scratch
 * ---- runs of the loop bench; design notes 99).
 * ---- Bottom plate (c1, the first terminal) on the low-impedance D1/D2.

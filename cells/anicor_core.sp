@@ -52,7 +52,7 @@ XTB8 TB IBP VDD VDD sky130_fd_pr__pfet_01v8 w=42 l=8 ad=12.18 as=12.18 pd=84.58 
 
 * ---- the two pairs, one common-centroid array: each device is 4 units of
 * ---- pfet_01v8_lvt w=120 l=1 (W = 480, W*L = 480 um^2: Avt 10.9 mV.um / sqrt(480) = 0.50 mV
-* ---- a device), drawn as 8 fingers of 15 um a unit. LVT, because pfet_01v8's |Vth| is
+* ---- a device), drawn as 6 fingers of 20 um a unit. LVT, because pfet_01v8's |Vth| is
 * ---- ~1.04 V at tt (simulated): at a CM of VDD/2 = 0.81 V it cannot conduct 8 uA below the
 * ---- tail. W/L = 480 puts 8 uA deep in weak inversion, so that the pair's Vsg leaves its
 * ---- tail room at the top of the input range: at ss, 1.62 V, -40 C, R and C low, with the

@@ -7,8 +7,8 @@ Draws cells/anicor_core.sp device by device (LVS merges the fingers of a device)
 Floorplan, top to bottom (x = 0 is the axis of symmetry of everything that matches):
   choppers   one NMOS row (PH1/PH2 gates) over one PMOS row (PH1B/PH2B) in a VDD well;
              the input chopper centred on x = 0, the output chopper to its right.
-  pair array four rows of LVT PMOS, 15 um fingers, gates on top, bus tracks below, a well
-             tie strip above and below each row (LU.3 with 15 um fingers):
+  pair array four rows of LVT PMOS, 20 um fingers, gates on top, bus tracks below, a well
+             tie strip above and below each row (LU.3 with 20 um fingers):
                r3  TA well  M1A M1B M1B M1A
                r2  TB well  M2A M2B M2B M2A
                r1  TB well  M2B M2A M2A M2B
@@ -48,7 +48,7 @@ import gdstk
 
 # ---- device sizes (cells/anicor_core.sp). A change of the tails is one line here. ----
 PAIR_W, PAIR_L, PAIR_UNITS = 120.0, 1.0, 4     # pfet_01v8_lvt, 4 units a device
-PAIR_NF = 8                                    # fingers a unit: 15 um each
+PAIR_NF = 6                                    # fingers a unit: 20 um each
 TAIL_W, TAIL_L, TAIL_UNITS, TAIL_NF = 42.0, 8.0, 8, 2  # pfet_01v8 units a tail, fingers a unit
 TAIL_PAIRS_ROW = 2                             # drain-sharing finger pairs a tail row (a, b)
 TG_WN, TG_LN, TG_WP, TG_LP = 2.0, 0.15, 2.0, 0.35      # LVT transmission gates

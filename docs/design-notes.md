@@ -1260,27 +1260,31 @@ SPICE_USERINIT_DIR at that run's spice folder (note 86).
      l=8, 0.36 % at w=84 l=4), which sets the die's gain (note 80): not taken.
    - *The mend* (the structure unchanged):
      - cells/anicor_core.sp: each pair device W 240 -> 480 um (four units of w=120 l=1; the
-       core redrawn, layout/anicor_core.py, units of eight 15 um fingers, with a well tie
-       strip also under each pair row, since a 15 um finger's far end is otherwise more than
+       core redrawn, layout/anicor_core.py, units of six 20 um fingers, with a well tie
+       strip also under each pair row, since a 20 um finger's far end is otherwise more than
        15 um from a tie of its own well, LU.3). The pairs' Vsg falls by 34 mV at ss, -40 C
        (0.592 V at + 50 mV), and the tail keeps 0.170 V there (0.218 V at VDD/2).
      - cells/anicor_amp.sp: the cascode gate's follower w=100 -> 25, so that D1 comes down
        with the pairs' sources (VC 33 mV lower at ss_cold_lowrc, 51 mV at ff_hot): at ff,
        1.62 V, 105 C the pairs keep 0.19 V of Vsd and the cascodes 0.24 V (0.29 V before).
      - cells/gen_divider.py: the MID bypass MIMs 1 -> 1.5 pF a side, and in anicor_amp the
-       neutralisation MIMs 0.36 -> 0.43 pF. Extracted core, ss_cold_lowrc, + 50 mV, code 63:
-       bypass 2 pF with 0.36 pF 56.9 deg, 1.5 pF with 0.36 / 0.43 / 0.49 pF 53.0 / 54.7 /
-       55.9 deg, 1.5 pF without neutralisation 41.7 deg (gain margin 8 dB there); the gain
-       margin at ff_hot, code 0 (the loop's -180 deg now falls near 7 MHz, ~600 MHz before)
-       20.0 dB with 0.43 pF, 19.5 with 0.49. The bypass loads OP/ON differentially (MID is
-       a virtual ground), and the chopped gain at 12 mV in at ff, 1.62 V, 105 C (row
-       gain_level_lowvdd, out of reach, note 97) reads -0.143 / -0.156 / -0.168 % with 1 /
-       1.5 / 2 pF (`level --corner ff_hot --at vdd=1.62` on copies of the tree): 1.5 pF is
-       the trade taken.
-     - The layout with twelve 10 um fingers a unit (DRC clean without the lower strip) made
-       the whole netlist 25 % more transistors than before and a gain run 12 % slower (238
-       against 213 s at tt, alone on this machine); eight 15 um fingers keep it to 128 pair
-       fingers against 96 before.
+       neutralisation MIMs 0.36 -> 0.43 pF. Extracted core, ss_cold_lowrc, + 50 mV, code 63
+       (copies of the tree, one change each): 1.5 pF with 0.36 / 0.43 / 0.49 pF 53.2 / 54.8 /
+       56.1 deg, 1.5 pF without neutralisation 41.8 deg (gain margin 8 dB there), 2 pF with
+       0.36 pF 57.1 deg, 1 pF with 0.49 pF 45.1 deg; the gain margin at ff_hot, code 0 (the
+       loop's -180 deg now falls near 7 MHz, ~600 MHz before) 20.0 dB with 0.43 pF, 19.5
+       with 0.49. The bypass loads OP/ON differentially (MID is a virtual ground), and the
+       chopped gain at 12 mV in at ff, 1.62 V, 105 C (row gain_level_lowvdd, out of reach,
+       note 97) reads -0.149 / -0.156 / -0.163 % with 1 / 1.5 / 2 pF and the 0.43 pF
+       neutralisation (`level --corner ff_hot --at vdd=1.62`), -0.143 % before this issue:
+       1.5 pF is the trade taken.
+     - CI time: a first layout with twelve 10 um fingers a unit made the whole netlist 25 %
+       more transistors and a gain run 12 % slower (238 against 213 s at tt, alone on this
+       machine); its development `signoff run` took 292 CPU-minutes, with the loop bench's
+       four diagnostic AC runs of every run. Those runs now need diag=1 (`make sweeps` sets
+       it; no row reads them), and six 20 um fingers a unit keep the pairs at 96 fingers, as
+       before. A CI run on the 15 um fingers (commit 2bbac78, fresh clone) took 181 CPU-
+       minutes and 24 min 30 s.
    - *Found on the way, not this issue's:* at ff, 1.62 V, 105 C with the bridge at VDD/2 -
      50 mV the open-loop gain reads 78.69 dB on this circuit and 78.89 dB on that of commit
      5334db3 (extracted core, `loop --corner ff_hot --at vdd=1.62 --at bcm=-0.05`): below the

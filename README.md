@@ -68,14 +68,15 @@ first-stage cascodes, through a follower in `anicor_amp`.
 `make layout` runs `layout/anicor_core.py` (gdstk, a short script for this core: no
 router, no generator library) and writes `build/gds/anicor_core.gds`, which is not
 committed; `make plot` draws the picture above (`layout/plot_core.py`). The core is
-54.6 x 272.7 um, 14903 um2 (`signoff run signoff/anicor_core.toml --only drc,lvs`, figure
+54.6 x 312.7 um, 17089 um2 (`signoff run signoff/anicor_core.toml --only drc,lvs`, figure
 `anicor_core.area_um2`): the two choppers' transmission gates at the top, then both input
-pairs in one common-centroid array of four rows with dummies (each device's four units
-placed so that its centroid is the array's centre, the pairs interleaved against a
-gradient in either direction), each pair in its own n-well tied to its tail node, and
+pairs in one common-centroid array of four rows of 20 um fingers with dummies (each
+device's four units placed so that its centroid is the array's centre, the pairs
+interleaved against a gradient in either direction), each pair in its own n-well tied to
+its tail node, with a well tie along each row's upper and lower edge, and
 below them the two matched tails, eight rows of 21 um fingers (l = 8 um) in a b / b a /
 b a / a b order twice, so that both tails share the block's centroid. The tails take
-three quarters of the area: their current ratio sets the die's gain (the pairs run in
+two thirds of the area: their current ratio sets the die's gain (the pairs run in
 weak inversion), and the held gain's spread over mismatch falls with their area (design
 notes 80). The script's comments give the arrangement and the symmetric routing of SP/SN
 and FBP/FBN. `signoff/anicor_core.toml` signs it off: Magic's full DRC
@@ -87,61 +88,70 @@ caught by LVS).
 ## Results
 
 All figures below come from one CI run, `CI=true bash .ci/run` with an empty HOME on a
-fresh clone of commit ee97b13 (2026-12-26; later commits change only docs), with the core simulated from its extracted
-layout in every bench and the other blocks as schematics, unless the last column says
-model or schematic. The run's own table is `build/signoff/anicor/spec/table.md` after a
-run. The locked file now has a fourth corner, ss_cold_lowrc (ss, 1.62 V, -40 C, R and C
-low), and every row without its own corner list runs there too. `signoff run --release` ended SIGNOFF OPEN on `signoff/anicor.toml`: every row is met but gain_level_lowvdd, which stands in `signoff/pending` as out of reach after three recorded attempts (the release bars let such a row stand, printed as unmet with its figure), so the amplifier's configuration is not signed off; `signoff/anicor_core.toml` ended SIGNOFF PASS. Both planted faults of `signoff/anicor.toml` (no_startup_leg, which now removes both start-up legs, and miller_cap_doubled) and the layout fault of `signoff/anicor_core.toml` were caught. The rows marked
-E1 to E5 are this round's (the review of gain on every die; docs/review.md). Figures on
-mismatch samples moved in this round with the dies themselves (the samples' draws follow
-the netlist's devices, which design notes 94 and 96 added and removed; not separated by a
-run).
+fresh clone of commit 79c19eb (2026-12-26; later commits change only docs), with the core
+simulated from its extracted layout in every bench and the other blocks as schematics,
+unless the last column says model or schematic. The run's own table is
+`build/signoff/anicor/spec/table.md` after a run. The locked file has four corners (tt,
+ss_cold, ff_hot and ss_cold_lowrc: ss, 1.62 V, -40 C, R and C low), and every row without
+its own corner list runs at each. `signoff run --release` ended SIGNOFF OPEN on
+`signoff/anicor.toml`: every row is met but gain_level_lowvdd, which stands in
+`signoff/pending` as out of reach after three recorded attempts (the release bars let such
+a row stand, printed as unmet with its figure), so the amplifier's configuration is not
+signed off; `signoff/anicor_core.toml` ended SIGNOFF PASS. Both planted faults of
+`signoff/anicor.toml` (no_startup_leg and miller_cap_doubled) and the layout fault of
+`signoff/anicor_core.toml` were caught. The common-mode margins (pm_cm and the rows after
+it) are the loop bench's return ratio at the core outputs, where every common-mode path
+passes (issue 21, design notes 99); the rows marked 21 are that issue's. Figures on
+mismatch samples moved in that issue with the dies themselves (the pairs' devices changed,
+and the samples' draws follow the netlist's devices; not separated by a run).
 
 | row | limit | figure (worst) | where | state | from |
 |---|---|---|---|---|---|
-| amplify_tt | 90 to 110 V/V | 100.37 V/V | tt | met | extracted core |
-| amplify | 90 to 110 V/V | 98.64 V/V (to 101.23) | ss_cold | met | extracted core |
-| gain_trimmed | +-0.3 % at 27 C | +0.106 % (others +0.024, +0.023, +0.058) | tt | met | extracted core |
-| gain_corners | +-3 % | -1.36 % (to +1.23) | ss_cold | met | extracted core |
-| gain_corners_tight (stretch) | +-1.5 % | -1.36 % | ss_cold | met (stretch, gates nothing) | extracted core |
-| trim_step | <= 0.25 % | 0.208 % | tt | met | extracted core |
-| offset | +-100 uV, 20 samples | +0.98 uV (from -0.15) | tt sample 3 | met | extracted core |
-| cmrr (stretch) | >= 90 dB, 20 samples | 108.8 dB | tt sample 10 | met | extracted core |
-| headroom | Aol >= 80 dB, 20 samples, ss_cold, codes 32 and 63 | 86.09 dB | ss_cold code=63 sample 4 | met | extracted core |
-| noise | <= 80 nV/rtHz | 66.8 nV/rtHz (an estimate from .noise, choppers held) | ss_cold | met | extracted core |
-| power | <= 180 uW | 162.2 uW | tt | met | extracted core |
-| pm_diff | >= 55 deg, codes 0 and 63 | 86.9 deg | ff_hot code=0 | met | extracted core |
-| pm_cm (E1) | >= 45 deg, codes 0 and 63 | 55.99 deg (to 70.3) | ss_cold_lowrc code=63 | met | extracted core |
-| aol | >= 80 dB | 82.16 dB (to 87.52) | ff_hot | met | extracted core |
-| startup | <= 100 us, ramps of 1 us and 1 ms | 13.4 us | ss_cold, 1 us ramp | met | extracted core |
+| amplify_tt | 90 to 110 V/V | 100.60 V/V | tt | met | extracted core |
+| amplify | 90 to 110 V/V | 98.80 V/V (to 101.47) | ss_cold | met | extracted core |
+| gain_trimmed | +-0.3 % at 27 C | -0.059 % (others +0.056 tt, -0.020 ss_cold, +0.046 ff_hot) | ss_cold_lowrc | met | extracted core |
+| gain_corners | +-3 % | +1.47 % (from -1.20) | ff_hot | met | extracted core |
+| gain_corners_tight (stretch) | +-1.5 % | +1.47 % | ff_hot | met (stretch, gates nothing) | extracted core |
+| trim_step | <= 0.25 % | 0.209 % | tt | met | extracted core |
+| offset | +-100 uV, 20 samples | +0.82 uV (from -0.75) | tt sample 3 | met | extracted core |
+| cmrr (stretch) | >= 90 dB, 20 samples | 100.6 dB | tt sample 6 | met | extracted core |
+| headroom | Aol >= 80 dB, 20 samples, ss_cold, codes 32 and 63 | 86.13 dB | ss_cold code=63 sample 4 | met | extracted core |
+| noise | <= 80 nV/rtHz | 64.6 nV/rtHz (an estimate from .noise, choppers held) | ss_cold | met | extracted core |
+| power | <= 180 uW | 162.3 uW | tt | met | extracted core |
+| pm_diff | >= 55 deg, codes 0 and 63 | 86.5 deg | ff_hot code=0 | met | extracted core |
+| pm_cm (E1, 21) | >= 45 deg, codes 0 and 63, bridge at VDD/2; the return ratio at the core outputs | 63.95 deg (to 74.4) | ss_cold_lowrc code=63 | met | extracted core |
+| aol | >= 80 dB | 82.62 dB (to 87.47) | ff_hot | met | extracted core |
+| startup | <= 100 us, ramps of 1 us and 1 ms | 14.5 us | ss_cold, 1 us ramp | met | extracted core |
 | model_30k .. model_100k | 6.5-7.1, 11.1-11.7, 17.9-18.5, 22.4-23.0 % | 6.821, 11.368, 18.189, 22.730 % | - | met | model |
-| model_match | +-1.5 points | 0.045 points | tt | met | model against extracted core |
-| pair_offset (`signoff/anicor_core.toml`) | sigma <= 2 mV, 20 samples | 1.442 mV | tt | met | extracted core |
-| startup_budget (own, E3) | <= 20 us, ramps of 1 us and 1 ms, every corner | 13.4 us (8.2 tt, 7.5 ff_hot, 11.4 ss_cold_lowrc) | ss_cold, 1 us ramp | met | extracted core |
-| startup_budget_lowvdd (own, E3) | <= 20 us, ramps of 1 us and 1 ms, ff_hot at 1.62 V | 11.9 us | ff_hot, 1.62 V, 1 us ramp | met | extracted core |
-| startup_budget_mismatch (own, E3) | <= 20 us, 1 us ramp, 5 samples at ss_cold and 5 at ss_cold_lowrc (MID within 50 mV) | 13.2 us (from 8.1) | ss_cold sample 4 | met | extracted core |
-| pm_cm_mismatch (own, C4, E1) | >= 45 deg, 10 samples at ff_hot and 10 at ss_cold_lowrc | 54.95 deg (to 65.13) | ss_cold_lowrc sample 2 | met | extracted core |
-| gain_level_lowvdd (own, E2) | within +-0.1 % of the 1 mV gain up to 1.2 V out, ff, 1.62 V, 105 C | 0.143 % | ff_hot, 1.62 V | **unmet**: out of reach after three recorded attempts (design notes 97), pending | extracted core |
+| model_match | +-1.5 points | 0.048 points | tt | met | model against extracted core |
+| pair_offset (`signoff/anicor_core.toml`) | sigma <= 2 mV, 20 samples | 1.093 mV | tt | met | extracted core |
+| pm_cm_input_cm (own, 21) | >= 45 deg, codes 0 and 63, bridge at VDD/2 - 50 mV and + 50 mV, every corner; the return ratio at the core outputs | 54.84 deg (to 75.07) | ss_cold_lowrc, + 50 mV, code 63 | met | extracted core |
+| pm_cm_input_cm_mismatch (own, 21) | >= 45 deg, 10 samples at ss_cold_lowrc, code 63, + 50 mV; the return ratio at the core outputs | 51.85 deg (to 56.97) | ss_cold_lowrc sample 2 | met | extracted core |
+| pm_cm_mismatch (own, C4, E1) | >= 45 deg, 10 samples at ff_hot and 10 at ss_cold_lowrc, bridge at VDD/2; the return ratio at the core outputs | 63.25 deg (to 70.21) | ss_cold_lowrc sample 9 | met | extracted core |
+| startup_budget (own, E3) | <= 20 us, ramps of 1 us and 1 ms, every corner | 14.5 us (8.1 tt, 7.4 ff_hot, 11.9 ss_cold_lowrc) | ss_cold, 1 us ramp | met | extracted core |
+| startup_budget_lowvdd (own, E3) | <= 20 us, ramps of 1 us and 1 ms, ff_hot at 1.62 V | 11.8 us | ff_hot, 1.62 V, 1 us ramp | met | extracted core |
+| startup_budget_mismatch (own, E3) | <= 20 us, 1 us ramp, 5 samples at ss_cold and 5 at ss_cold_lowrc (MID within 50 mV) | 12.9 us (from 8.0) | ss_cold sample 4 | met | extracted core |
+| gain_level_lowvdd (own, E2) | within +-0.1 % of the 1 mV gain up to 1.2 V out, ff, 1.62 V, 105 C | 0.156 % | ff_hot, 1.62 V | **unmet**: out of reach after three recorded attempts (design notes 97), pending; 0.143 % before issue 21 (design notes 99) | extracted core |
 | trim_monotonic (own) | smallest step > 0 | 0.096 % | ss_cold_lowrc | met | extracted core |
-| recover_from_vdd (own) | <= 100 us | 42.0 us | ss_cold | met | extracted core |
-| recover_from_vdd_mismatch (own) | <= 100 us, 20 samples | 48.5 us | ss_cold sample 16 | met | extracted core |
-| offset_clk_duty30 (own) | +-100 uV, 5 samples, 30 % duty | +0.80 uV | tt sample 3 | met | extracted core |
-| gain_trimmed_mismatch (own, C1) | +-0.3 %, 5 samples, tt | +0.061 % (from +0.009) | tt sample 4 | met | extracted core |
-| gain_trimmed_supply_1v62 / _1v98 (own, C3) | +-0.3 % | -0.051 / +0.192 % | tt | met | extracted core |
-| gain_vs_input_cm (own, C2) | <= 0.2 % at +-50 mV | 0.154 % | ss_cold_lowrc | met | extracted core |
-| aol_ff_lowvdd (own, C5) | >= 80 dB at ff_hot, 1.62 V | 80.80 dB | ff_hot, 1.62 V | met | extracted core |
+| recover_from_vdd (own) | <= 100 us | 43.1 us | ss_cold | met | extracted core |
+| recover_from_vdd_mismatch (own) | <= 100 us, 20 samples | 50.0 us | ss_cold sample 16 | met | extracted core |
+| offset_clk_duty30 (own) | +-100 uV, 5 samples, 30 % duty | +0.53 uV | tt sample 3 | met | extracted core |
+| gain_trimmed_mismatch (own, C1) | +-0.3 %, 5 samples, tt | +0.086 % (from -0.037) | tt sample 3 | met | extracted core |
+| gain_trimmed_supply_1v62 / _1v98 (own, C3) | +-0.3 % | -0.101 / +0.155 % | tt | met | extracted core |
+| gain_vs_input_cm (own, C2) | <= 0.2 % at +-50 mV | 0.097 % | ss_cold_lowrc | met | extracted core |
+| aol_ff_lowvdd (own, C5) | >= 80 dB at ff_hot, 1.62 V | 80.55 dB | ff_hot, 1.62 V | met | extracted core |
 | clk_no_missed_toggle, _fine (own, C1) | 0 missed at 2 us and 20 ns steps | 0 | every corner | met | schematic clock generator, extracted core as load |
 | clk_no_missed_toggle_mismatch (own, C1) | 0 missed, 20 samples, tt | 0 on every sample | tt | met | as above |
-| clk_gap (own, C1) | >= 10 ns | 15.30 ns (to 27.35) | ff_hot | met | as above |
+| clk_gap (own, C1) | >= 10 ns | 15.31 ns (to 27.35) | ff_hot | met | as above |
 | clk_edge (own, D4) | < 5 ns, every corner | 0.194 ns | ss_cold | met | as above |
 | clk_skew (own, D4) | < 1 ns, every corner | 0.090 ns | ss_cold_lowrc | met | as above |
 | clk_skew_mismatch (own, D4) | < 1 ns, 5 samples, tt | 0.063 ns | tt sample 2 | met | as above |
 | clk_gap_mismatch (own, D4) | >= 10 ns, 5 samples, tt | 18.96 ns | tt sample 4 | met | as above |
-| model_match_corners (own) | +-1.5 points at ss_cold, ff_hot and ss_cold_lowrc | 0.192 points | ss_cold | met | model against extracted core |
-| attenuation_trim_range (own) | e at 10 kHz within 2 to 7 % | 6.23 % (from 3.44) | ss_cold | met | model |
-| gain_scale_sigma (own, D1) | sigma/mean of the held gain <= 0.004, 20 samples, tt and ss_cold | 0.00229 / 0.00292 | tt / ss_cold | met | extracted core |
-| gain_corners_mismatch (own, D1) | +-3 %, code 32, 5 samples, ss_cold and ff_hot | -2.40 % (to +1.36) | ss_cold sample 4 | met | extracted core |
-| gain_level (own, D3) | within +-0.1 % of the 1 mV gain up to 1.2 V out, every corner | 0.071 % (from 0.024; ss_cold_lowrc 0.050) | ss_cold | met | extracted core |
+| model_match_corners (own) | +-1.5 points at ss_cold, ff_hot and ss_cold_lowrc | 0.236 points | ss_cold | met | model against extracted core |
+| attenuation_trim_range (own) | e at 10 kHz within 2 to 7 % | 6.12 % (from 3.22) | ss_cold | met | model |
+| gain_scale_sigma (own, D1) | sigma/mean of the held gain <= 0.004, 20 samples, tt and ss_cold | 0.00170 / 0.00225 | tt / ss_cold | met | extracted core |
+| gain_corners_mismatch (own, D1) | +-3 %, code 32, 5 samples, ss_cold and ff_hot | -1.96 % (to +1.92) | ss_cold sample 4 | met | extracted core |
+| gain_level (own, D3) | within +-0.1 % of the 1 mV gain up to 1.2 V out, every corner | 0.082 % (from 0.023; ss_cold_lowrc 0.061) | ss_cold | met | extracted core |
 
 The crossings of the specification's ranges are in `docs/sweeps.md` (outside CI), the
 model's long records (the loss against the chopping frequency, the trim on 10,000
@@ -155,7 +165,10 @@ were tried either missed the row or spent the locked common-mode margin; design 
 docs/attempts/), and gain_level_mismatch (on large-offset ss_cold dies the chopped gain
 falls by up to 0.75 % at 12 mV in, since the die's offset times the gain takes the core
 outputs past compression; design notes 92; its row comes with the ripple-reduction loop,
-which removes that offset). `docs/review.md` maps each review finding to the run that
+which removes that offset), and aol_input_cm (at ff, 1.62 V, 105 C with the bridge at
+VDD/2 - 50 mV, the bottom of the stated input range, the open-loop gain reads 78.69 dB
+against the specification's 80 dB, 78.89 dB before issue 21; no row runs there yet; design
+notes 99). `docs/review.md` maps each review finding to the run that
 shows it, and `docs/design-notes.md` keeps each design failure with its cause and fix.
 
 ## Commands
@@ -177,10 +190,10 @@ off. SIGNOFF OPEN means that everything that failed stands on the pending list.
 (the release bars: nothing may stand open but a row recorded as out of reach), and prints
 `signoff/pending`. It holds one row of `signoff/anicor.toml`, gain_level_lowvdd, unmet
 and recorded as out of reach after three attempts (its `out_of_reach` names their records
-in docs/attempts/), so a release prints it as unmet with its figure; and one open finding
-of the project's own under a key without a colon, which gates nothing:
-`gain_level_mismatch` (design notes 92).
-In the CI run on commit ee97b13 (fresh clone, empty HOME) `signoff run --release
+in docs/attempts/), so a release prints it as unmet with its figure; and two open
+findings of the project's own under keys without a colon, which gate nothing:
+`gain_level_mismatch` (design notes 92) and `aol_input_cm` (design notes 99).
+In the CI run on commit 79c19eb (fresh clone, empty HOME) `signoff run --release
 signoff/anicor.toml` ended SIGNOFF OPEN (gain_level_lowvdd stands, out of reach) and
 `signoff run --release signoff/anicor_core.toml` ended SIGNOFF PASS; only SIGNOFF PASS is
 signed off.
@@ -195,25 +208,26 @@ the benches of the datasheet's figures that the specification does not bound.
 
 One whole CI run on a fresh clone (`CI=true bash .ci/run` with an empty HOME and a copy of
 the shared folder beside it: pytest, the layout, then `signoff run --release` on
-`signoff/anicor.toml` and on `signoff/anicor_core.toml`) took 18 min 43 s of wall time and
-141 CPU-minutes (8440 s of user time, 86 s of system time) on this 8-core machine, alone on
-it (commit ee97b13, 2026-12-26, measured with `/usr/bin/time -v`): within the 180
-CPU-minutes that a 2-core machine needs to finish inside CI's 120 minutes, with the fourth
-locked corner (ss_cold_lowrc) and this round's rows. In `signoff/anicor.toml` the `spec`
-check took 1064 s and the two planted faults 39 s; `signoff/anicor_core.toml` took 22 s
-(DRC 4 s, LVS 2 s, extraction 2 s, the `pairs` bench 12 s, the layout fault 2 s). Each
-bench's time in the run on 13fec1d (the same benches less startup_budget_lowvdd's two
-runs; 142 CPU-minutes, 18 min 49 s), the sum over its runs of each run's span from its first file to
-its last (runs go side by side): `clkgen` 1787 s (29 runs: the four nominal dies' three 2 ms
-transients, 20 samples of the 2 us count, 5 of the edge run alone), `trim` 1785 s (four
-corners and five samples, each a chain of two DC readings and a `gain` run), `dc` 1431 s
-(20 samples and 5 at 30 % duty), `gain` 611 s, `level` 579 s (five runs, one of them
-gain_level_lowvdd's), `trim_supply` 532 s, `loop` 401 s (73 runs), `trimstep` 323 s (four
-corners, 64 codes each), `chopdc` 268 s, `startup` 162 s (18 runs), `model` 131 s,
-`latch` 113 s, `cmgain` 111 s, `power` 13 s, `noise` 8 s, `model_ref` under 1 s. The
-previous round's CI run (commit 59bcfba, three locked corners) took 150 CPU-minutes and
-21 min 20 s; it then ran the held-clock AC benches with gmin stepping first (design notes
-91), as today.
+`signoff/anicor.toml` and on `signoff/anicor_core.toml`) took 24 min 55 s of wall time and
+186 CPU-minutes (11153 s of user time, 108 s of system time) on this 8-core machine, alone
+on it (commit 79c19eb, 2026-12-26, measured with `/usr/bin/time -v`). That is over the
+180 CPU-minutes that a 2-core machine needs to finish inside CI's 120 minutes, and it is
+this machine's: the commit before issue 21 (4e1fe20), run the same way on the same machine
+just after, took 184 CPU-minutes (11058 s) and 24 min 32 s, where the previous session's
+machine had run it in 141 CPU-minutes and 18 min 43 s; a run on an earlier layout of this
+issue (2bbac78) took 181 CPU-minutes. It stands in `signoff/pending` as `ci_time`, for a
+later issue. In `signoff/anicor.toml` the `spec` check took 1401 s and the two planted
+faults 61 s; `signoff/anicor_core.toml` took 34 s (DRC 6 s, LVS 3 s, extraction 3 s, the
+`pairs` bench 18 s, the layout fault 4 s). Each bench's time in that run, the sum over its
+runs of each run's span from its first file to its last (runs go side by side): `trim`
+2459 s (four corners and five samples, each a chain of two DC readings and a `gain` run),
+`clkgen` 2072 s (29 runs: the four nominal dies' three 2 ms transients, 20 samples of the
+2 us count, 5 of the edge run alone), `dc` 2041 s (20 samples and 5 at 30 % duty), `gain`
+871 s, `level` 707 s (five runs, one of them gain_level_lowvdd's), `trim_supply` 671 s,
+`loop` 470 s (99 runs; the diagnostic runs of each common-mode path need diag=1, which
+only `make sweeps` sets), `trimstep` 423 s (four corners, 64 codes each), `chopdc` 337 s,
+`startup` 237 s (20 runs), `model` 187 s, `latch` 154 s, `cmgain` 149 s, `power` 16 s,
+`noise` 7 s, `model_ref` under 1 s.
 
 Outside CI, on this machine: `make sweeps` (with `level` and `chopdc`) and `make datasheet`
 (with `make records`) on commit 56ca213, run side by side with each other: 27 and 35 min of

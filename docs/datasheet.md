@@ -24,12 +24,15 @@ two-stage Miller core, a common-mode loop that holds the core output's common mo
 input's, a divide-by-two non-overlap clock generator (10 kHz chopping from a 20 kHz CLK),
 a 6-bit trim of R1 on static pins, and a constant-gm bias with start-up. The two pairs'
 tails are large (2688 um2 each), since the pairs run in weak inversion and the DDA's gain
-follows the tails' current ratio; stage 2's PMOS sources are pushed with their drivers at
-the chopper edges, so that the chopped gain does not move with the level. Four small
-capacitors from the feedback taps onto the first stage's drains neutralise the feedback
-pair's common-mode path, so that the common-mode loop keeps its margin at slow
-transistors, cold, low supply and low passives; the bias start-up also pulls the tails'
-bias line down, so the macro starts within 20 us. The macro has no
+follows the tails' current ratio; the pairs are wide (W 480 um a device), so that their
+Vsg leaves the tails their room at the top of the input common-mode range; stage 2's PMOS
+sources are pushed with their drivers at the chopper edges, so that the chopped gain does
+not move with the level. Four small capacitors from the feedback taps onto the first
+stage's drains neutralise the feedback pair's common-mode path, and 1.5 pF capacitors
+from the core outputs bypass the CMFB's sense node, so that the common-mode loop keeps
+its margin over the whole input common-mode range at every corner, slow transistors,
+cold, low supply and low passives included (section 4); the bias start-up also pulls the
+tails' bias line down, so the macro starts within 20 us. The macro has no
 logic that synthesises: the divide-by-two, the non-overlap generator and the trim switch
 drivers are transistor circuits.
 
@@ -61,53 +64,54 @@ the closed-loop bandwidth); the production trim removes it with two DC readings 
 
 Conditions: 1 mV differential at 100 Hz (or DC where said) through the bridge's 1 k legs,
 5 pF a side, CLK 20 kHz at 50 % duty, code 32 (the typical code) unless trimmed, VCM =
-VDD/2. Runs: **CI** is `CI=true bash .ci/run` on a fresh clone of commit ee97b13
+VDD/2. Runs: **CI** is `CI=true bash .ci/run` on a fresh clone of commit 79c19eb
 (`signoff run signoff/anicor.toml`, every row at its corners; figures in its
 `build/signoff/anicor/spec/values.csv`); **records** is `make records` on commit 56ca213
 (docs/records.md); **crossings** is `make sweeps` (docs/sweeps.md, which names the commit of
 each table); other runs are named in
 the row. Min / typ / max over the four corners unless the row says otherwise. Figures that
-mismatch samples give (rows with "samples") moved in this round with the dies themselves:
-the samples' draws follow the netlist's devices, which the changes of design notes 94 and
-96 added and removed (not separated by a run).
+mismatch samples give (rows with "samples") moved in issue 21 with the dies themselves:
+the samples' draws follow the netlist's devices, and the pairs' devices changed there
+(design notes 99; not separated by a run). Rows from **records** and **crossings** are from
+the circuits before issue 21 unless they name a later commit.
 
 | parameter | conditions | min | typ | max | unit | run, level |
 |---|---|---|---|---|---|---|
-| chopped gain, untrimmed | code 32 | 98.64 (ss_cold) | 100.37 | 101.23 (ff_hot; ss_cold_lowrc 101.20) | V/V | CI, extracted |
-| gain error, untrimmed | code 32 | -1.36 (ss_cold) | +0.37 | +1.23 (ff_hot) | % | CI, extracted |
-| gain error, untrimmed, mismatch | code 32, chopped DC gain, five samples at ss_cold and at ff_hot | -2.40 (ss_cold) | | +1.36 (ff_hot) | % | CI (gain_corners_mismatch), extracted |
-| held-gain spread over mismatch (the die's gain scale) | sigma / mean of the held gain, 20 samples, code 32 | | 0.229 (tt) | 0.292 (ss_cold) | % | CI (gain_scale_sigma), extracted |
-| gain error, trimmed | production trim at 27 C, each corner's nominal die | +0.023 (ff_hot) | +0.106 | +0.058 (ss_cold_lowrc; ss_cold +0.024) | % | CI (gain_trimmed), extracted |
-| gain error, trimmed, mismatch | five mismatch samples, tt, 27 C | +0.009 | | +0.061 | % | CI (gain_trimmed_mismatch), extracted |
-| gain error, trimmed at 1.8 V, read at 1.62 / 1.98 V | tt die, 27 C | -0.051 (1.62 V) | | +0.192 (1.98 V) | % | CI (trim_supply), extracted |
+| chopped gain, untrimmed | code 32 | 98.80 (ss_cold) | 100.60 | 101.47 (ff_hot; ss_cold_lowrc 101.30) | V/V | CI, extracted |
+| gain error, untrimmed | code 32 | -1.20 (ss_cold) | +0.60 | +1.47 (ff_hot) | % | CI, extracted |
+| gain error, untrimmed, mismatch | code 32, chopped DC gain, five samples at ss_cold and at ff_hot | -1.96 (ss_cold) | | +1.92 (ff_hot) | % | CI (gain_corners_mismatch), extracted |
+| held-gain spread over mismatch (the die's gain scale) | sigma / mean of the held gain, 20 samples, code 32 | | 0.170 (tt) | 0.225 (ss_cold) | % | CI (gain_scale_sigma), extracted |
+| gain error, trimmed | production trim at 27 C, each corner's nominal die | -0.059 (ss_cold_lowrc; ss_cold -0.020) | +0.056 | +0.046 (ff_hot) | % | CI (gain_trimmed), extracted |
+| gain error, trimmed, mismatch | five mismatch samples, tt, 27 C | -0.037 | | +0.086 | % | CI (gain_trimmed_mismatch), extracted |
+| gain error, trimmed at 1.8 V, read at 1.62 / 1.98 V | tt die, 27 C | -0.101 (1.62 V) | | +0.155 (1.98 V) | % | CI (trim_supply), extracted |
 | gain error, trimmed at 27 C and 1.8 V, read at -40 C | five tt mismatch samples; the nominal dies of the tt, ss (R, C high) and ff (R, C low) processes | -0.364 (ss nominal) | -0.076 (tt nominal); samples -0.314 to -0.172 | -0.119 (ff nominal) | % | `make datasheet-runs` (bench `trim_temp` of sweeps/datasheet.toml) on commit 7bae9af, extracted |
 | same, read at 105 C | as above | -0.239 (ff nominal) | +0.104 (tt nominal); samples -0.074 to +0.087 | +0.183 (ss nominal) | % | as above |
-| chopped gain against level | code 32, gain(L) / gain(1 mV) - 1 at L = 12 mV in (1.2 V out); the largest over 3 to 12 mV in brackets | -0.071 (0.071) (ss_cold) | -0.024 (0.024) | +0.039 (0.039) (ff_hot); -0.050 (0.050) at ss_cold_lowrc | % | CI (gain_level), extracted |
-| same at ff, 1.62 V, 105 C | as above, ff_hot process and temperature at the low supply | -0.143 (0.143) | | | % | CI (gain_level_lowvdd: unmet, out of reach after three attempts, design notes 97), extracted |
+| chopped gain against level | code 32, gain(L) / gain(1 mV) - 1 at L = 12 mV in (1.2 V out); the largest over 3 to 12 mV in brackets | -0.082 (0.082) (ss_cold) | -0.023 (0.023) | +0.034 (0.034) (ff_hot); -0.061 (0.061) at ss_cold_lowrc | % | CI (gain_level), extracted |
+| same at ff, 1.62 V, 105 C | as above, ff_hot process and temperature at the low supply | -0.156 (0.156) | | | % | CI (gain_level_lowvdd: unmet, out of reach after three attempts, design notes 97; -0.143 before the MID bypass of design notes 99), extracted |
 | gain at code 32 over -40 to 105 C and 1.62 to 1.98 V | tt process | 99.86 | 100.27 (27 C, 1.8 V) | 100.43 | V/V | records (model; the gain bench at the six ends reads 0.09 to 0.14 % higher) |
-| trim step between adjacent codes | held gain, every code | 0.096 | | 0.208 | % | CI (trim_step, trim_monotonic), extracted |
-| trim range | held gain, codes 0 to 63, tt | 99.53 (code 0) | 105.08 (code 32) | 108.91 (code 63) | V/V | CI (trimstep at tt, its g_code figures), extracted |
-| chopped residual offset, input-referred | 20 mismatch samples, tt, untrimmed | -0.15 | | +0.98 | uV | CI (offset), extracted |
-| same, CLK at 30 % duty | five samples, tt | +0.04 | | +0.80 | uV | CI (offset_clk_duty30), extracted |
-| DC CMRR | +0.1 V step of the bridge's common mode, 20 samples, tt | 108.8 | | | dB | CI (cmrr), extracted |
-| held-gain change with the input common mode | bridge CM at VDD/2 +- 50 mV | | 0.006 (tt) | 0.154 (ss_cold_lowrc; ss_cold 0.085) | % | CI (gain_vs_input_cm), extracted |
-| input-referred noise density at 10 kHz | held .noise estimate (section 7) | 57.9 (ff_hot) | 62.2 | 66.8 (ss_cold) | nV/rtHz | CI (noise), extracted |
-| open-loop DC gain | held | 82.2 (ff_hot) | 86.9 | 87.5 (ss_cold_lowrc) | dB | CI (aol), extracted |
-| open-loop DC gain at ff, 1.62 V, 105 C | held | 80.8 | | | dB | CI (aol_ff_lowvdd), extracted |
-| differential phase margin | codes 0 and 63 | 86.9 | | | deg | CI (pm_diff), extracted |
-| common-mode phase margin | codes 0 and 63; ten samples at ff_hot and ten at ss_cold_lowrc | 55.99 (ss_cold_lowrc, code 63); samples 54.95 | 70.3 (tt, code 0) | | deg | CI (pm_cm, pm_cm_mismatch), extracted; 39.4 at ss_cold_lowrc before the neutralisation of design notes 94 |
-| chopping loss e at 10 kHz | code 32 | 3.44 (ff_hot) | 4.58 | 6.23 (ss_cold); ss_cold_lowrc 3.70 | % | CI (attenuation_trim_range), model |
-| same, transistors | 1 - chopped / held gain, DC readings | 3.39 (ff_hot) | 4.54 | 6.04 (ss_cold) | % | records, extracted |
+| trim step between adjacent codes | held gain, every code | 0.096 | | 0.209 | % | CI (trim_step, trim_monotonic), extracted |
+| trim range | held gain, codes 0 to 63, tt | 99.55 (code 0) | 105.10 (code 32) | 108.93 (code 63) | V/V | CI (trimstep at tt, its g_code figures), extracted |
+| chopped residual offset, input-referred | 20 mismatch samples, tt, untrimmed | -0.75 | | +0.82 | uV | CI (offset), extracted |
+| same, CLK at 30 % duty | five samples, tt | +0.11 | | +0.53 | uV | CI (offset_clk_duty30), extracted |
+| DC CMRR | +0.1 V step of the bridge's common mode, 20 samples, tt | 100.6 | | | dB | CI (cmrr), extracted |
+| held-gain change with the input common mode | bridge CM at VDD/2 +- 50 mV | | 0.005 (tt) | 0.097 (ss_cold_lowrc; ss_cold 0.063) | % | CI (gain_vs_input_cm), extracted |
+| input-referred noise density at 10 kHz | held .noise estimate (section 7) | 53.8 (ff_hot) | 58.6 | 64.6 (ss_cold) | nV/rtHz | CI (noise), extracted |
+| open-loop DC gain | held | 82.6 (ff_hot) | 87.1 | 87.5 (ss_cold_lowrc) | dB | CI (aol), extracted |
+| open-loop DC gain at ff, 1.62 V, 105 C | held, bridge at VDD/2; at VDD/2 - 50 mV it reads 78.7 (below the specification's 80 dB; open, aol_input_cm, design notes 99) | 80.5 | | | dB | CI (aol_ff_lowvdd), extracted; the - 50 mV figure from `signoff sim signoff/anicor.toml loop --corner ff_hot --at vdd=1.62 --at bcm=-0.05` on commit 79c19eb |
+| differential phase margin | codes 0 and 63 | 86.5 | | | deg | CI (pm_diff), extracted |
+| common-mode phase margin (the return ratio at the core outputs) | codes 0 and 63, bridge at VDD/2 (ten samples at ff_hot and ten at ss_cold_lowrc) and at VDD/2 +- 50 mV (ten samples at ss_cold_lowrc, + 50 mV, code 63) | 63.95 (ss_cold_lowrc, code 63); samples 63.25; at + 50 mV 54.84 (ss_cold_lowrc, code 63), samples 51.85 | 74.4 (tt, code 0) | | deg | CI (pm_cm, pm_cm_mismatch, pm_cm_input_cm, pm_cm_input_cm_mismatch), extracted |
+| chopping loss e at 10 kHz | code 32 | 3.22 (ff_hot) | 4.37 | 6.12 (ss_cold); ss_cold_lowrc 3.65 | % | CI (attenuation_trim_range), model |
+| same, transistors | 1 - chopped / held gain, DC readings | 3.19 (ff_hot) | 4.32 | 5.89 (ss_cold); ss_cold_lowrc 3.48 | % | CI (the model bench's e_tr_pct), extracted |
 | closed-loop first pole (two-pole fit of the held loop) | code 32 | 101.8 (ss_cold) | 138.6 | 184.7 (ff_hot) | kHz | records, model fit to the extracted core's AC response |
 | supply current | | 65.9 (ss_cold) | 90.1 | 124.4 (ff_hot) | uA | `signoff sim signoff/anicor.toml power --corner tt,ss_cold,ff_hot` on commit c0c8219, extracted |
-| power | 1.8 V, 27 C | | 162.2 | | uW | CI (power), extracted |
-| power at the crossings | 1.62 to 1.98 V, -40 to 105 C | 139.8 (ff, 1.62 V, -40 C) | | 187.8 (ss, 1.98 V, 105 C) | uW | crossings (`make sweeps` on commit 56ca213, docs/sweeps.md), extracted |
-| start-up | supply ramp of 1 us (from a 1 ms ramp: settled by the ramp's end), to bias and output CM settled | 7.5 (ff_hot) | 8.2 | 13.4 (ss_cold; ss_cold_lowrc 11.4); five samples at each of ss_cold and ss_cold_lowrc 8.1 to 13.2 (MID within 50 mV); 11.9 at ff_hot with 1.62 V | us | CI (startup, startup_budget, startup_budget_mismatch, startup_budget_lowvdd), extracted |
-| recovery from both core outputs at VDD | nominal; 20 samples at ss_cold up to 48.5 | 17.9 (ff_hot) | 26.5 | 42.0 (ss_cold; ss_cold_lowrc 32.0) | us | CI (recover_from_vdd, _mismatch), extracted |
-| chopper clock non-overlap gap | smallest, both phases below VDD/2, over 39 phase changes; five samples at tt 18.96 to 19.38 | 15.30 (ff_hot) | 19.32 | 27.35 (ss_cold) | ns | CI (clk_gap, clk_gap_mismatch), edge run, schematic clock generator |
+| power | 1.8 V, 27 C | | 162.3 | | uW | CI (power), extracted |
+| power at the crossings | 1.62 to 1.98 V, -40 to 105 C | 139.9 (ff, 1.62 V, -40 C) | | 187.9 (ss, 1.98 V, 105 C) | uW | crossings (`make sweeps` on commit 79c19eb, docs/sweeps.md), extracted |
+| start-up | supply ramp of 1 us (from a 1 ms ramp: settled by the ramp's end), to bias and output CM settled | 7.4 (ff_hot) | 8.1 | 14.5 (ss_cold; ss_cold_lowrc 11.9); five samples at each of ss_cold and ss_cold_lowrc 8.0 to 12.9 (MID within 50 mV); 11.8 at ff_hot with 1.62 V | us | CI (startup, startup_budget, startup_budget_mismatch, startup_budget_lowvdd), extracted |
+| recovery from both core outputs at VDD | nominal; 20 samples at ss_cold up to 50.0 | 18.4 (ff_hot) | 27.1 | 43.1 (ss_cold; ss_cold_lowrc 29.6) | us | CI (recover_from_vdd, _mismatch), extracted |
+| chopper clock non-overlap gap | smallest, both phases below VDD/2, over 39 phase changes; five samples at tt 18.96 to 19.38 | 15.31 (ff_hot) | 19.32 | 27.35 (ss_cold) | ns | CI (clk_gap, clk_gap_mismatch), edge run, schematic clock generator |
 | chopper clock edges | 10-90 %, slowest of PH1, PH1B, PH2, PH2B over 39 phase changes; the core's gates and 40 fF of routing a line | 0.140 (ff_hot) | 0.148 | 0.194 (ss_cold) | ns | CI (clk_edge), schematic clock generator |
 | chopper clock skew, each phase against its complement | largest \|t(PH) - t(PHB)\| at VDD/2 over 39 phase changes; five samples at tt 0.056 to 0.063 | 0.045 (ff_hot) | 0.057 | 0.090 (ss_cold) | ns | CI (clk_skew, clk_skew_mismatch), schematic clock generator |
-| output common mode against the input's | MID - input CM (OUTP/OUTN's common mode is MID's) | -2.90 (ff_hot) | -2.24 | -1.96 (ss_cold) | mV | CI (loop, cm_err_mv), extracted |
+| output common mode against the input's | MID - input CM (OUTP/OUTN's common mode is MID's) | -2.91 (ff_hot) | -2.25 | -1.98 (ss_cold) | mV | CI (loop, cm_err_mv), extracted |
 
 ## 5. Figures the specification does not bound
 
@@ -142,13 +146,14 @@ Notes to the table.
   pF (design notes of the datasheet benches, 75 to 77).
 - The output ripple is the core's own offset times the held gain, chopped to 10 kHz: the
   next stage must filter or sample it synchronously. Its size follows the pairs' offset
-  (sigma 1.442 mV on the extracted core, row pair_offset, CI on commit ee97b13), not the
+  (sigma 1.093 mV on the extracted core, row pair_offset, CI on commit 79c19eb), not the
   residual offset, which stays below 2 uV.
 - Gain against level: the chopped gain stays within 0.1 % of its 1 mV value up to 1.2 V
   of differential output at every corner (row gain_level, section 4), so the trimmed
   +-0.3 % holds over that range, except at ff, 105 C with a 1.62 V supply, where it falls
-  0.143 % at 12 mV in (1.21 V out; 0.008 % at 9 mV): there stage 2 loses its gain at both
-  ends of the swing (design notes 97; row gain_level_lowvdd, open). Up to the held 1 % compression input it moves by at most
+  0.156 % at 12 mV in (1.21 V out; 0.017 % at 9 mV; CI on commit 79c19eb): there stage 2
+  loses its gain at both ends of the swing (design notes 97; row gain_level_lowvdd, open),
+  and the 1.5 pF MID bypass of design notes 99 loads the core outputs (0.143 % before it). Up to the held 1 % compression input it moves by at most
   +0.050 % (ff_hot; -0.018 % at tt, -0.029 % at ss_cold; `swing`, cgain_peak_pct, the
   run named above). It rose by up to +0.58 % before stage 2 was made push-pull at the
   chopper edges (design notes 77, 84); the chopped 1 % compression point now reads 1.439
@@ -157,9 +162,15 @@ Notes to the table.
   0.75 % (five samples: -0.07 to -0.75 %; at 9 mV within 0.03 %): the die's offset times
   the gain sits on the core outputs as the 10 kHz ripple above and takes them past
   compression in one phase (design notes 92, open until the ripple-reduction loop).
-- Input common-mode range: VDD/2 +- 50 mV, where the held gain moves by at most 0.093 % at
-  the locked corners and 0.158 % at the crossings (docs/sweeps.md). At VDD/2 + 0.1 V and
-  ss, 1.62 V, -40 C with low passives the common-mode loop does not hold (docs/sweeps.md).
+- Input common-mode range: VDD/2 +- 50 mV. Over it the held gain moves by at most 0.097 %
+  at the locked corners (CI, gain_vs_input_cm) and 0.175 % at the crossings (ff, 1.62 V,
+  105 C at - 50 mV; docs/sweeps.md, `make sweeps` on commit 79c19eb), and the common-mode
+  loop keeps 54.8 deg at the locked corners (CI, pm_cm_input_cm; 51.9 deg on ten samples at
+  ss_cold_lowrc, + 50 mV) and at the crossings (docs/sweeps.md). At ff, 1.62 V, 105 C with
+  the bridge at VDD/2 - 50 mV the open-loop gain falls to 78.7 dB (R and C low; 79.4 dB
+  with them typical), below the specification's 80 dB (open; design notes 99). At VDD/2 +
+  0.1 V, beyond the range, the common-mode loop holds at the crossings (`dc` CMRR for a
+  +0.1 V step 95.5 dB at worst, ss, 1.62 V, -40 C with low passives).
 - The production trim on modelled dies: all of 10,000 modelled dies land within +-0.3 %
   (-0.107 to +0.102 %; docs/records.md, record 2, `make records` on commit 56ca213, with
   ss and ff as a third of the dies each), none beyond the trim's range. With the earlier
@@ -239,9 +250,10 @@ few microseconds, which is the loss e. Extracted core.
 
 ![anicor_core, drawn](anicor_core.png)
 
-`anicor_core` (both choppers, both input pairs and their tails), 54.6 x 272.7 um, 14903
-um2 (`signoff run signoff/anicor_core.toml`, CI on commit ee97b13): DRC clean in Magic's
+`anicor_core` (both choppers, both input pairs and their tails), 54.6 x 312.7 um, 17089
+um2 (`signoff run signoff/anicor_core.toml`, CI on commit 79c19eb): DRC clean in Magic's
 full rules and the kit's KLayout deck, LVS matched, extracted; the pairs' offset sigma
-1.511 mV over 20 samples at tt on the extracted core (row pair_offset, <= 2 mV). The two
-tails, eight rows of 21 um fingers at l = 8 um, take three quarters of it (design notes
-80). The other blocks are schematics in this release; their area is not drawn.
+1.093 mV over 20 samples at tt on the extracted core (row pair_offset, <= 2 mV). The two
+tails, eight rows of 21 um fingers at l = 8 um, take two thirds of it (design notes 80);
+the pairs are four rows of 20 um fingers, W 480 um a device (design notes 99). The other
+blocks are schematics in this release; their area is not drawn.

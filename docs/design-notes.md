@@ -1205,12 +1205,13 @@ SPICE_USERINIT_DIR at that run's spice folder (note 86).
      ratio. `benches/loop.sp` now breaks the loop at the core outputs, between
      anicor_amp's outputs and everything they drive (the output chopper, the divider, the
      wire loads), with a common-mode double injection there (a voltage run and a current
-     run), so every common-mode path passes the break; the two paths' own figures stay
-     printed for diagnosis (pm_cma_deg, tb1re). Note 51 left this double injection for
-     being ill-conditioned under mismatch at ff_hot on the first cut's circuit; on today's
-     every one of the 30 sample runs below gives a value; a run whose return ratio is not
-     positive at 1 Hz or does not cross 0 dB gives none, and its row then fails. The bench takes `bcm`, the bridge's common
-     mode against VDD/2 (VCM stays at VDD/2). On the circuits of commit 4e1fe20
+     run), so every common-mode path passes the break; the two paths' own figures are
+     still printed for diagnosis with diag=1 (pm_cma_deg, tb1re). Note 51 left this double
+     injection for being ill-conditioned under mismatch at ff_hot on the first cut's
+     circuit; on today's every one of the 30 sample runs below gives a value; a run whose
+     return ratio is not positive at 1 Hz or does not cross 0 dB gives none, and its row
+     then fails. The bench takes `bcm`, the bridge's common mode against VDD/2 (VCM stays at
+     VDD/2). On the circuits of commit 4e1fe20
      (`signoff sim signoff/anicor.toml loop`, build/loop_f0, extracted core): pm_cm 46.96
      deg at ss_cold_lowrc code 63 (the sum had read 55.99), pm_cm_mismatch 45.17 deg at
      least.
@@ -1281,10 +1282,24 @@ SPICE_USERINIT_DIR at that run's spice folder (note 86).
      - CI time: a first layout with twelve 10 um fingers a unit made the whole netlist 25 %
        more transistors and a gain run 12 % slower (238 against 213 s at tt, alone on this
        machine); its development `signoff run` took 292 CPU-minutes, with the loop bench's
-       four diagnostic AC runs of every run. Those runs now need diag=1 (`make sweeps` sets
-       it; no row reads them), and six 20 um fingers a unit keep the pairs at 96 fingers, as
-       before. A CI run on the 15 um fingers (commit 2bbac78, fresh clone) took 181 CPU-
-       minutes and 24 min 30 s.
+       four diagnostic AC runs in every run and scratch runs beside it. Those
+       diagnostic runs now need diag=1 (`make sweeps` sets it; no row reads them), and six
+       20 um fingers a unit keep the pairs at 96 fingers, as before. Fresh-clone CI runs,
+       alone on this machine: 181.3 CPU-minutes on the 15 um fingers (commit 2bbac78), 185.9
+       on the 20 um ones (79c19eb), and 184.3 on the circuits before this issue (4e1fe20,
+       which took 141 on the previous session's machine): this machine is about 30 % slower,
+       and the spread between runs (~2 %) is larger than what this issue adds. Over the
+       budget's 180 CPU-minutes either way; signoff/pending lists it as ci_time.
+   - *Result* (CI, `CI=true bash .ci/run` on a fresh clone of commit 79c19eb, extracted
+     core): pm_cm_input_cm 54.84 deg at worst (ss_cold_lowrc, + 50 mV, code 63; 26.37
+     before), its ten samples 51.85 to 56.97 deg (18.55 to 31.91); pm_cm 63.95 deg at worst
+     (ss_cold_lowrc, code 63; 46.96), pm_cm_mismatch 63.25 deg at least (45.17); pm_diff
+     86.5 deg; aol 82.62 dB at ff_hot, aol_ff_lowvdd 80.55 dB (80.80); gain_vs_input_cm
+     0.097 % (0.154); pair_offset sigma 1.093 mV (1.442); noise 64.6 nV/rtHz at ss_cold
+     (66.8); gain_level 0.082 % at ss_cold (0.071); gain_level_lowvdd 0.156 % (0.143);
+     startup 14.5 us at ss_cold (13.4); every other row met as before. Cost: the core
+     17089 um2 (14903), 2 x 0.5 pF of MIM more on the divider and 4 x 0.07 pF in anicor_amp,
+     no current.
    - *Found on the way, not this issue's:* at ff, 1.62 V, 105 C with the bridge at VDD/2 -
      50 mV the open-loop gain reads 78.69 dB on this circuit and 78.89 dB on that of commit
      5334db3 (extracted core, `loop --corner ff_hot --at vdd=1.62 --at bcm=-0.05`): below the

@@ -108,7 +108,7 @@ named in the design notes.
 
 | id | finding | what was done | shown by |
 |---|---|---|---|
-| E1 | the common-mode margin falls to 39.4 deg at ss, 1.62 V, -40 C with R and C low | the locked file's fourth corner ss_cold_lowrc copied in unchanged (`signoff lock` passes), so every row without its own corner list runs there. Cause: the feedback pair's common source TB follows the outputs' common mode, and what the tails' gate-drain charge near the triode edge (~0.67 pF at that corner) and the pair's well take is lost from D1 + D2, a positive CM path through both stages (T_b -7 dB at +93 deg against T_a +2.5 dB at -124 deg at the crossover). Fix: four equal 0.36 pF MIMs from FBP and FBN onto D1 and D2 give that current back; the taps' differential signal cancels on each drain node (design notes 94). The tails, their area and D1's spread are unchanged, so the core was not redrawn | locked pm_cm at four corners and both codes: 55.99 deg at worst (ss_cold_lowrc, code 63); pm_cm_mismatch on ten samples at ff_hot and at ss_cold_lowrc: 54.95 deg at worst; gain_scale_sigma 0.00229 / 0.00292, gain_vs_input_cm 0.154 % (ss_cold_lowrc), aol_ff_lowvdd 80.80 dB, pair_offset met (CI on ee97b13) |
+| E1 | the common-mode margin falls to 39.4 deg at ss, 1.62 V, -40 C with R and C low | the locked file's fourth corner ss_cold_lowrc copied in unchanged (`signoff lock` passes), so every row without its own corner list runs there. Cause: the feedback pair's common source TB follows the outputs' common mode, and what the tails' gate-drain charge near the triode edge (~0.67 pF at that corner) and the pair's well take is lost from D1 + D2, a positive CM path through both stages (T_b -7 dB at +93 deg against T_a +2.5 dB at -124 deg at the crossover). Fix: four equal 0.36 pF MIMs from FBP and FBN onto D1 and D2 give that current back; the taps' differential signal cancels on each drain node (design notes 94). The tails, their area and D1's spread are unchanged, so the core was not redrawn | locked pm_cm at four corners and both codes: 55.99 deg at worst (ss_cold_lowrc, code 63; the bench then summed the two paths' loop gains, and the return ratio at the core outputs read 46.96 deg on that circuit, issue 21); pm_cm_mismatch on ten samples at ff_hot and at ss_cold_lowrc: 54.95 deg at worst; gain_scale_sigma 0.00229 / 0.00292, gain_vs_input_cm 0.154 % (ss_cold_lowrc), aol_ff_lowvdd 80.80 dB, pair_offset met (CI on ee97b13) |
 | E2 | the chopped gain at 12 mV in falls -0.142 % at ff, 1.62 V, 105 C | cause found: stage 2 loses its gain at both ends of a 1.21 V swing on a 1.62 V supply (PMOS sources 0.186 V below VDD against 0.153 V of Vdsat; the NMOS driver at 0.18 V, gds/I_D 0.3 /V at 105 C; the divider's fixed 2 uS), held -0.213 %. Three attempts (lower-density sources, longer drivers, more first-stage gain) missed the row or spent the locked CM margin (best -0.091 % with pm_cm 45.19 deg at ss_cold_lowrc); design notes 97, docs/attempts/ | own row gain_level_lowvdd (level at ff_hot with vdd = 1.62, <= 0.1 %): 0.143 % at ff_hot with 1.62 V, unmet, out of reach after three recorded attempts, in signoff/pending; gain_level at the four corners 0.024 / 0.071 / 0.039 / 0.050 % at tt / ss_cold / ff_hot / ss_cold_lowrc (CI on ee97b13) |
 | E3 | stage 2's PG return conducts one way; start-up 38.1 us at ss_cold against the architecture's 20 us | four causes found in the start-up waveforms: the cascode gate VC dragged to VDD through the cascodes' accumulation capacitance, the CMFB integrator starting at its rail, PG's kicked charge returned into IBP through a one-way return, and a bias whose start-up let go early with 45 pF of tail gate on IBP. Fix: a linear 300 k poly return (I-V both ways at ss_cold and ff_hot in design notes 96), a VC pull-down on while both G are low, the integrator's capacitor split between the rails, an IBP pull-down in the bias start-up; the cell's comments state the return's ~0.9 us | own row startup_budget (<= 20 us, both ramps, every corner): 13.35 us at worst (ss_cold, 1 us ramp); startup_budget_mismatch (five samples at ss_cold and five at ss_cold_lowrc, MID within 50 mV, design notes 98): 8.07 to 13.25 us; startup_budget_lowvdd (ff_hot at 1.62 V): 11.94 us; recover_from_vdd 42.05 us, 48.49 us on the 20 ss_cold samples; gain_level as E2's column (CI on ee97b13); fault no_startup_leg now removes both start-up legs and is caught |
 | E4 | the level's gain falls on large-offset dies | not in this issue: the ripple-reduction loop (the next later mode) takes the die's offset off the core outputs; its row gain_level_mismatch comes with it | signoff/pending, key gain_level_mismatch |
@@ -117,3 +117,9 @@ named in the design notes.
 The crossings were run again whole on this issue's circuits, with `level` and `chopdc`
 added (docs/sweeps.md), and the datasheet's typical curves redrawn on them.
 
+
+## Common-mode margin over the input range (issue 21)
+
+| finding | what was done | shown by |
+|---|---|---|
+| CM margin 26.4 deg at ss_cold_lowrc, bridge at VDD/2 + 50 mV; the bench's path sum read 9 deg high | return ratio at the core outputs; wider pairs, lower cascode gate, 1.5 pF MID bypass (notes 99) | pm_cm_input_cm: 54.84 deg |

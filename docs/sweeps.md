@@ -9,7 +9,7 @@ and `dc` (five mismatch samples) at each crossing with `--corner NAME`, with the
 simulated from its extracted layout (as in `signoff/anicor.toml`) and the other blocks as
 schematics. Each figure below is read from that run's printout (`build/sweeps/BENCH.log`,
 `build/sweeps/dc_CROSSING.log`). The latest run is the whole of `make sweeps` on commit
-56ca213 (2026-12-26); the earlier tables name their commits.
+79c19eb (2026-12-26); the earlier tables name their commits.
 
 | crossing | name |
 |---|---|
@@ -20,10 +20,74 @@ schematics. Each figure below is read from that run's printout (`build/sweeps/BE
 | ff, 1.62 V, 105 C, R/C typical | ff_hot_lv |
 | ss, 1.98 V, -40 C, R/C typical | ss_cold_hv |
 
-### This issue's circuits (review of gain on every die, E1 to E5), whole
+### Issue 21's circuits (the common-mode margin over the input range), whole
+
+`make sweeps` whole on commit 79c19eb (the pairs twice as wide, the lower cascode gate,
+the 1.5 pF MID bypass and the 0.43 pF neutralisation of design notes 99; core extracted),
+with `loop` at diag=1, so that it also prints the CMFB path's own margin. Figures from
+build/sweeps/BENCH.log and build/sweeps/dc_CROSSING.log of that run; the common-mode
+margin over the input range from `signoff sim sweeps/crossings.toml loop --at
+bcm=-0.05,0.05 --at code=0,63` on the same tree (build/sweeps/loop_bcm.log). pm_cm is the
+loop bench's return ratio at the core outputs, where every common-mode path passes (issue
+21); the tables further down give the former figure, the sum of the two paths' loop gains.
+`make sweeps` took 54 min 41 s of wall time and 176 CPU-minutes (10579 s of user time) on
+this machine, beside `make datasheet` and `make datasheet-runs`.
+
+| crossing | missed 2 us / 20 ns | edge / skew / gap (ns) | bias P / N (uA) | power (uW) | latch (us) | trim steps max / min (%) | start-up (us) | noise (nV/rtHz) |
+|---|---|---|---|---|---|---|---|---|
+| ss_hot_hv | 0 / 0 | 0.163 / 0.054 / 19.61 | 2.10 / 2.17 | 187.9 | 32.1 | 0.208 / 0.098 | 12.0 | 58.9 |
+| ff_cold_lv | 0 / 0 | 0.144 / 0.060 / 21.52 | 1.94 / 1.98 | 139.9 | 23.0 | 0.208 / 0.098 | 9.4 | 58.1 |
+| ss_lowrc | 0 / 0 | 0.194 / 0.090 / 27.35 | 1.98 / 2.01 | 144.6 | 29.6 | 0.200 / 0.096 | 11.9 | 58.1 |
+| ff_highrc | 0 / 0 | 0.140 / 0.045 / 15.30 | 2.07 / 2.14 | 183.3 | 24.7 | 0.209 / 0.098 | 13.3 | 60.8 |
+| ff_hot_lv | 0 / 0 | 0.167 / 0.055 / 23.21 | 2.31 / 2.36 | 166.4 | 25.9 | 0.207 / 0.098 | 11.9 | 58.7 |
+| ss_cold_hv | 0 / 0 | 0.132 / 0.057 / 15.15 | 1.73 / 1.80 | 155.8 | 23.8 | 0.209 / 0.098 | 8.8 | 59.8 |
+
+| crossing | aol (stage 1) | pm_diff | pm_cm, return ratio at the core outputs (CMFB path alone) | MID - input CM | chopped gain, 100 Hz (DC, chopdc) | held gain change at +-50 mV of bridge CM (at +-100 mV) | level at 12 mV in | dc, 5 samples: residual offset / CMRR (+0.1 V) |
+|---|---|---|---|---|---|---|---|---|
+| ss_hot_hv | 85.0 dB (46.6) | 87.1 deg | 76.5 deg (69.1) | -2.58 mV | 99.79 (99.75) V/V | +0.004 / -0.015 % (+0.001 / -0.057 %) | +0.020 % | +0.12 to +0.85 uV / 111.3 dB |
+| ff_cold_lv | 86.6 dB (48.7) | 87.0 deg | 69.6 deg (62.0) | -2.05 mV | 101.21 (101.19) V/V | -0.027 / +0.010 % (-0.062 / +0.005 %) | -0.063 % | -0.06 to +0.33 uV / 111.4 dB |
+| ss_lowrc | 87.5 dB (49.5) | 86.9 deg | 64.4 deg (64.3) | -2.33 mV | 101.30 (101.30) V/V | -0.097 / +0.084 % (-0.221 / +0.119 %) | -0.061 % | +0.40 to +2.15 uV / 95.5 dB |
+| ff_highrc | 83.6 dB (45.3) | 87.3 deg | 76.1 deg (68.0) | -2.51 mV | 99.39 (99.27) V/V | +0.018 / -0.047 % (+0.025 / -0.188 %) | +0.035 % | -0.15 to +0.49 uV / 107.9 dB |
+| ff_hot_lv | 81.2 dB (43.3) | 87.2 deg | 73.4 deg (64.8) | -2.91 mV | 100.12 (100.10) V/V | +0.059 / -0.175 % (+0.076 / -0.747 %) | -0.121 % | -0.02 to +0.71 uV / 112.1 dB |
+| ss_cold_hv | 87.6 dB (49.3) | 87.2 deg | 73.6 deg (67.0) | -1.84 mV | 100.51 (100.48) V/V | -0.008 / +0.003 % (-0.025 / +0.001 %) | -0.021 % | +0.16 to +0.97 uV / 109.5 dB |
+
+| crossing | pm_cm at VDD/2 - 50 mV, codes 0 / 63 | at VDD/2 + 50 mV, codes 0 / 63 | aol at VDD/2 - 50 / + 50 mV |
+|---|---|---|---|
+| ss_hot_hv | 77.4 / 75.8 deg | 77.3 / 75.5 deg | 84.6 / 85.2 dB |
+| ff_cold_lv | 70.4 / 68.8 deg | 70.1 / 68.3 deg | 86.4 / 86.7 dB |
+| ss_lowrc | 67.6 / 66.8 deg | 55.7 / 54.8 deg | 87.4 / 87.5 dB |
+| ff_highrc | 77.5 / 75.3 deg | 77.1 / 74.9 deg | 82.8 / 84.0 dB |
+| ff_hot_lv | 74.9 / 72.7 deg | 74.3 / 72.2 deg | **79.4** / 82.1 dB (below) |
+| ss_cold_hv | 74.4 / 73.3 deg | 73.9 / 72.7 deg | 87.5 / 87.7 dB |
+
+What this run shows.
+
+- The common-mode margin is 64.4 deg at worst with the bridge at VDD/2 (ss_lowrc, code
+  32) and 54.8 deg over the whole input range (ss_lowrc, VDD/2 + 50 mV, code 63), where it
+  read 26.4 deg before issue 21 on the locked corner ss_cold_lowrc. With the bridge at VDD/2
+  + 0.1 V, beyond the stated range, ss_lowrc now holds: `cmgain` reads a held gain there
+  (+0.119 %), and the five `dc` samples' CMRR for the +0.1 V step is 95.5 dB at worst (80.0
+  dB on 56ca213, 74.7 dB on 47f4e0e).
+- At ff, 1.62 V, 105 C (R and C typical) with the bridge at VDD/2 - 50 mV the open-loop
+  gain is 79.4 dB, below the specification's 80 dB (78.69 dB with R and C low; open,
+  signoff/pending aol_input_cm, design notes 99); there the held gain moves 0.175 % at -50
+  mV (0.144 % on 56ca213; the own row gain_vs_input_cm's 0.2 % runs at the locked corners,
+  0.097 % at worst).
+- The chopped gain at 12 mV in falls 0.121 % at ff_hot_lv (0.111 % on 56ca213; the own row
+  gain_level_lowvdd, at R and C low, reads 0.156 % in CI): stage 2 at the low supply and
+  hot (design notes 97), and the 1.5 pF MID bypass loads the core outputs (design notes
+  99).
+- Every other figure meets the row it would have at a locked corner. Power at the
+  high-supply crossings (187.9 and 183.3 uW) is above the 180 uW that the power row asks
+  at tt, 1.8 V, 27 C only (162.3 uW there).
+
+### The circuits of issue 16 (review of gain on every die, E1 to E5), whole
 
 `make sweeps` whole on commit 56ca213 (the CM neutralisation of design notes 94 and the
 start-up of note 96; core extracted), with `level` and `chopdc` added to the crossings.
+Its pm_cm column is the former figure of the loop bench, the sum of the two common-mode
+paths' loop gains, which read 8 to 9 deg above the return ratio at the core outputs
+(design notes 99); the pm_cm figures of the earlier tables below are that sum too.
 Figures from build/sweeps/BENCH.log and build/sweeps/dc_CROSSING.log of that run. The
 crossing ss_lowrc is the locked corner ss_cold_lowrc, at which CI now runs every row
 without its own corner list; it stays here for the benches that CI runs at tt only

@@ -229,13 +229,12 @@ only `make sweeps` sets), `trimstep` 423 s (four corners, 64 codes each), `chopd
 `startup` 237 s (20 runs), `model` 187 s, `latch` 154 s, `cmgain` 149 s, `power` 16 s,
 `noise` 7 s, `model_ref` under 1 s.
 
-Outside CI, on this machine: `make sweeps` (with `level` and `chopdc`) and `make datasheet`
-(with `make records`) on commit 56ca213, run side by side with each other: 27 and 35 min of
-wall time (CPU time not measured); `make records` 43 CPU-minutes (2600 s of user time;
-15 min of wall time with JOBS=4, commit e61f27a); the datasheet's `trim_temp` runs (eight
-production trims, each read again at -40 and 105 C) 111 CPU-minutes (6669 s; 61 min of
-wall time on 2 cores, commit 7bae9af); the trim bench's 20-sample run behind records' die
-spread 98 CPU-minutes (5887 s, commit 6416de2). Measured before this round: `make sweeps`
-about 2 CPU-hours; `make datasheet-runs` 18 min of wall time on 8 cores; `make datasheet`
-(with `make records`) 23 min of wall time and 81 CPU-minutes (commit 87d3204).
-
+Outside CI, on this machine: `make sweeps` (with the loop bench's diagnostic runs),
+`make datasheet` (with `make records`, JOBS=4) and `make datasheet-runs` (JOBS=4) on commit
+79c19eb, run side by side with each other: 54 min 41 s and 176 CPU-minutes (10579 s of
+user time), 65 min 31 s and 138 CPU-minutes (8300 s), and 90 min 1 s and 254
+CPU-minutes (15251 s; its `trim_temp` runs, eight production trims each read again at
+-40 and 105 C, alone took the last 30 min). Measured before issue 21, on the previous
+session's machine: `make records` 43 CPU-minutes (2600 s of user time; 15 min of wall time
+with JOBS=4, commit e61f27a); the trim bench's 20-sample run behind records' die spread 98
+CPU-minutes (5887 s, commit 6416de2).

@@ -66,14 +66,13 @@ Conditions: 1 mV differential at 100 Hz (or DC where said) through the bridge's 
 5 pF a side, CLK 20 kHz at 50 % duty, code 32 (the typical code) unless trimmed, VCM =
 VDD/2. Runs: **CI** is `CI=true bash .ci/run` on a fresh clone of commit 79c19eb
 (`signoff run signoff/anicor.toml`, every row at its corners; figures in its
-`build/signoff/anicor/spec/values.csv`); **records** is `make records` on commit 56ca213
+`build/signoff/anicor/spec/values.csv`); **records** is `make records` on commit 79c19eb
 (docs/records.md); **crossings** is `make sweeps` (docs/sweeps.md, which names the commit of
 each table); other runs are named in
 the row. Min / typ / max over the four corners unless the row says otherwise. Figures that
 mismatch samples give (rows with "samples") moved in issue 21 with the dies themselves:
 the samples' draws follow the netlist's devices, and the pairs' devices changed there
-(design notes 99; not separated by a run). Rows from **records** and **crossings** are from
-the circuits before issue 21 unless they name a later commit.
+(design notes 99; not separated by a run).
 
 | parameter | conditions | min | typ | max | unit | run, level |
 |---|---|---|---|---|---|---|
@@ -84,11 +83,11 @@ the circuits before issue 21 unless they name a later commit.
 | gain error, trimmed | production trim at 27 C, each corner's nominal die | -0.059 (ss_cold_lowrc; ss_cold -0.020) | +0.056 | +0.046 (ff_hot) | % | CI (gain_trimmed), extracted |
 | gain error, trimmed, mismatch | five mismatch samples, tt, 27 C | -0.037 | | +0.086 | % | CI (gain_trimmed_mismatch), extracted |
 | gain error, trimmed at 1.8 V, read at 1.62 / 1.98 V | tt die, 27 C | -0.101 (1.62 V) | | +0.155 (1.98 V) | % | CI (trim_supply), extracted |
-| gain error, trimmed at 27 C and 1.8 V, read at -40 C | five tt mismatch samples; the nominal dies of the tt, ss (R, C high) and ff (R, C low) processes | -0.364 (ss nominal) | -0.076 (tt nominal); samples -0.314 to -0.172 | -0.119 (ff nominal) | % | `make datasheet-runs` (bench `trim_temp` of sweeps/datasheet.toml) on commit 7bae9af, extracted |
-| same, read at 105 C | as above | -0.239 (ff nominal) | +0.104 (tt nominal); samples -0.074 to +0.087 | +0.183 (ss nominal) | % | as above |
+| gain error, trimmed at 27 C and 1.8 V, read at -40 C | five tt mismatch samples; the nominal dies of the tt, ss (R, C high) and ff (R, C low) processes | -0.478 (ss nominal) | -0.275 (tt nominal); samples -0.413 to -0.142 | -0.220 (ff nominal) | % | `make datasheet-runs` (bench `trim_temp` of sweeps/datasheet.toml) on commit 79c19eb, extracted |
+| same, read at 105 C | as above | -0.204 (ff nominal) | +0.046 (tt nominal); samples -0.174 to +0.174 | +0.194 (ss nominal) | % | as above |
 | chopped gain against level | code 32, gain(L) / gain(1 mV) - 1 at L = 12 mV in (1.2 V out); the largest over 3 to 12 mV in brackets | -0.082 (0.082) (ss_cold) | -0.023 (0.023) | +0.034 (0.034) (ff_hot); -0.061 (0.061) at ss_cold_lowrc | % | CI (gain_level), extracted |
 | same at ff, 1.62 V, 105 C | as above, ff_hot process and temperature at the low supply | -0.156 (0.156) | | | % | CI (gain_level_lowvdd: unmet, out of reach after three attempts, design notes 97; -0.143 before the MID bypass of design notes 99), extracted |
-| gain at code 32 over -40 to 105 C and 1.62 to 1.98 V | tt process | 99.86 | 100.27 (27 C, 1.8 V) | 100.43 | V/V | records (model; the gain bench at the six ends reads 0.09 to 0.14 % higher) |
+| gain at code 32 over -40 to 105 C and 1.62 to 1.98 V | tt process | 99.90 | 100.51 (27 C, 1.8 V) | 100.70 | V/V | records (model; the gain bench at the six ends reads 0.09 to 0.15 % higher) |
 | trim step between adjacent codes | held gain, every code | 0.096 | | 0.209 | % | CI (trim_step, trim_monotonic), extracted |
 | trim range | held gain, codes 0 to 63, tt | 99.55 (code 0) | 105.10 (code 32) | 108.93 (code 63) | V/V | CI (trimstep at tt, its g_code figures), extracted |
 | chopped residual offset, input-referred | 20 mismatch samples, tt, untrimmed | -0.75 | | +0.82 | uV | CI (offset), extracted |
@@ -102,8 +101,8 @@ the circuits before issue 21 unless they name a later commit.
 | common-mode phase margin (the return ratio at the core outputs) | codes 0 and 63, bridge at VDD/2 (ten samples at ff_hot and ten at ss_cold_lowrc) and at VDD/2 +- 50 mV (ten samples at ss_cold_lowrc, + 50 mV, code 63) | 63.95 (ss_cold_lowrc, code 63); samples 63.25; at + 50 mV 54.84 (ss_cold_lowrc, code 63), samples 51.85 | 74.4 (tt, code 0) | | deg | CI (pm_cm, pm_cm_mismatch, pm_cm_input_cm, pm_cm_input_cm_mismatch), extracted |
 | chopping loss e at 10 kHz | code 32 | 3.22 (ff_hot) | 4.37 | 6.12 (ss_cold); ss_cold_lowrc 3.65 | % | CI (attenuation_trim_range), model |
 | same, transistors | 1 - chopped / held gain, DC readings | 3.19 (ff_hot) | 4.32 | 5.89 (ss_cold); ss_cold_lowrc 3.48 | % | CI (the model bench's e_tr_pct), extracted |
-| closed-loop first pole (two-pole fit of the held loop) | code 32 | 101.8 (ss_cold) | 138.6 | 184.7 (ff_hot) | kHz | records, model fit to the extracted core's AC response |
-| supply current | | 65.9 (ss_cold) | 90.1 | 124.4 (ff_hot) | uA | `signoff sim signoff/anicor.toml power --corner tt,ss_cold,ff_hot` on commit c0c8219, extracted |
+| closed-loop first pole (two-pole fit of the held loop) | code 32 | 103.7 (ss_cold) | 145.4 | 197.1 (ff_hot) | kHz | records, model fit to the extracted core's AC response |
+| supply current | | 66.0 (ss_cold) | 90.2 | 124.4 (ff_hot) | uA | `signoff sim signoff/anicor.toml power --corner tt,ss_cold,ff_hot` on commit 79c19eb, extracted |
 | power | 1.8 V, 27 C | | 162.3 | | uW | CI (power), extracted |
 | power at the crossings | 1.62 to 1.98 V, -40 to 105 C | 139.9 (ff, 1.62 V, -40 C) | | 187.9 (ss, 1.98 V, 105 C) | uW | crossings (`make sweeps` on commit 79c19eb, docs/sweeps.md), extracted |
 | start-up | supply ramp of 1 us (from a 1 ms ramp: settled by the ramp's end), to bias and output CM settled | 7.4 (ff_hot) | 8.1 | 14.5 (ss_cold; ss_cold_lowrc 11.9); five samples at each of ss_cold and ss_cold_lowrc 8.0 to 12.9 (MID within 50 mV); 11.8 at ff_hot with 1.62 V | us | CI (startup, startup_budget, startup_budget_mismatch, startup_budget_lowvdd), extracted |
@@ -118,32 +117,29 @@ the circuits before issue 21 unless they name a later commit.
 Measured for the chip's integrator by the benches of `sweeps/datasheet.toml` (`make
 datasheet-runs`, outside CI; each run's folder is `build/datasheet/BENCH` or
 `build/datasheet/BENCH_CORNER`), on mismatch samples where a symmetric nominal die would
-hide the figure, extracted core; a column a corner. The runs: `zin`, `settle`, `swing`
-(also at 1.62 V) at the three corners and `psrr` at tt, as `make datasheet-runs` runs
-them, on commit 7bae9af (the tails of design notes 80 and the stage 2 of note 84);
-`psrr` at ss_cold and ff_hot and `ripple` are from `make datasheet-runs` on commit
-87d3204, the circuit before those two changes, and were not run again (marked "87d3204").
-None of this section was run again on this issue's circuits (the CM neutralisation of
-design notes 94 and the start-up of note 96, which move no operating point).
+hide the figure, extracted core; a column a corner. The runs: the whole of `make
+datasheet-runs` on commit 79c19eb (the circuits of issue 21, design notes 99), run beside
+`make sweeps` and `make datasheet`.
 
 | parameter | conditions | ss_cold | tt | ff_hot | unit | bench |
 |---|---|---|---|---|---|---|
-| supply rejection, chopped, at DC | VDD and the bench's VB +-50 mV, change of the chopped output mean / gain; 10 samples, least value | 114.6 (median 116.4; 87d3204) | 122.3 (median 137.5, 10 samples) | >= 140 on all 10 samples (the bench's floor; 87d3204) | dB | psrr |
-| supply rejection, DC to 10 kHz | held clock .ac estimate (choppers in one phase), least value over 1 Hz to 10 kHz; 10 samples, least value | 66.4 (median 83.6; 87d3204) | 81.4 (median 86.4, 10 samples) | 72.6 (median 81.4; 87d3204) | dB | psrr |
-| differential input impedance | DC +-1 mV, chopping; mean input current | 87.1 | 80.6 | 72.8 | MOhm | zin |
-| common-mode input current | chopping, mean | 34.0 | 38.0 | 89.9 | pA | zin |
-| output ripple at 10 kHz (offset times gain), peak to peak | zero input, 20 samples: median / largest | 198 / 810 (87d3204) | 195 / 779 (87d3204) | 184 / 733 (87d3204) | mV | ripple |
+| supply rejection, chopped, at DC | VDD and the bench's VB +-50 mV, change of the chopped output mean / gain; 10 samples, least value | 110.4 (median 116.3) | 130.5 (median 137.4) | >= 140 on all 10 samples (the bench's floor) | dB | psrr |
+| supply rejection, DC to 10 kHz | held clock .ac estimate (choppers in one phase), least value over 1 Hz to 10 kHz; 10 samples, least value | 70.5 (median 81.3) | 80.9 (median 89.7) | 77.2 (median 85.7) | dB | psrr |
+| differential input impedance | DC +-1 mV, chopping; mean input current | 46.3 | 43.6 | 39.9 | MOhm | zin |
+| common-mode input current | chopping, mean | 34.0 | 38.0 | 89.8 | pA | zin |
+| output ripple at 10 kHz (offset times gain), peak to peak | zero input, 20 samples: median / largest | 176 / 511 | 178 / 475 | 167 / 443 | mV | ripple |
 | settling to 0.1 % after a 0 to 1 mV step | mean over a sliding chopper period (the window itself takes ~100 us of it) | 105 | 103 | 102 | us | settle |
-| differential output swing at 1 % compression, held clock | nominal die | 1.546 | 1.700 | 1.787 | V | swing |
-| same, chopped | nominal die | 1.439 | 1.616 | 1.736 | V | swing |
-| same at 1.62 V, held / chopped | nominal die | (1.62 V is ss_cold's) | 1.513 / 1.436 | 1.406 / 1.365 | V | swing |
+| differential output swing at 1 % compression, held clock | nominal die | 1.546 | 1.701 | 1.790 | V | swing |
+| same, chopped | nominal die | 1.440 | 1.618 | 1.737 | V | swing |
+| same at 1.62 V, held / chopped | nominal die | (1.62 V is ss_cold's) | 1.514 / 1.437 | 1.404 / 1.363 | V | swing |
 
 Notes to the table.
 
 - The input chopper presents a switched capacitance: each half period it swaps the pair's
-  gate capacitance (~0.53 pF a side at tt) between INP and INN, so the differential input
-  behaves as ~1 / (2 f_chop C) = 94.5 MOhm by hand; the extracted core's wiring adds ~0.09
-  pF (design notes of the datasheet benches, 75 to 77).
+  gate capacitance between INP and INN, so the differential input behaves as ~1 / (2
+  f_chop C). The pairs of issue 21 are twice as wide as before, and the input impedance
+  halved with them (80.6 MOhm at tt on commit 7bae9af, 43.6 MOhm now: ~1.15 pF a side,
+  wiring included; design notes of the datasheet benches, 75 to 77, and note 99).
 - The output ripple is the core's own offset times the held gain, chopped to 10 kHz: the
   next stage must filter or sample it synchronously. Its size follows the pairs' offset
   (sigma 1.093 mV on the extracted core, row pair_offset, CI on commit 79c19eb), not the
@@ -154,12 +150,13 @@ Notes to the table.
   0.156 % at 12 mV in (1.21 V out; 0.017 % at 9 mV; CI on commit 79c19eb): there stage 2
   loses its gain at both ends of the swing (design notes 97; row gain_level_lowvdd, open),
   and the 1.5 pF MID bypass of design notes 99 loads the core outputs (0.143 % before it). Up to the held 1 % compression input it moves by at most
-  +0.050 % (ff_hot; -0.018 % at tt, -0.029 % at ss_cold; `swing`, cgain_peak_pct, the
+  +0.027 % (ff_hot; -0.013 % at tt, -0.032 % at ss_cold; `swing`, cgain_peak_pct, the
   run named above). It rose by up to +0.58 % before stage 2 was made push-pull at the
-  chopper edges (design notes 77, 84); the chopped 1 % compression point now reads 1.439
-  to 1.736 V, below the held one, where the rise used to hide part of the fall. On
+  chopper edges (design notes 77, 84); the chopped 1 % compression point now reads 1.440
+  to 1.737 V, below the held one, where the rise used to hide part of the fall. On
   mismatch dies with a few mV of offset at ss_cold the gain at 12 mV in falls by up to
-  0.75 % (five samples: -0.07 to -0.75 %; at 9 mV within 0.03 %): the die's offset times
+  0.75 % (five samples on commit c0c8219, before issue 21: -0.07 to -0.75 %; at 9 mV within
+  0.03 %): the die's offset times
   the gain sits on the core outputs as the 10 kHz ripple above and takes them past
   compression in one phase (design notes 92, open until the ripple-reduction loop).
 - Input common-mode range: VDD/2 +- 50 mV. Over it the held gain moves by at most 0.097 %
@@ -172,7 +169,7 @@ Notes to the table.
   0.1 V, beyond the range, the common-mode loop holds at the crossings (`dc` CMRR for a
   +0.1 V step 95.5 dB at worst, ss, 1.62 V, -40 C with low passives).
 - The production trim on modelled dies: all of 10,000 modelled dies land within +-0.3 %
-  (-0.107 to +0.102 %; docs/records.md, record 2, `make records` on commit 56ca213, with
+  (-0.110 to +0.114 %; docs/records.md, record 2, `make records` on commit 79c19eb, with
   ss and ff as a third of the dies each), none beyond the trim's range. With the earlier
   128 um2 tails 81 dies were (design notes 72, closed by note 80).
 
@@ -201,19 +198,22 @@ inputs, two readings at one code, a solution with e32 outside 0 to 0.5 or a <= 0
 target outside the trim's range.
 
 Over temperature the trimmed gain drifts (section 4, rows read at -40 and 105 C; bench
-`trim_temp`): against its own reading at 27 C a tt die reads 0.19 % lower at -40 C and
-0.01 % lower at 105 C on the nominal die, 0.15 to 0.32 % lower at -40 C and 0.04 % lower
-to 0.08 % higher at 105 C on the five samples. The common part is the chopping loss
-e, which grows at cold (record 3 of docs/records.md); the spread between the samples is
-what the tails' mismatch leaves (design notes 80). The specification states the trimmed
-gain at 27 C only.
+`trim_temp`): against its own reading at 27 C a tt die reads 0.33 % lower at -40 C and
+0.01 % lower at 105 C on the nominal die, 0.11 to 0.50 % lower at -40 C and 0.14 % lower
+to 0.09 % higher at 105 C on the five samples. The common part is the chopping loss e,
+which grows at cold (record 3 of docs/records.md): from 27 to -40 C it grows by 0.33
+points at tt with the circuits of issue 21 and grew by 0.19 before them; the 1.5 pF MID
+bypass makes no difference to it, so it comes with the wider pairs or the lower cascode
+gate (`signoff sim signoff/anicor.toml model --corner tt --at temp=-40,27` on copies of
+the tree, design notes 99; cause not separated further). The spread between the samples is what the tails'
+mismatch leaves (design notes 80). The specification states the trimmed gain at 27 C only.
 
 ## 7. Typical curves
 
 Drawn by `make datasheet` (`docs/plots/datasheet_plots.py`) from the outputs of the runs it
 makes under `build/datasheet/` and of `make records`; each plot says its conditions. The
-four plots below are from `make datasheet` on commit 56ca213, this issue's circuits (the
-CM neutralisation of design notes 94 and the start-up of note 96).
+four plots below are from `make datasheet` on commit 79c19eb, the circuits of issue 21
+(design notes 99).
 
 ![Chopped gain against trim code](plots/gain_vs_code.png)
 

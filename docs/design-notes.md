@@ -1299,7 +1299,16 @@ SPICE_USERINIT_DIR at that run's spice folder (note 86).
      (66.8); gain_level 0.082 % at ss_cold (0.071); gain_level_lowvdd 0.156 % (0.143);
      startup 14.5 us at ss_cold (13.4); every other row met as before. Cost: the core
      17089 um2 (14903), 2 x 0.5 pF of MIM more on the divider and 4 x 0.07 pF in anicor_amp,
-     no current.
+     no current. Outside CI (`make datasheet-runs` and `make datasheet` on 79c19eb): the
+     input impedance halves with the pairs' gate capacitance (43.6 MOhm at tt, 80.6 before),
+     the ripple falls with their offset (median 178 mV at tt, 195 before), and the trimmed
+     gain's drift to -40 C grows: a tt die trimmed at 27 C reads 0.33 % lower at -40 C
+     (0.19 before), the five samples 0.11 to 0.50 % lower (0.15 to 0.32), since the loss e
+     grows by 0.33 points from 27 to -40 C at tt where it grew by 0.19 (`signoff sim
+     signoff/anicor.toml model --corner tt --at temp=-40,27 --at vdd=1.8`: 4.37 / 4.70 %
+     now, 4.58 / 4.77 % on the circuits of 4e1fe20; with the MID bypass at 1 pF 4.36 / 4.70 %, so it is not
+     the bypass; whether the wider pairs or the lower cascode gate, not separated). The
+     specification states the trimmed gain at 27 C only.
    - *Found on the way, not this issue's:* at ff, 1.62 V, 105 C with the bridge at VDD/2 -
      50 mV the open-loop gain reads 78.69 dB on this circuit and 78.89 dB on that of commit
      5334db3 (extracted core, `loop --corner ff_hot --at vdd=1.62 --at bcm=-0.05`): below the

@@ -13,14 +13,14 @@ core extracted, are in the README's results table.
 |---|---|---|---|---|
 | R1 | the single-pole closed form was inverted | `anicor.attenuation` computes the coherent harmonic sum; tested against the closed form, the four locked figures and tau -> 0 | rows model_30k..model_100k; `tests/test_attenuation.py` | met |
 | R2 | open-loop gain budget unreachable with the divider on stage 2 | LVT pairs with PMOS cascodes on the summed drains, long-L loads; the loop bench prints each stage's gain | row aol at every corner | met at every corner (nominal); see R5 for mismatch |
-| R3 | a start-up bench that passes a dead circuit | fixed targets from a forced-on .op (bias resistor voltage within 2 %, MID within 10 mV of VCM), held to 200 us after the ramp, no value otherwise | row startup (ramps of 1 us and 1 ms at every corner); fault no_startup_leg (without the start-up leg, startup gives no value) | met (first cut 40.3 us worst, ss_cold; today 13.35 us at ss_cold after a 1 us ramp, also held to the architecture's 20 us by row startup_budget, CI on ee97b13; design notes 96) |
+| R3 | a start-up bench that passes a dead circuit | fixed targets from a forced-on .op (bias resistor voltage within 2 %, MID within 10 mV of VCM), held to 200 us after the ramp, no value otherwise | row startup (ramps of 1 us and 1 ms at every corner); fault no_startup_leg (without the start-up leg, startup gives no value) | met (first cut 40.3 us worst, ss_cold; today 14.50 us at ss_cold after a 1 us ramp, also held to the architecture's 20 us by row startup_budget, CI on 79c19eb; design notes 96) |
 | R4 | trim law ignoring that e grows with the gain | chopped law with two die parameters measured at codes 0 and 63, the divider's real R1_eff law with its switch term | row gain_trimmed at 27 C at each corner; `tests/test_trim.py` | see the results table |
 | R5 | headroom row blind to partial saturation | locked row judges Aol of each sample at ss_cold, codes 32 and 63 | row headroom | met (83.09 dB worst, ss_cold code 63); the latched samples of the first cut went with the CMFB's integrator (design notes 19, 26, 27) |
 | R6 | the CMFB's worst pole at MID | trim at a tap, bypass capacitors OP-MID and ON-MID; the CM loop is broken at the core outputs, where every CM path passes; the MID pole is printed | row pm_cm at codes 0 and 63 | met at every corner (46.2 deg worst, ff_hot code 0) |
 | R7 | fit weighting raw points; a magnitude hiding a sign error | trapezoidal projections over exactly 10 ms, signed in-phase gain, quadrature printed | row amplify_tt; `tests/test_gain_fit.py` (uneven grid, inverted sign, factor 2) | met |
 | R8 | sign and wrap limits of bench figures | power printed positive; unwrapped phase, DC sign checked, no value without a crossover; CMRR with abs() and a floor at gain x 1e-7 | rows power, pm_diff, pm_cm, cmrr | built |
 | R9 | input headroom from a wrong common mode | the ss_cold gm/ID table shows pfet_01v8 cannot serve at all (|Vth| 1.16 V); LVT pairs with W*L for their mismatch coefficient | `make gmid`; row offset samples | built (the review's premise did not hold; see the design notes) |
-| R10 | code 32 off centre; e untracked over corners | weak-inversion constant-gm bias; code 32 centred on the held gain of the first cut (105.6 V/V; today 105.03 V/V at tt, `trimstep`) | row gain_corners; e at each corner in the README | met (within +-3 %) |
+| R10 | code 32 off centre; e untracked over corners | weak-inversion constant-gm bias; code 32 centred on the held gain of the first cut (105.6 V/V; today 105.10 V/V at tt, `trimstep` in CI on 79c19eb) | row gain_corners; e at each corner in the README | met (within +-3 %) |
 | R11 | CI time | dc as one transient a sample; each bench timed | README, bench times | built |
 | R12 | noise budget without the load | the noise bench prints the load's share | row noise | met at every corner; the load dominates (50.0 of 57.3 nV/rtHz at tt) |
 

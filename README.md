@@ -73,9 +73,9 @@ committed; `make plot` draws the picture above (`layout/plot_core.py`). The core
 pairs in one common-centroid array of four rows of 20 um fingers with dummies (each
 device's four units placed so that its centroid is the array's centre, the pairs
 interleaved against a gradient in either direction), each pair in its own n-well tied to
-its tail node, with a well tie along each row's upper and lower edge, and
-below them the two matched tails, eight rows of 21 um fingers (l = 8 um) in a b / b a /
-b a / a b order twice, so that both tails share the block's centroid. The tails take
+its tail node, with a well tie along each row's upper and lower edge, and below them the
+two matched tails, eight rows of 21 um fingers (l = 8 um) in a b / b a / b a / a b order
+twice, so that both tails share the block's centroid. The tails take
 two thirds of the area: their current ratio sets the die's gain (the pairs run in
 weak inversion), and the held gain's spread over mismatch falls with their area (design
 notes 80). The script's comments give the arrangement and the symmetric routing of SP/SN
@@ -99,9 +99,10 @@ its own corner list runs at each. `signoff run --release` ended SIGNOFF OPEN on
 a row stand, printed as unmet with its figure), so the amplifier's configuration is not
 signed off; `signoff/anicor_core.toml` ended SIGNOFF PASS. Both planted faults of
 `signoff/anicor.toml` (no_startup_leg and miller_cap_doubled) and the layout fault of
-`signoff/anicor_core.toml` were caught. The common-mode margins (pm_cm and the rows after
-it) are the loop bench's return ratio at the core outputs, where every common-mode path
-passes (issue 21, design notes 99); the rows marked 21 are that issue's. Figures on
+`signoff/anicor_core.toml` were caught. The common-mode margins (pm_cm, pm_cm_input_cm,
+pm_cm_input_cm_mismatch and pm_cm_mismatch) are the loop bench's return ratio at the core
+outputs, where every common-mode path passes (issue 21, design notes 99); the rows marked
+21 are that issue's. Figures on
 mismatch samples moved in that issue with the dies themselves (the pairs' devices changed,
 and the samples' draws follow the netlist's devices; not separated by a run).
 
